@@ -1,0 +1,254 @@
+# ------------------------------------------------------------------
+# placement.py: recipes, slot grids and unit centroids
+# ------------------------------------------------------------------
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from fractions import Fraction
+from math import gcd
+
+from arolay import kits
+
+DUMMY = "D"
+
+
+class PlacementError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- recipe
+@dataclass
+class Device:
+    label: str
+    name:  str
+    pins:  dict
+
+
+@dataclass
+class Recipe:
+    name:       str
+    kit:        str
+    unit:       str
+    ratio:      dict
+    devices:    dict
+    ports:      list
+    tie:        str
+    pattern:    str = ""
+    dummy_ring: int = 1
+    guard_ring: str = "ptap"
+    straps:     str = "rows"
+    pitch_um:   float = 0.0
+    extra:      dict = field(default_factory=dict)
+
+
+def parse_ratio(text):
+    """'A:B = 1:8' gives {'A': 1, 'B': 8}."""
+    match = re.fullmatch(r"\s*([A-CE-Z](?:\s*:\s*[A-CE-Z])*)\s*=\s*(\d+(?:\s*:\s*\d+)*)\s*", text or "")
+    if not match:
+        raise PlacementError(f"ratio '{text}' is not of the form 'A:B = 1:8'")
+    labels = [s.strip() for s in match.group(1).split(":")]
+    counts = [int(s) for s in match.group(2).split(":")]
+    if len(labels) != len(counts):
+        raise PlacementError(f"ratio '{text}' names {len(labels)} labels and {len(counts)} counts")
+    if len(set(labels)) != len(labels):
+        raise PlacementError(f"ratio '{text}' repeats a label")
+    if any(c <= 0 for c in counts):
+        raise PlacementError(f"ratio '{text}' has a count below 1")
+    return dict(zip(labels, counts))
+
+
+def recipe_from_dict(kit, entry):
+    for key in ("name", "unit", "ratio", "device", "ports", "tie"):
+        if key not in entry:
+            raise PlacementError(f"recipe '{entry.get('name', '?')}' has no '{key}'")
+    name = entry["name"]
+    ratio = parse_ratio(entry["ratio"])
+    devices = {}
+    for label, body in entry["device"].items():
+        devices[label] = Device(label, body["name"], dict(body["pins"]))
+    if set(devices) != set(ratio):
+        raise PlacementError(f"recipe '{name}': devices {sorted(devices)} differ from ratio labels {sorted(ratio)}")
+    known = {"name", "unit", "ratio", "device", "ports", "tie", "pattern",
+             "dummy_ring", "guard_ring", "straps", "pitch_um"}
+    return Recipe(
+        name=name, kit=kit, unit=entry["unit"], ratio=ratio, devices=devices,
+        ports=list(entry["ports"]), tie=entry["tie"],
+        pattern=entry.get("pattern", ""), dummy_ring=int(entry.get("dummy_ring", 1)),
+        guard_ring=entry.get("guard_ring", "ptap"), straps=entry.get("straps", "rows"),
+        pitch_um=float(entry.get("pitch_um", 0.0)),
+        extra={k: v for k, v in entry.items() if k not in known},
+    )
+
+
+def load_catalogue(path, kit):
+    kits.load(kit)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlacementError(f"catalogue {path}: {error}") from error
+    if data.get("kit") != kit:
+        raise PlacementError(f"catalogue {path} is for kit '{data.get('kit')}', not '{kit}'")
+    return [recipe_from_dict(kit, entry) for entry in data.get("recipe", [])]
+
+
+# ---------------------------------------------------------------- patterns
+def parse_pattern(recipe):
+    rows = [row.strip() for row in recipe.pattern.split("/")]
+    if not recipe.pattern.strip() or any(not row for row in rows):
+        raise PlacementError(f"recipe '{recipe.name}': pattern '{recipe.pattern}' has an empty row")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1:
+        raise PlacementError(f"recipe '{recipe.name}': pattern rows differ in length ({recipe.pattern})")
+    allowed = set(recipe.ratio) | {DUMMY}
+    for row in rows:
+        for label in row:
+            if label not in allowed:
+                raise PlacementError(f"recipe '{recipe.name}': unknown label '{label}' in pattern '{recipe.pattern}'")
+    return [list(row) for row in rows]
+
+
+def generate_pattern(recipe):
+    """Common-centroid core: point-symmetric pairs, the smallest device at the centre."""
+    counts = dict(recipe.ratio)
+    total = sum(counts.values())
+    odd = [label for label, n in counts.items() if n % 2]
+    if len(odd) > 1 or (odd and total % 2 == 0):
+        counts = {label: 2 * n for label, n in counts.items()}
+        total *= 2
+        odd = []
+
+    # near-square grid, odd sides where one device sits at the centre
+    rows = int(total ** 0.5)
+    while rows > 1 and total % rows:
+        rows -= 1
+    cols = total // rows
+    if odd and (rows % 2 == 0 or cols % 2 == 0):
+        raise PlacementError(f"recipe '{recipe.name}': no common-centroid grid for ratio {recipe.ratio}; give a pattern")
+
+    # slot pairs ordered outward from the centre
+    centre = ((rows - 1) / 2, (cols - 1) / 2)
+    slots = sorted(((r, c) for r in range(rows) for c in range(cols)),
+                   key=lambda s: ((s[0] - centre[0]) ** 2 + (s[1] - centre[1]) ** 2, s))
+    grid = [[None] * cols for _ in range(rows)]
+    queue = []
+    for label in sorted(counts, key=lambda k: (counts[k], k)):
+        queue += [label] * counts[label]
+    if odd:
+        r, c = (rows - 1) // 2, (cols - 1) // 2
+        grid[r][c] = odd[0]
+        queue.remove(odd[0])
+    for r, c in slots:
+        if grid[r][c] is not None:
+            continue
+        label = queue.pop(0)
+        queue.remove(label)
+        grid[r][c] = label
+        grid[rows - 1 - r][cols - 1 - c] = label
+    return grid
+
+
+# ---------------------------------------------------------------- placement
+@dataclass
+class Placement:
+    recipe:   Recipe
+    grid:     list
+    pitch_nm: int
+    grid_nm:  int
+
+    @property
+    def rows(self):
+        return len(self.grid)
+
+    @property
+    def cols(self):
+        return len(self.grid[0])
+
+    def slots(self):
+        """(row, column, label, x_nm, y_nm) with row 0 at the top, as the pattern is written."""
+        for r, row in enumerate(self.grid):
+            for c, label in enumerate(row):
+                yield r, c, label, c * self.pitch_nm, (self.rows - 1 - r) * self.pitch_nm
+
+    def array_centroid(self):
+        return (Fraction((self.cols - 1) * self.pitch_nm, 2), Fraction((self.rows - 1) * self.pitch_nm, 2))
+
+    def centroid(self, label):
+        points = [(x, y) for _, _, lab, x, y in self.slots() if lab == label]
+        return centroid_of(points)
+
+    def counts(self):
+        result = {}
+        for _, _, label, _, _ in self.slots():
+            result[label] = result.get(label, 0) + 1
+        return result
+
+    def pattern_text(self):
+        return "/".join("".join(row) for row in self.grid)
+
+
+def centroid_of(points):
+    if not points:
+        raise PlacementError("no points to take a centroid of")
+    n = len(points)
+    return (Fraction(sum(p[0] for p in points), n), Fraction(sum(p[1] for p in points), n))
+
+
+def centroid_offsets(points_by_label, centre):
+    """Largest offset of each label's centroid from the centre, in nm."""
+    result = {}
+    for label, points in points_by_label.items():
+        cx, cy = centroid_of(points)
+        result[label] = max(abs(cx - centre[0]), abs(cy - centre[1]))
+    return result
+
+
+def off_grid(offsets, grid_nm):
+    """Labels whose centroid misses the centre by half a grid step or more, worst first."""
+    bad = [(off, label) for label, off in offsets.items() if off * 2 >= grid_nm]
+    return [label for off, label in sorted(bad, key=lambda t: (-t[0], t[1]))]
+
+
+def place(recipe, pitch_nm=None):
+    kit = kits.load(recipe.kit)
+    grid_nm = kit.GRID_NM
+    if pitch_nm is None:
+        pitch_nm = round(recipe.pitch_um * 1000)
+    if pitch_nm <= 0 or pitch_nm % grid_nm:
+        raise PlacementError(f"recipe '{recipe.name}': pitch {pitch_nm} nm is not a positive multiple of the {grid_nm} nm grid")
+
+    core = parse_pattern(recipe) if recipe.pattern else generate_pattern(recipe)
+
+    # counts against the ratio
+    counts = {}
+    for row in core:
+        for label in row:
+            counts[label] = counts.get(label, 0) + 1
+    active = {label: counts.get(label, 0) for label in recipe.ratio}
+    scale = Fraction(active[next(iter(recipe.ratio))], recipe.ratio[next(iter(recipe.ratio))])
+    if scale == 0 or scale.denominator != 1 or any(active[k] != scale * n for k, n in recipe.ratio.items()):
+        shown = ":".join(str(active[k]) for k in recipe.ratio)
+        wanted = ":".join(str(n) for n in recipe.ratio.values())
+        raise PlacementError(f"recipe '{recipe.name}': pattern counts {shown} do not match the ratio {wanted}")
+
+    # dummy ring
+    ring = recipe.dummy_ring
+    if ring < 0:
+        raise PlacementError(f"recipe '{recipe.name}': dummy ring width {ring} is negative")
+    width = len(core[0]) + 2 * ring
+    grid = [[DUMMY] * width for _ in range(ring)]
+    grid += [[DUMMY] * ring + row + [DUMMY] * ring for row in core]
+    grid += [[DUMMY] * width for _ in range(ring)]
+
+    placement = Placement(recipe, grid, pitch_nm, grid_nm)
+
+    # every device centred on the array
+    points = {}
+    for _, _, label, x, y in placement.slots():
+        if label != DUMMY:
+            points.setdefault(label, []).append((x, y))
+    bad = off_grid(centroid_offsets(points, placement.array_centroid()), grid_nm)
+    if bad:
+        raise PlacementError(f"recipe '{recipe.name}': centroid of {', '.join(bad)} is off the array centroid on the {grid_nm} nm grid")
+    return placement

@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------
+# test_netlister.py: subcircuits and the ratio bench by hand
+# ------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from arolay.netlister import NetlistError, leaf_subcircuit, subcircuit
+from arolay.placement import load_catalogue, place
+
+CATALOGUE = "designs/primitives/sky130A.toml"
+MODEL     = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+
+@pytest.fixture
+def pnp():
+    (recipe,) = load_catalogue(CATALOGUE, "sky130A")
+    return place(recipe, 6700)
+
+
+def test_one_line_per_slot(pnp):
+    lines = subcircuit(pnp).splitlines()
+    devices = [l for l in lines if l.startswith("X")]
+    assert lines[2] == ".subckt pnp_1x8 E1 E8 B C"
+    assert len(devices) == 25
+    assert not any(re.search(r"\bm\s*=", l) for l in lines)
+    assert sum(l.endswith(f"C B E8 {MODEL}") for l in devices) == 8
+    assert sum(l.endswith(f"C B E1 {MODEL}") for l in devices) == 1
+    assert sum(l.endswith(f"C C C {MODEL}") for l in devices) == 16
+
+
+def test_leaf_pins_in_model_order():
+    text = leaf_subcircuit("sky130A", "pnp_w3p40")
+    assert ".subckt pnp_w3p40 C B E" in text
+    assert f"XU C B E {MODEL}" in text
+
+
+def test_unknown_unit_refused(pnp):
+    pnp.recipe.unit = "pnp_w9"
+    with pytest.raises(NetlistError, match="no unit 'pnp_w9'"):
+        subcircuit(pnp)
+
+
+def test_ports_must_match_nets(pnp):
+    pnp.recipe.ports = ["E1", "E8", "C"]
+    with pytest.raises(NetlistError, match="differ from the nets"):
+        subcircuit(pnp)
+
+
+# ---------------------------------------------------------------- ratio bench
+# The schematic ratio must equal the unit counts exactly; a factor of two
+# or a swapped pair of emitters shows here before extraction.
+def test_ratio_bench_equals_unit_count(pnp, tmp_path):
+    assert shutil.which("ngspice"), "ngspice is missing"
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    assert library.exists(), f"{library} is missing"
+    bench = Path("benches/ratio.sp").read_text().splitlines()
+    deck = tmp_path / "ratio.sp"
+    deck.write_text("\n".join([bench[0], f".lib {library} tt", subcircuit(pnp)] + bench[1:]) + "\n")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    found = re.search(r"^current_ratio = (\S+)", run.stdout, re.M)
+    assert found, run.stdout + run.stderr
+    counts = pnp.counts()
+    hand = counts["B"] / counts["A"]
+    assert hand == 8
+    assert float(found.group(1)) == pytest.approx(hand, rel=1e-6)

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------
+# test_placement.py: recipes, patterns and centroids
+# ------------------------------------------------------------------
+
+from fractions import Fraction
+
+import pytest
+
+from arolay import kits
+from arolay.placement import (DUMMY, PlacementError, centroid_offsets, load_catalogue, off_grid,
+                              parse_ratio, place, recipe_from_dict)
+
+CATALOGUE = "designs/primitives/sky130A.toml"
+PITCH     = 6700
+
+
+def recipe(**changes):
+    entry = {
+        "name": "arr", "unit": "pnp_w3p40", "ratio": "A:B = 1:8", "pattern": "BBB/BAB/BBB",
+        "ports": ["E1", "E8", "B", "C"], "tie": "C",
+        "device": {"A": {"name": "Q1", "pins": {"c": "C", "b": "B", "e": "E1"}},
+                   "B": {"name": "Q8", "pins": {"c": "C", "b": "B", "e": "E8"}}},
+    }
+    entry.update(changes)
+    return recipe_from_dict("sky130A", entry)
+
+
+# ---------------------------------------------------------------- kits
+def test_kits_refuse_unknown_name():
+    with pytest.raises(kits.KitError, match="sky130A, ihp-sg13g2"):
+        kits.load("nokit")
+
+
+def test_sg13g2_not_built_yet():
+    with pytest.raises(kits.KitError, match="not built yet"):
+        kits.load("ihp-sg13g2")
+
+
+# ---------------------------------------------------------------- catalogue
+def test_catalogue_pnp_1x8():
+    (pnp,) = load_catalogue(CATALOGUE, "sky130A")
+    placed = place(pnp, PITCH)
+    assert placed.pattern_text() == "DDDDD/DBBBD/DBABD/DBBBD/DDDDD"
+    assert placed.counts() == {"D": 16, "B": 8, "A": 1}
+
+
+def test_catalogue_missing(tmp_path):
+    with pytest.raises(PlacementError, match="catalogue"):
+        load_catalogue(tmp_path / "none.toml", "sky130A")
+
+
+def test_catalogue_garbled(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text("kit = \"sky130A\"\n[[recipe]\nname = ")
+    with pytest.raises(PlacementError, match="catalogue"):
+        load_catalogue(path, "sky130A")
+
+
+def test_catalogue_other_kit(tmp_path):
+    path = tmp_path / "other.toml"
+    path.write_text("kit = \"nokit\"\n")
+    with pytest.raises(PlacementError, match="not 'sky130A'"):
+        load_catalogue(path, "sky130A")
+
+
+# ---------------------------------------------------------------- ratio
+def test_ratio_parsed():
+    assert parse_ratio("A:B = 1:8") == {"A": 1, "B": 8}
+
+
+@pytest.mark.parametrize("text", ["", "A:B = 1", "A:B 1:8", "A:A = 1:1", "A:B = 0:8", "D:B = 1:8"])
+def test_ratio_garbled(text):
+    with pytest.raises(PlacementError):
+        parse_ratio(text)
+
+
+# ---------------------------------------------------------------- refusals
+def test_ragged_rows_refused():
+    with pytest.raises(PlacementError, match="'arr'.*differ in length"):
+        place(recipe(pattern="BBB/BAB/BB"), PITCH)
+
+
+def test_unknown_label_refused():
+    with pytest.raises(PlacementError, match="'arr'.*unknown label 'C'"):
+        place(recipe(pattern="BBB/BAB/BCB"), PITCH)
+
+
+def test_counts_against_ratio():
+    with pytest.raises(PlacementError, match="'arr'.*1:7 do not match the ratio 1:8"):
+        place(recipe(pattern="BBB/BAB/BDB"), PITCH)
+
+
+def test_counts_scaled_ratio_accepted():
+    placed = place(recipe(ratio="A:B = 1:2", pattern="BAB/BAB/BAB"), PITCH)
+    assert placed.counts()["A"] == 3
+
+
+def test_centroid_off_refused():
+    with pytest.raises(PlacementError, match="'arr'.*centroid of A, B"):
+        place(recipe(pattern="ABBBBBBBB"), PITCH)
+
+
+def test_pitch_off_grid_refused():
+    with pytest.raises(PlacementError, match="5 nm grid"):
+        place(recipe(), PITCH + 2)
+
+
+# ---------------------------------------------------------------- generated patterns
+@pytest.mark.parametrize("ratio", ["A:B = 1:8", "A:B = 1:4", "A:B = 3:5", "A:B:C = 1:8:4", "A:B = 1:1"])
+def test_generated_common_centroid(ratio):
+    counts = parse_ratio(ratio)
+    devices = {label: {"name": f"M{label}", "pins": {"c": "C", "b": "B", "e": f"E{label}"}} for label in counts}
+    ports = [f"E{label}" for label in counts] + ["B", "C"]
+    placed = place(recipe(ratio=ratio, pattern="", device=devices, ports=ports), PITCH)
+    centre = placed.array_centroid()
+    for label in counts:
+        assert placed.centroid(label) == centre
+    edge = [lab for r, c, lab, _, _ in placed.slots()
+            if r in (0, placed.rows - 1) or c in (0, placed.cols - 1)]
+    assert set(edge) == {DUMMY}
+
+
+# ---------------------------------------------------------------- centroid limit
+def test_off_grid_limit():
+    centre = (Fraction(0), Fraction(0))
+    inside = centroid_offsets({"A": [(2, 0)]}, centre)
+    step = centroid_offsets({"A": [(5, 0)]}, centre)
+    assert off_grid(inside, 5) == []
+    assert off_grid(step, 5) == ["A"]
+
+
+def test_off_grid_worst_first_both_orders():
+    small, large = {"A": Fraction(5)}, {"B": Fraction(10)}
+    assert off_grid({**small, **large}, 5) == ["B", "A"]
+    assert off_grid({**large, **small}, 5) == ["B", "A"]
