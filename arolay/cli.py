@@ -48,10 +48,19 @@ def main(argv=None):
     cmd.add_argument("--kit", required=True)
     cmd.add_argument("--catalogue", default=None)
     cmd.add_argument("--out", default="build")
+    cmd = sub.add_parser("list", help="print the array names of a kit's primitive catalogue")
+    cmd.add_argument("--kit", required=True)
+    cmd.add_argument("--catalogue", default=None)
     args = parser.parse_args(argv)
 
     try:
         kits.load(args.kit)
+        if args.command == "list":
+            from arolay import placement
+            catalogue = args.catalogue or f"designs/primitives/{args.kit}.toml"
+            for recipe in placement.load_catalogue(catalogue, args.kit):
+                print(recipe.name)
+            return 0
         catalogue = args.catalogue or f"designs/primitives/{args.kit}.toml"
         build(args.kit, catalogue, args.out)
     except (ValueError, OSError) as error:

@@ -22,7 +22,7 @@ def _boxes(region):
     return sorted((b.left, b.bottom, b.right, b.top) for b in boxes)
 
 
-def write(layout, cell, pins, ports, kit, metals=("met1", "met2", "met3")):
+def write(layout, cell, pins, ports, kit, metals=("met1", "met2", "met3"), local=("li1",)):
     """Each pin on its own metal, OBS over every other piece of metal."""
     if not pins:
         raise ViewError(f"cell {cell.name} has no pins")
@@ -38,12 +38,12 @@ def write(layout, cell, pins, ports, kit, metals=("met1", "met2", "met3")):
     lines = ["VERSION 5.7 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
              f"MACRO {cell.name}",
              "  CLASS BLOCK ;",
-             f"  FOREIGN {cell.name} {um(box.left)} {um(box.bottom)} ;",
+             f"  FOREIGN {cell.name} ;",
              f"  ORIGIN {um(-box.left)} {um(-box.bottom)} ;",
              f"  SIZE {um(box.width())} BY {um(box.height())} ;"]
 
     # pins in port order
-    pin_regions = {m: db.Region() for m in metals}
+    pin_regions = {m: db.Region() for m in local + metals}
     by_name = {p["name"]: p for p in pins}
     for name in ports:
         pin = by_name[name]
@@ -63,7 +63,7 @@ def write(layout, cell, pins, ports, kit, metals=("met1", "met2", "met3")):
 
     # obstructions
     lines.append("  OBS")
-    for metal in metals:
+    for metal in local + metals:
         rest = _region(layout, cell, kit.LAYERS[metal]) - pin_regions[metal]
         if rest.is_empty():
             continue

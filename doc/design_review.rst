@@ -1,0 +1,248 @@
+=============
+Design review
+=============
+
+1 Findings of the design review
+===============================
+
+The design review of the architecture raised ten findings before any block
+was drawn, and the plan was changed for each of them. The failing case, the
+severity, the change and the test that must show it are listed below. A
+status of "not built" means that the test does not exist yet, and the step
+that adds it is named. Sections refer to the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - A single-stage OTA with a pfet_01v8_lvt input pair cannot lift its
+       output above its tail (about 0.72 V at ff and 100 C). The pfet_01v8
+       mirror gate needs 1.07 V at ff_hot_high. With a 5T OTA the VBE1 loop
+       left W above VBE1 by 67 mV (tt, 100 C) and by 296 mV (ff, 100 C,
+       1.98 V).
+     - blocker
+     - The sky130A OTAs have two stages with an output range of 0.50 V to
+       1.10 V, and each loop is compensated for the added pole (section
+       5.4).
+     - The tc bench at tt, at ff_hot_high and at ff with 100 C and 1.62 V
+       prints the output and the input difference of every OTA at 0, 50
+       and 100 C. Not built. It comes with a later step (the bandgap
+       benches).
+   * - R2
+     - Channel-length modulation makes the output mirror ratio k drift,
+       because M4's drain follows VBE1 (about -1.7 mV/K) while M7's stays
+       at VREF. The box TC from k alone is 50 to 55 ppm/C for pfet_01v8
+       4/1, 11.5 ppm/C for 8/4 and 152 ppm/C for sg13_lv_pmos 4/1. The
+       M5/M6 copy adds up to 21 ppm/C.
+     - blocker
+     - M4/M7, M5/M6 and the Q2 bias copy are cascoded (pfet_01v8_lvt
+       cascodes on sky130A). On SG13G2 M7 has a regulated drain. The TC
+       budget holds a mirror term (sections 5.1 and 5.6). Case S3 below
+       extends the regulated drain to M5 on SG13G2.
+     - The schematic tc bench runs once with M6 and M7 as ideal copies and
+       once with the real devices, and tc_ppm must agree to within 3 ppm/C
+       at every corner. Not built. It comes with a later step (the bandgap
+       schematic and benches).
+   * - R3
+     - The current budget carried I2 and its copy at 2.0 uA. In fact
+       I2 = abs(a2) VBE2 / ROUT = 3.4 uA, so M5 and M6 draw 6.8 uA and
+       sky130A needs 14.5 uA instead of 9.7 uA. Scaled the same way,
+       SG13G2 draws 26.8 to 29.6 uA at the cold end of the ff_hot_high
+       sweep, which is above the 25 uA limit.
+     - major
+     - Per-kit budget tables are computed from the IR1, I2 and M4
+       formulas. M5 runs at I2/N with R2' = N R2, SG13G2 uses
+       ROUT = 320 kOhm, and the budget is taken at the cold end of the
+       res-low corner (section 5.2).
+     - A pytest hand calculation of the supply current from the sizing
+       output, compared with idd_ua of the tc bench at ff_hot_high. Not
+       built. Step 2 adds the hand calculation, and the comparison with
+       idd_ua comes with a later step (the bandgap benches).
+   * - R4
+     - The start-up figure could not fail. Under uic the core gate line
+       starts at 0 V, which is the fully-on state, so a core without its
+       start-up device still started at tt, ss_cold_low and ff_hot_high.
+       The settle time came out negative for a healthy slow ramp (VREF in
+       band before the ramp ends) and 0 us for a dead circuit (VREF stays
+       at its final value of 0 V). The startup_removed fault would have
+       passed.
+     - major
+     - A third case starts from the zero-current state (gate line set to
+       VDD by .ic without uic and released at t = 0). settle_us is
+       max(0, last exit - ramp end), the window is 100 us, and the window
+       length is printed when the final VREF lies outside 384 to 416 mV.
+       A DC operating point with a nodeset shows whether the zero state
+       exists (section 6).
+     - The startup bench with and without the start-up device at all
+       three corners. Where the zero state does not exist, the fault is
+       listed as a miss. Not built. It comes with a later step (the
+       bandgap benches and the startup_removed fault).
+   * - R5
+     - SG13G2 has no TC margin without trim. A PTAT shift common to VBE1
+       and VBE2 reaches VREF with the gain a1 + a2 = VREF / VG0-hat
+       (0.41), and the npn13G2 saturation-current corner (x0.74, x1.26)
+       does not follow the rppd corner (±10%). This term alone gives
+       19.3 ppm/C at ss_cold_low, 11.8 ppm/C at ff_hot_high, and 38.5 and
+       31.0 ppm/C at the crossings of res bcs with hbt wcs and of res wcs
+       with hbt bcs. On sky130A the pnp saturation current follows the
+       resistor corner and the term is below 1 ppm/C.
+     - major
+     - A TC budget per kit (section 5.6). Both SG13G2 crossings are added
+       to the crossing runs. If they miss, RP gets a one-point PTAT trim
+       through the trim search of signoff, or the misses are listed with
+       this analysis. No limit or corner is eased.
+     - The schematic tc bench on SG13G2 at both crossings before layout,
+       recorded in doc/crossings.rst. Not built. It comes with a later
+       step (the crossing runs), and arolay:crossings:sg13g2 stays in the
+       pending list until then.
+   * - R6
+     - The tc1 of res_xhigh_po was taken as -1.47e-3/K. The model gives
+       -1.47e-3 - 5e-7 rs, which is -2.47e-3/K at 2000 Ohm/sq
+       (±1.5e-4/K at the res corners). VBE1/RB is then nearly flat by
+       itself, a flat Banba branch current cannot be made on sky130A, and
+       IPTAT has m of about 1.8.
+     - major
+     - On sky130A Q2 is biased by a copy of VBE2/R2' and the core has no
+       Banba resistors. The sizing fits m1 and m2 from the bias that is
+       really applied and solves
+       a1 = VREF (eta-hat - m2) / (VG0-hat (m1 - m2)), with the solution
+       for m1 = 1 and m2 = 0 printed beside it (sections 4 and 5.1).
+     - The sizing output lists the fitted m of every bias source, and the
+       tc bench runs at the three corners. Not built. Step 2 adds the fits
+       for both kits, and the tc bench comes with a later step (the
+       bandgap benches).
+   * - R7
+     - The mismatch allocation did not fit the area, and two gains were
+       wrong. The allocation needed about 35,600 um2 of devices. Sized by
+       the area section instead (1,750 squares of no stated width), R1 at
+       1.41 um width has 0.37% sigma, which is 6.5 mV at VREF through its
+       gain of 4.4 and so above the 4 mV limit. The core gain is 0.77 per
+       mV of OA1 offset rather than 0.1, the resistor terms sum to
+       1.13 mV rather than 0.9 mV, and the Q2 bias copy was left out.
+     - major
+     - Area is allocated in proportion to gain times kit coefficient
+       (about 18,000 um2 for 3 mV). Resistor widths are stated, the gains
+       are corrected and the design target is 3 mV (section 5.3). The area
+       stretch row gives way to the binding mismatch row.
+     - A DC sensitivity run (+1% on each resistor, +1 mV on each offset)
+       that confirms the gains, then a 40-sample schematic Monte Carlo
+       before layout. Not built. Step 2 recomputes the gains and the area
+       allocation from the sizing. The sensitivity run and the Monte Carlo
+       come with a later step (the bandgap schematic and Monte Carlo).
+   * - R8
+     - OA3 must slew the M5/M6 gate line (14 to 24 pF at the mismatch
+       allocation) with a tail of about 1 uA, and it has no bias until the
+       core starts. Pulling the line down by about 1.4 V at ss_cold_low
+       takes 23 to 39 us of the 50 us budget.
+     - minor
+     - M5 at I2/N makes the line smaller, the start-up slew current of
+       each OTA is sized for under 10 us, and the start-up time budget is
+       stated (section 5.7).
+     - The startup bench at ss_cold_low with the 1 us ramp on the
+       mismatch-sized schematic. Not built. It comes with a later step
+       (the bandgap benches).
+   * - R9
+     - Two planted faults could break the build instead of their check.
+       The placer refuses a 1:7 or 1:9 ratio around a centred Q1, and a
+       pattern edited without its recipe, so ptat_ratio would stop the
+       build. An active dummy in a resistor array passes LVS, because
+       series and parallel resistors are merged and values are not
+       compared.
+     - minor
+     - ptat_ratio changes the recipe and the pattern together to 1:4,
+       which the placer accepts. dummy_active is applied to the BJT array
+       or a MOS array (section 7).
+     - A signoff run with each fault reports its named check as failed,
+       not a build error. Partly covered. tests/test_placement.py checks
+       that pattern counts which do not match the ratio are refused (1:7
+       against 1:8) and that a generated 1:4 placement keeps both
+       centroids at the array centre. The ptat_ratio fault itself is not
+       built and comes with a later step (the bandgap faults). Step 3 adds
+       dummy_active.
+   * - R10
+     - The CI time table had no line for the fault runs or for the
+       KLayout LVS run.
+     - minor
+     - Both were added, for about 45 minutes in all on two cores, to be
+       checked against the first CI log (section 9).
+     - The first CI log of each configuration, with its times entered in
+       doc/ci.rst. Not built. No CI log has been recorded yet. The
+       primitive fault runs are timed once step 3 adds them, the KLayout
+       LVS run once step 4 adds it, and the bandgap fault runs with a
+       later step (the bandgap faults).
+
+2 Cases from a second reading of the plan
+=========================================
+
+Four more cases were found by reading the plan against the specification.
+They rest on arithmetic with the plan's own figures. None of them has been
+simulated, because the bandgap has not been drawn yet. Each rule below is
+part of the bandgap design description, and each case keeps its row in the
+pending list until its bench passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 33 22
+
+   * - No.
+     - Failing case
+     - Rule adopted
+     - Status
+   * - S1
+     - On SG13G2 the start-up can let go while Q1 and Q8 are both still
+       off. IB also flows in RB (about 620 kOhm), and below about 0.48 V
+       neither transistor conducts. Both OA1 inputs then sit at IB x RB and
+       only the offset of OA1 steers the loop. An adverse offset of 1 mV
+       pulls the current down to about 0.77 uA, which is 36% of 2.15 uA. A
+       start-up released by a copy of the total core current at 20% lets
+       go, and the core hangs with no PTAT current. The startup bench has
+       no mismatch, so it cannot see this.
+     - On SG13G2 the start-up is released only once Q1 and Q8 conduct,
+       never on the total core current. The startup bench adds runs with
+       the OA1 offset at +3 sigma and at -3 sigma.
+     - Not built, because the bandgap is not drawn. Pending row
+       bandgap_sg13g2:startup:oa1_offset_3sigma.
+   * - S2
+     - On sky130A the VBE2 loop can stay dead after the core has released
+       the shared start-up. Q2 is biased by a copy of M5, so the VBE2 loop
+       has its own zero-current state (M5 off, V = VBE2 = 0). An adverse
+       OA3 offset of 0.5 mV (one sigma) makes that state stable. The core
+       can start first, because M5 and M6 hang on a gate line of 14 to
+       24 pF. The start-up then lets go, I2 stays at zero and VREF rises to
+       about 0.9 V. The uic ramps start with the PMOS gates at 0 V, which
+       turns the mirrors on, so the bench misses the case.
+     - The VBE2 loop gets a start-up path of its own, released by its own
+       M5 current. The startup bench adds a case with the core running,
+       the gate of M5 at VDD and the OA3 offset at +3 sigma and at
+       -3 sigma.
+     - Not built. Pending row bandgap_sky130:startup:vbe2_loop_zero_state.
+   * - S3
+     - SG13G2 has no room for a plain cascode on M5/M6. The drain of M5
+       sits at VBE2 and that of M6 at VBE1, and their difference
+       VT ln(density ratio) grows from about 65 mV at 0 C to 100 mV at
+       100 C. Scaled from the 50 to 150 ppm/C that M4/M7 showed at 110 mV,
+       M5/M6 drift by 16 to 48 ppm/C. Through a gain of 2.1 to VREF this
+       is 33 to 100 ppm/C, against a budget share of 2 ppm/C and a total
+       limit of 25 ppm/C.
+     - On SG13G2 the drain of M5 is held at V(W) by a second regulated
+       common-gate device that feeds node V. Its amplifier is counted in
+       the current budget, and its loop is measured by the loop bench.
+     - Not built. Pending row bandgap_sg13g2:tc:m5_m6_drain_regulation.
+   * - S4
+     - The regulated-drain loop on SG13G2 has no probe, so its phase
+       margin is never measured. The loop bench finds loops by their probe
+       resistors and would print three figures. A fourth loop with 30 deg
+       of margin would go unseen.
+     - Every regulated-drain amplifier is counted as a loop and has a
+       probe resistor at its output. The expected loop count of each kit
+       is written in the kit table of the loop bench, and the bench fails
+       unless it prints exactly that many figures. On SG13G2 the count
+       holds the OTA loops and every regulated-drain amplifier.
+     - Not built. Pending row
+       bandgap_sg13g2:phase_margin:regulated_drain_loops.
