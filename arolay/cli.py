@@ -55,14 +55,13 @@ def main(argv=None):
 
     try:
         kits.load(args.kit)
+        catalogue = args.catalogue or f"designs/primitives/{args.kit}.toml"
         if args.command == "list":
             from arolay import placement
-            catalogue = args.catalogue or f"designs/primitives/{args.kit}.toml"
             for recipe in placement.load_catalogue(catalogue, args.kit):
                 print(recipe.name)
-            return 0
-        catalogue = args.catalogue or f"designs/primitives/{args.kit}.toml"
-        build(args.kit, catalogue, args.out)
+        else:
+            build(args.kit, catalogue, args.out)
     except (ValueError, OSError) as error:
         print(f"arolay: {error}", file=sys.stderr)
         return 2

@@ -13,6 +13,7 @@ import klayout.db as db
 
 from arolay import kits, leaves
 from arolay.leaves import sky130_pnp as unit_geometry
+from arolay.leaves.sky130_pnp import box, cut
 from arolay.placement import DUMMY
 
 
@@ -31,13 +32,8 @@ COLUMN_GAP      = 700           # guard ring to first column, column to column
 PIN_LEN         = 600
 
 
-def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
 def via_row(x1, x2, y, size, space):
-    return [db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-            for x in unit_geometry.array_1d(x1, x2, size, space)]
+    return [cut(x, y, size) for x in unit_geometry.array_1d(x1, x2, size, space)]
 
 
 def rect_ring_cuts(inner, width, size, space, corner):
@@ -46,10 +42,10 @@ def rect_ring_cuts(inner, width, size, space, corner):
     shapes = []
     for x in unit_geometry.array_1d(x0 + corner, x1 - corner, size, space):
         for y in (y0 - width // 2, y1 + width // 2):
-            shapes.append(box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+            shapes.append(cut(x, y, size))
     for y in unit_geometry.array_1d(y0 + corner, y1 - corner, size, space):
         for x in (x0 - width // 2, x1 + width // 2):
-            shapes.append(box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+            shapes.append(cut(x, y, size))
     return shapes
 
 
@@ -168,7 +164,6 @@ def tile(placement, ring=True):
     base_mid = (module.BASE_IN + module.BASE_OUT) // 2
     left_nets = [net for net in emitters if net in rows_of]
     columns = [net for net in left_nets if len(rows_of[net]) > 1]
-    singles = [net for net in left_nets if len(rows_of[net]) == 1]
     column_x = {}
     edge = outer_left
     for net in columns:
@@ -178,7 +173,7 @@ def tile(placement, ring=True):
     left_end = edge - COLUMN_GAP - PIN_LEN
     right_column = (outer_right + COLUMN_GAP, outer_right + COLUMN_GAP + COLUMN_W)
 
-    def strap(net, y, half_w, start, stop):
+    def strap(y, half_w, start, stop):
         top.shapes(L["met2"]).insert(box(start, y - half_w, stop, y + half_w))
 
     def column(net, xs, ys, half_w):
@@ -186,9 +181,7 @@ def tile(placement, ring=True):
         low, high = min(ys) - half_w, max(ys) + half_w
         top.shapes(L["met3"]).insert(box(xa, low, xb, high))
         for y in ys:
-            xc = (xa + xb) // 2
-            top.shapes(L["via2"]).insert(box(xc - unit_geometry.VIA2 // 2, y - unit_geometry.VIA2 // 2,
-                                             xc + unit_geometry.VIA2 // 2, y + unit_geometry.VIA2 // 2))
+            top.shapes(L["via2"]).insert(cut((xa + xb) // 2, y, unit_geometry.VIA2))
         pins.append({"name": net, "layer": "met3",
                      "box": tuple(v / 1000 for v in (xa, high - PIN_LEN, xb, high))})
 
@@ -198,7 +191,7 @@ def tile(placement, ring=True):
         half_w = EMITTER_TRACK_W // 2
         start = column_x[net][0] if net in column_x else left_end
         for y in ys:
-            strap(net, y, half_w, start, (placement.cols - 1) * pitch + unit_geometry.EMITTER_M1)
+            strap(y, half_w, start, (placement.cols - 1) * pitch + unit_geometry.EMITTER_M1)
         if net in column_x:
             column(net, column_x[net], ys, half_w)
         else:
@@ -208,7 +201,7 @@ def tile(placement, ring=True):
 
     ys = [y + base_mid for y in rows_of[base].values()]
     for y in ys:
-        strap(base, y, base_half, -module.EMITTER_M1, right_column[1])
+        strap(y, base_half, -module.EMITTER_M1, right_column[1])
     if len(ys) > 1:
         column(base, right_column, ys, base_half)
     else:

@@ -35,6 +35,11 @@ def box(x1, y1, x2, y2):
     return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
+def cut(x, y, size):
+    """A square cut of one size centred on (x, y)."""
+    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
 def ring(inner, outer):
     """Closed square ring between two half widths, as one polygon."""
     region = db.Region(box(-outer, -outer, outer, outer)) - db.Region(box(-inner, -inner, inner, inner))
@@ -54,11 +59,7 @@ def array_1d(lo, hi, size, space):
 
 
 def cut_grid(x1, y1, x2, y2, size, space):
-    shapes = []
-    for x in array_1d(x1, x2, size, space):
-        for y in array_1d(y1, y2, size, space):
-            shapes.append(db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
-    return shapes
+    return [cut(x, y, size) for x in array_1d(x1, x2, size, space) for y in array_1d(y1, y2, size, space)]
 
 
 def ring_cuts(inner, outer, size, space, corner):
@@ -68,7 +69,7 @@ def ring_cuts(inner, outer, size, space, corner):
     along = array_1d(-inner + corner, inner - corner, size, space)
     for t in along:
         for x, y in ((t, mid), (t, -mid), (mid, t), (-mid, t)):
-            shapes.append(db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+            shapes.append(cut(x, y, size))
     return shapes
 
 
