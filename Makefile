@@ -2,18 +2,28 @@
 # Makefile: views, sign-off and tests
 # ------------------------------------------------------------------
 
-PYTHON  ?= python3
-KIT     := sky130A
-BUILD   := build/$(KIT)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ARRAYS   = $(shell $(PYTHON) -m arolay list --kit $(KIT))
+BASE_PYTHON ?= python3
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+KIT         := sky130A
+BUILD       := build/$(KIT)
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ARRAYS       = $(shell $(PYTHON) -m arolay list --kit $(KIT))
 
-.PHONY: all views signoff test check-rings ratio views-commit clean
+.PHONY: all views signoff test check-rings views-commit clean
 
 all: views signoff
 
+# ---------------------------------------------------------------- environment
+# Remade whenever pyproject.toml is newer than the last install.
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
 # ---------------------------------------------------------------- views
-views:
+views: $(VENV)/installed
 	$(PYTHON) -m arolay build --kit $(KIT) --out build
 
 # Refresh the committed LEF and symbols after a deliberate change.
@@ -31,7 +41,7 @@ signoff: views
 	exit $$status
 
 # ---------------------------------------------------------------- own checks
-check-rings:
+check-rings: views
 	@test -n "$(ARRAYS)" || { echo "check-rings: no arrays in the $(KIT) catalogue"; exit 2; }
 	@status=0; \
 	for array in $(ARRAYS); do \
@@ -39,13 +49,8 @@ check-rings:
 	done; \
 	exit $$status
 
-# Extracted 1:8 ratio at every corner, while signoff refuses the ratio bench.
-ratio: views
-	signoff extract signoff/prims_sky130.toml pnp_1x8
-	$(PYTHON) -m arolay.checks.ratio signoff/prims_sky130.limits.toml build/extracted/pnp_1x8.spice
-
 # ---------------------------------------------------------------- tests
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -3,42 +3,77 @@
 # ------------------------------------------------------------------
 
 import argparse
+import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 from arolay import kits
 
 
-def build(kit_name, catalogue, out):
+class BuildError(ValueError):
+    pass
+
+
+def views_of(kit_name, catalogue):
+    """Every view of the catalogue in memory, as (view, file name, content); nothing is written."""
     from arolay import leaves, netlister, placement, tiler
     from arolay.views import lef, symbol
 
     kit = kits.load(kit_name)
     recipes = placement.load_catalogue(catalogue, kit_name)
-    root = Path(out) / kit_name
-    for view in ("gds", "spice", "lef", "sym"):
-        (root / view).mkdir(parents=True, exist_ok=True)
+    views = []
 
     # leaves alone
-    units = sorted({recipe.unit for recipe in recipes})
-    for unit in units:
+    for unit in sorted({recipe.unit for recipe in recipes}):
         layout, cell, pins = leaves.alone(kit, unit)
         ports = [p.upper() for p in kit.UNITS[unit]["pins"]]
-        layout.write(str(root / "gds" / f"{unit}.gds"))
-        (root / "spice" / f"{unit}.spice").write_text(netlister.leaf_subcircuit(kit_name, unit))
-        (root / "lef" / f"{unit}.lef").write_text(lef.write(layout, cell, pins, ports, kit))
-        (root / "sym" / f"{unit}.sym").write_text(symbol.write(unit, ports))
-        print(f"built {kit_name} {unit}")
+        views += [("gds", f"{unit}.gds", layout),
+                  ("spice", f"{unit}.spice", netlister.leaf_subcircuit(kit_name, unit)),
+                  ("lef", f"{unit}.lef", lef.write(layout, cell, pins, ports, kit)),
+                  ("sym", f"{unit}.sym", symbol.write(unit, ports))]
 
     # arrays
     for recipe in recipes:
-        placed = placement.place(recipe, leaves.pitch_nm(kit, recipe.unit))
-        layout, cell, pins = tiler.tile(placed)
-        layout.write(str(root / "gds" / f"{recipe.name}.gds"))
-        (root / "spice" / f"{recipe.name}.spice").write_text(netlister.subcircuit(placed, catalogue))
-        (root / "lef" / f"{recipe.name}.lef").write_text(lef.write(layout, cell, pins, recipe.ports, kit))
-        (root / "sym" / f"{recipe.name}.sym").write_text(symbol.write(recipe.name, recipe.ports))
-        print(f"built {kit_name} {recipe.name} {placed.rows}x{placed.cols} {placed.pattern_text()}")
+        try:
+            placed = placement.place(recipe, leaves.pitch_nm(kit, recipe.unit))
+            layout, cell, pins = tiler.tile(placed)
+        except ValueError as error:
+            raise BuildError(f"catalogue {catalogue}: {error}") from None
+        views += [("gds", f"{recipe.name}.gds", layout),
+                  ("spice", f"{recipe.name}.spice", netlister.subcircuit(placed, catalogue)),
+                  ("lef", f"{recipe.name}.lef", lef.write(layout, cell, pins, recipe.ports, kit)),
+                  ("sym", f"{recipe.name}.sym", symbol.write(recipe.name, recipe.ports))]
+        print(f"placed {kit_name} {recipe.name} {placed.rows}x{placed.cols} {placed.pattern_text()}")
+    return views
+
+
+def write_views(views, root):
+    """Write into a staging folder beside the views, then move each file into place."""
+    root.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=root))
+    try:
+        for view, name, content in views:
+            (staging / view).mkdir(exist_ok=True)
+            path = staging / view / name
+            if isinstance(content, str):
+                path.write_text(content)
+            else:
+                try:
+                    content.write(str(path))
+                except RuntimeError as error:
+                    raise BuildError(f"cannot write {path}: {error}") from None
+        for view, name, _ in views:
+            (root / view).mkdir(exist_ok=True)
+            os.replace(staging / view / name, root / view / name)
+            print(f"wrote {root / view / name}")
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+
+
+def build(kit_name, catalogue, out):
+    write_views(views_of(kit_name, catalogue), Path(out) / kit_name)
 
 
 def main(argv=None):

@@ -4,9 +4,8 @@
 
 import re
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from fractions import Fraction
-from math import gcd
 
 from arolay import kits
 
@@ -18,6 +17,16 @@ class PlacementError(ValueError):
 
 
 # ---------------------------------------------------------------- recipe
+# Values the tiler draws today; anything else is refused by name.
+GUARD_RINGS = ("ptap",)
+STRAPS      = ("rows",)
+
+REQUIRED = ("name", "unit", "ratio", "device", "ports", "tie")
+OPTIONAL = ("pattern", "dummy_ring", "guard_ring", "straps")
+CATALOGUE_KEYS = ("kit", "recipe")
+DEVICE_KEYS    = ("name", "pins")
+
+
 @dataclass
 class Device:
     label: str
@@ -38,17 +47,17 @@ class Recipe:
     dummy_ring: int = 1
     guard_ring: str = "ptap"
     straps:     str = "rows"
-    pitch_um:   float = 0.0
-    extra:      dict = field(default_factory=dict)
 
 
 def parse_ratio(text):
     """'A:B = 1:8' gives {'A': 1, 'B': 8}."""
-    match = re.fullmatch(r"\s*([A-CE-Z](?:\s*:\s*[A-CE-Z])*)\s*=\s*(\d+(?:\s*:\s*\d+)*)\s*", text or "")
+    match = re.fullmatch(r"\s*([A-Z](?:\s*:\s*[A-Z])*)\s*=\s*(\d+(?:\s*:\s*\d+)*)\s*", text or "")
     if not match:
         raise PlacementError(f"ratio '{text}' is not of the form 'A:B = 1:8'")
     labels = [s.strip() for s in match.group(1).split(":")]
     counts = [int(s) for s in match.group(2).split(":")]
+    if DUMMY in labels:
+        raise PlacementError(f"ratio '{text}' names {DUMMY}, which is the dummy label; dummies take no part in the ratio")
     if len(labels) != len(counts):
         raise PlacementError(f"ratio '{text}' names {len(labels)} labels and {len(counts)} counts")
     if len(set(labels)) != len(labels):
@@ -58,26 +67,74 @@ def parse_ratio(text):
     return dict(zip(labels, counts))
 
 
+def refuse_unknown(where, entry, known):
+    for key in entry:
+        if key not in known:
+            raise PlacementError(f"{where}: unknown key '{key}'; the keys are {', '.join(known)}")
+
+
+def text_value(name, key, value):
+    if not isinstance(value, str) or not value.strip():
+        raise PlacementError(f"recipe '{name}': {key} must be a non-empty string, not {value!r}")
+    return value
+
+
+def choice(name, key, value, accepted):
+    if value not in accepted:
+        raise PlacementError(f"recipe '{name}': {key} = {value!r} is not drawn; accepted: {', '.join(accepted)}")
+    return value
+
+
 def recipe_from_dict(kit, entry):
-    for key in ("name", "unit", "ratio", "device", "ports", "tie"):
+    if not isinstance(entry, dict):
+        raise PlacementError(f"recipe {entry!r} is not a table")
+    name = entry.get("name", "?")
+    where = f"recipe '{name}'"
+    refuse_unknown(where, entry, REQUIRED + OPTIONAL)
+    for key in REQUIRED:
         if key not in entry:
-            raise PlacementError(f"recipe '{entry.get('name', '?')}' has no '{key}'")
-    name = entry["name"]
-    ratio = parse_ratio(entry["ratio"])
+            raise PlacementError(f"{where} has no '{key}'")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise PlacementError(f"recipe name {name!r} is not a cell name (letters, digits, underscore)")
+
+    units = kits.load(kit).UNITS
+    unit = choice(name, "unit", entry["unit"], tuple(units))
+    try:
+        ratio = parse_ratio(entry["ratio"])
+    except PlacementError as error:
+        raise PlacementError(f"{where}: {error}") from None
+
+    # devices
+    if not isinstance(entry["device"], dict):
+        raise PlacementError(f"{where}: device must be a table of labels")
     devices = {}
     for label, body in entry["device"].items():
-        devices[label] = Device(label, body["name"], dict(body["pins"]))
+        if not isinstance(body, dict):
+            raise PlacementError(f"{where}: device {label} must be a table")
+        refuse_unknown(f"{where}, device {label}", body, DEVICE_KEYS)
+        if set(body) != set(DEVICE_KEYS) or not isinstance(body["pins"], dict):
+            raise PlacementError(f"{where}: device {label} needs a name and a table of pins")
+        devices[label] = Device(label, text_value(name, f"device {label} name", body["name"]), dict(body["pins"]))
     if set(devices) != set(ratio):
-        raise PlacementError(f"recipe '{name}': devices {sorted(devices)} differ from ratio labels {sorted(ratio)}")
-    known = {"name", "unit", "ratio", "device", "ports", "tie", "pattern",
-             "dummy_ring", "guard_ring", "straps", "pitch_um"}
+        raise PlacementError(f"{where}: devices {sorted(devices)} differ from ratio labels {sorted(ratio)}")
+
+    # ports and options
+    ports = entry["ports"]
+    if not isinstance(ports, list) or not ports or not all(isinstance(p, str) and p for p in ports):
+        raise PlacementError(f"{where}: ports must be a list of net names")
+    pattern = entry.get("pattern", "")
+    if not isinstance(pattern, str):
+        raise PlacementError(f"{where}: pattern must be a string of rows, not {pattern!r}")
+    ring = entry.get("dummy_ring", 1)
+    if isinstance(ring, bool) or not isinstance(ring, int) or ring < 1:
+        raise PlacementError(f"{where}: dummy_ring = {ring!r} is not drawn; accepted: a whole number of 1 or more")
     return Recipe(
-        name=name, kit=kit, unit=entry["unit"], ratio=ratio, devices=devices,
-        ports=list(entry["ports"]), tie=entry["tie"],
-        pattern=entry.get("pattern", ""), dummy_ring=int(entry.get("dummy_ring", 1)),
-        guard_ring=entry.get("guard_ring", "ptap"), straps=entry.get("straps", "rows"),
-        pitch_um=float(entry.get("pitch_um", 0.0)),
-        extra={k: v for k, v in entry.items() if k not in known},
+        name=name, kit=kit, unit=unit, ratio=ratio, devices=devices, ports=list(ports),
+        tie=text_value(name, "tie", entry["tie"]),
+        pattern=pattern,
+        dummy_ring=ring,
+        guard_ring=choice(name, "guard_ring", entry.get("guard_ring", GUARD_RINGS[0]), GUARD_RINGS),
+        straps=choice(name, "straps", entry.get("straps", STRAPS[0]), STRAPS),
     )
 
 
@@ -86,11 +143,25 @@ def load_catalogue(path, kit):
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise PlacementError(f"catalogue {path}: {error}") from error
+    if not data:
+        raise PlacementError(f"catalogue {path} is empty")
+    refuse_unknown(f"catalogue {path}", data, CATALOGUE_KEYS)
     if data.get("kit") != kit:
         raise PlacementError(f"catalogue {path} is for kit '{data.get('kit')}', not '{kit}'")
-    return [recipe_from_dict(kit, entry) for entry in data.get("recipe", [])]
+    entries = data.get("recipe", [])
+    if not isinstance(entries, list) or not entries:
+        raise PlacementError(f"catalogue {path} holds no [[recipe]]")
+    try:
+        recipes = [recipe_from_dict(kit, entry) for entry in entries]
+    except PlacementError as error:
+        raise PlacementError(f"catalogue {path}: {error}") from None
+    names = [recipe.name for recipe in recipes]
+    for recipe_name in names:
+        if names.count(recipe_name) > 1:
+            raise PlacementError(f"catalogue {path}: recipe '{recipe_name}' is given twice")
+    return recipes
 
 
 # ---------------------------------------------------------------- patterns
@@ -210,11 +281,9 @@ def off_grid(offsets, grid_nm):
     return [label for off, label in sorted(bad, key=lambda t: (-t[0], t[1]))]
 
 
-def place(recipe, pitch_nm=None):
+def place(recipe, pitch_nm):
     kit = kits.load(recipe.kit)
     grid_nm = kit.GRID_NM
-    if pitch_nm is None:
-        pitch_nm = round(recipe.pitch_um * 1000)
     if pitch_nm <= 0 or pitch_nm % grid_nm:
         raise PlacementError(f"recipe '{recipe.name}': pitch {pitch_nm} nm is not a positive multiple of the {grid_nm} nm grid")
 

@@ -96,7 +96,7 @@ def wrapper_dummy(layout, L, name, body):
     return cell
 
 
-def guard_ring(layout, L, name, inner):
+def ptap_ring(layout, L, name, inner):
     cell = layout.create_cell(name)
     g = unit_geometry
     width = GUARD_W
@@ -111,14 +111,21 @@ def guard_ring(layout, L, name, inner):
     return cell
 
 
+# guard ring and strap styles by their recipe names
+GUARD_RINGS = {"ptap": ptap_ring}
+STRAPS      = ("rows",)
+
+
 # ---------------------------------------------------------------- array
-def tile(placement, ring=True):
+def tile(placement):
     """Draw the placement; returns (layout, top cell, pins in um)."""
     recipe = placement.recipe
     kit = kits.load(recipe.kit)
     module = leaves.drawer(kit, recipe.unit)
     if module is not unit_geometry:
         raise TileError(f"recipe '{recipe.name}': the tiler draws only the {unit_geometry.__name__} unit")
+    if recipe.guard_ring not in GUARD_RINGS or recipe.straps not in STRAPS:
+        raise TileError(f"recipe '{recipe.name}': guard ring '{recipe.guard_ring}' with '{recipe.straps}' straps is not drawn")
     pitch = placement.pitch_nm
     if pitch != module.PITCH:
         raise TileError(f"recipe '{recipe.name}': pitch {pitch} nm differs from the unit's {module.PITCH} nm")
@@ -153,9 +160,8 @@ def tile(placement, ring=True):
     x0, y0 = -half, -half
     x1 = (placement.cols - 1) * pitch + half
     y1 = (placement.rows - 1) * pitch + half
-    if ring:
-        top.insert(db.CellInstArray(guard_ring(layout, L, f"{recipe.name}_ring", (x0, y0, x1, y1)).cell_index(),
-                                    db.Trans()))
+    ring = GUARD_RINGS[recipe.guard_ring](layout, L, f"{recipe.name}_ring", (x0, y0, x1, y1))
+    top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
     outer_left, outer_right = x0 - GUARD_W, x1 + GUARD_W
 
     # met2 straps and met3 columns
@@ -209,8 +215,8 @@ def tile(placement, ring=True):
         pins.append({"name": base, "layer": "met2",
                      "box": tuple(v / 1000 for v in (right_column[1] - PIN_LEN, y - base_half, right_column[1], y + base_half))})
 
-    # collector pin on the guard ring, or on the top row of rings
-    tie_y = (y1, y1 + GUARD_W) if ring else (y1 - (module.COLL_OUT - module.COLL_IN), y1)
+    # collector pin on the guard ring
+    tie_y = (y1, y1 + GUARD_W)
     cx = (x0 + x1) // 2
     pins.append({"name": recipe.tie, "layer": "met1",
                  "box": tuple(v / 1000 for v in (cx - 1000, tie_y[0], cx + 1000, tie_y[1]))})

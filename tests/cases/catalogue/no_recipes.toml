@@ -1,0 +1,3 @@
+# no_recipes.toml: a kit and no recipe
+
+kit = "sky130A"

@@ -6,12 +6,12 @@ The first block built from the library is a low-voltage curvature-corrected band
 
 ## 1 Cells
 
-The cells below are built by `make all` and signed off in `prims_sky130`. The figures come from `signoff run signoff/prims_sky130.toml` and `make ratio` on a clean clone at commit 7218f02.
+The cells below are built by `make all` and signed off in `prims_sky130`. The figures come from `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS) on a clean clone at commit COMMIT.
 
 | Cell | Kit | Content | Size (um) | Area (um2) | Wiring (fF) | Sign-off |
 |---|---|---|---|---|---|---|
 | `pnp_w3p40` | sky130A | one pnp_05v5 W3p40L3p40, emitter, base and collector rings on met1 | 7.42 x 7.42 | 55.06 | 3.40 | DRC, LVS, PEX, LEF pass |
-| `pnp_1x8` | sky130A | Q1 (1 unit) at the centre, Q8 (8 units) around it, one ring of 16 dummies, closed p+ guard ring | 42.00 x 38.35 | 1610.7 | 59.32 | DRC, LVS, PEX, LEF pass; `pnp_ratio` open (section 3) |
+| `pnp_1x8` | sky130A | Q1 (1 unit) at the centre, Q8 (8 units) around it, one ring of 16 dummies, closed p+ guard ring | 42.00 x 38.35 | 1610.7 | 59.32 | DRC, LVS, PEX, LEF and `pnp_ratio` pass |
 
 The ports of `pnp_1x8` are listed below.
 
@@ -22,43 +22,71 @@ The ports of `pnp_1x8` are listed below.
 | `B` | met3 | bases of Q1 and Q8 |
 | `C` | met1 | collectors, dummies and guard ring (substrate) |
 
-The emitter-current ratio of Q8 over Q1 at equal VEB (0.65 V) on the extracted netlist is given below. The limit is 7.92 to 8.08, and the hand value from the unit counts is exactly 8.
+The emitter-current ratio of Q8 over Q1 at equal VEB (0.65 V) is measured by `benches/ratio.sp` on the extracted netlist at every corner of the locked limits. The table gives the spec table of the run above (`build/signoff/prims_sky130/spec/table.md` and `values.csv`), with the emitter current of Q1 that the bench prints in each corner's log. The limit is 7.92 to 8.08, and the hand value from the unit counts is exactly 8 (8 units over 1).
 
 | Corner | current_ratio | IE of Q1 (uA) |
 |---|---|---|
-| tt, 50 C | 8.000 | 1.698 |
-| ss_cold_low, 0 C, res high | 8.000 | 0.02886 |
-| ff_hot_high, 100 C, res low | 8.000 | 36.63 |
+| tt, 50 C | 8 | 1.698 |
+| ss_cold_low, 0 C, res high | 8 | 0.02886 |
+| ff_hot_high, 100 C, res low | 8 | 36.63 |
 
-The IE column of `make ratio` equals `signoff sim signoff/prims_sky130.toml ratio --corner C` at all three corners to four digits, which shows that the corner models and the resistor corner (the pnp saturation current follows it) are applied alike in both.
+The extraction holds no wire resistance, and the bench is an operating point with both emitters driven from one source. The figure therefore shows a miscounted or miswired unit, not a gradient or an emitter-resistance error across the array.
 
 ## 2 Set-up
 
-Two commands do all the work on a fresh machine:
+Two commands do all the work on a fresh clone:
 
-    make all     # builds every view into build/, then signoff run on every configuration
-    make test    # pytest
+    make all     # makes .venv, builds every view into build/, then signoff run on every configuration
+    make test    # makes .venv, then pytest
 
-`.ci/run` installs what they need, runs both, then `make check-rings` and `make ratio`, and prints `signoff/pending`. On this machine `make all` took 7.8 s of wall time on a clean clone at commit 7218f02, and the whole `.ci/run` took 45 s with an empty HOME.
+Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all` and `make check-rings`, and prints `signoff/pending`. On this machine the whole `.ci/run` took TIME on a clean clone at commit COMMIT with an empty HOME.
 
 The packages come from these places:
 
 | Package | Source |
 |---|---|
-| numpy, scipy, klayout (Python module), pytest | PyPI, into `.venv` |
-| make | Debian packages (apt) |
+| klayout (Python module), pytest | PyPI, into `.venv` |
+| make, python3-venv, util-linux, mount | Debian packages (apt) |
 | `signoff`, ngspice 45, Magic, Netgen, KLayout | installed on the machine, not by the project |
 | sky130A and ihp-sg13g2 | `$PDK_ROOT` on the machine |
 
 The project needs the `signoff` command. It is the project's sign-off, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-## 3 Open items
+## 3 Command line
+
+The library is run as `python -m arolay` (or `arolay` inside `.venv`). The kit is one of `sky130A` and `ihp-sg13g2`; any other name is refused with a message that lists both. SG13G2 is not built yet, so `ihp-sg13g2` is refused as well, with a message that says so.
+
+| Command | Does |
+|---|---|
+| `arolay build --kit KIT [--catalogue FILE] [--out DIR]` | builds GDS, SPICE, LEF and symbol of every unit and array into `DIR/KIT/{gds,spice,lef,sym}/` (default `build`) |
+| `arolay list --kit KIT [--catalogue FILE]` | prints the array names of the catalogue |
+
+The catalogue defaults to `designs/primitives/KIT.toml`. Every recipe is read, placed, tiled and netlisted in memory before the first file is written, and the files are written into a staging folder and then moved into place. A refused catalogue leaves the output folder as it was. Every refusal is one line on standard error and exit code 2.
+
+## 4 Recipes
+
+A catalogue holds `kit` and one `[[recipe]]` table for each array. Any other key, in the catalogue, a recipe or a device, is refused with the recipe's name and the keys accepted. The keys of a recipe are listed below.
+
+| Key | Meaning | Values accepted | Default |
+|---|---|---|---|
+| `name` | cell name of the array | letters, digits and underscore, unique in the catalogue | required |
+| `unit` | unit leaf of every slot | `pnp_w3p40` (sky130A) | required |
+| `ratio` | device labels and their proportion | `"A:B = 1:8"`, labels A to Z except D | required |
+| `device.<label>` | each label's device name and its pin-to-net table | `name`, `pins` (the unit's pins c, b, e) | required |
+| `ports` | subcircuit and LEF pins, in order | every net of the devices and the tie net | required |
+| `tie` | net of the dummies and the guard ring | a net name | required |
+| `pattern` | slot labels of the core | rows as below; empty for a generated common-centroid core | generated |
+| `dummy_ring` | rings of dummies around the core | a whole number of 1 or more | 1 |
+| `guard_ring` | guard ring around the dummies | `ptap` | `ptap` |
+| `straps` | strap style | `rows` (met2 along each row, met3 columns outside the ring) | `rows` |
+
+A pattern is written row by row, top row first, with `/` between rows (`BBB/BAB/BBB`). Every row has the same length, and `D` marks a dummy. The ratio is a proportion, so a pattern may hold any whole multiple of it (`A:B = 1:2` accepts 3 A and 6 B). The placer refuses a pattern whose counts miss the ratio, an unknown label, and a device whose unit centroid misses the array centroid by half the 5 nm grid or more.
+
+## 5 Open items
 
 Every figure not met and every cell, row and fault of the specification not built yet stands in `signoff/pending`, which CI prints. No release is cut while it holds a row.
 
-The `pnp_ratio` row of `prims_sky130` is open on a tool row. signoff refuses the ratio bench because the deck never uses `{vdd}`, and asks for the reason in the row, which sits in the locked limits file. The 1:8 array has no supply. `make ratio` stands in: it extracts `pnp_1x8` with `signoff extract`, runs `benches/ratio.sp` on it at each corner of the locked limits file, and fails outside 7.92 to 8.08.
-
-## 4 Own checks
+## 6 Own checks
 
 These checks are product code with their own tests in `tests/`. Each exits 0 on a pass, 1 on a fail and 2 where it cannot judge.
 
@@ -67,9 +95,8 @@ These checks are product code with their own tests in `tests/`. Each exits 0 on 
 | `python3 -m arolay.checks.centroid GDS TOP` | every device's unit centroid lies on the array centroid to half the 5 nm grid |
 | `python3 -m arolay.checks.edge_dummies GDS TOP` | every slot on the outer edge of the array is a dummy |
 | `python3 -m arolay.checks.rings GDS TOP` (`make check-rings`) | tap, li1 and met1 of the guard ring each close around the array, with contacts on all four sides |
-| `python3 -m arolay.checks.ratio LIMITS NETLIST` (`make ratio`) | the extracted 1:8 ratio at every corner |
 
-## 5 Layout
+## 7 Layout
 
 | Path | Holds |
 |---|---|
@@ -80,4 +107,4 @@ These checks are product code with their own tests in `tests/`. Each exits 0 on 
 | `views/` | committed LEF and symbols, compared with the built ones by `signoff` |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `doc/` | the design review table |
-| `tests/` | pytest |
+| `tests/` | pytest, with its own inputs in `tests/cases/` |
