@@ -46,7 +46,8 @@ The packages come from these places:
 | Package | Source |
 |---|---|
 | klayout (Python module), pytest | PyPI, into `.venv` |
-| make, python3-venv, util-linux, mount | Debian packages (apt) |
+| make, util-linux (unshare), mount | Debian packages (apt) |
+| venv | the Python 3.11 on PATH, which carries it |
 | `signoff`, ngspice 45, Magic, Netgen, KLayout | installed on the machine, not by the project |
 | sky130A and ihp-sg13g2 | `$PDK_ROOT` on the machine |
 
