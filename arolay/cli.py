@@ -10,6 +10,7 @@ import tempfile
 from pathlib import Path
 
 from arolay import kits
+from arolay.spice import SpiceError
 
 
 class BuildError(ValueError):
@@ -22,6 +23,8 @@ def views_of(kit_name, catalogue):
     from arolay.views import lef, symbol
 
     kit = kits.load(kit_name)
+    if not kit.BUILT:
+        raise BuildError(f"kit '{kit_name}' has no drawn primitives yet (listed in signoff/pending)")
     recipes = placement.load_catalogue(catalogue, kit_name)
     views = []
 
@@ -76,6 +79,18 @@ def build(kit_name, catalogue, out):
     write_views(views_of(kit_name, catalogue), Path(out) / kit_name)
 
 
+def size(args):
+    from arolay import sizing
+
+    command = f"arolay size --kit {args.kit} --vref {args.vref} --current {args.current}"
+    run = Path(args.run) / args.kit
+    text = sizing.sizing_text(args.kit, sizing.spice_number(args.vref), sizing.spice_number(args.current), run, command)
+    target = Path(args.out) / args.kit / "sizing.toml"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"wrote {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arolay")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -83,6 +98,12 @@ def main(argv=None):
     cmd.add_argument("--kit", required=True)
     cmd.add_argument("--catalogue", default=None)
     cmd.add_argument("--out", default="build")
+    cmd = sub.add_parser("size", help="sum-of-VBE sizing of the bandgap into designs/bandgap/KIT/sizing.toml")
+    cmd.add_argument("--kit", required=True)
+    cmd.add_argument("--vref", default="0.4")
+    cmd.add_argument("--current", default="1u")
+    cmd.add_argument("--out", default="designs/bandgap")
+    cmd.add_argument("--run", default="build/sizing")
     cmd = sub.add_parser("list", help="print the array names of a kit's primitive catalogue")
     cmd.add_argument("--kit", required=True)
     cmd.add_argument("--catalogue", default=None)
@@ -90,14 +111,16 @@ def main(argv=None):
 
     try:
         kits.load(args.kit)
-        catalogue = args.catalogue or f"designs/primitives/{args.kit}.toml"
-        if args.command == "list":
+        catalogue = getattr(args, "catalogue", None) or f"designs/primitives/{args.kit}.toml"
+        if args.command == "size":
+            size(args)
+        elif args.command == "list":
             from arolay import placement
             for recipe in placement.load_catalogue(catalogue, args.kit):
                 print(recipe.name)
         else:
             build(args.kit, catalogue, args.out)
-    except (ValueError, OSError) as error:
+    except (ValueError, OSError, SpiceError) as error:
         print(f"arolay: {error}", file=sys.stderr)
         return 2
     return 0

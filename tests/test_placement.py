@@ -31,9 +31,9 @@ def test_kits_refuse_unknown_name():
         kits.load("nokit")
 
 
-def test_sg13g2_not_built_yet():
-    with pytest.raises(kits.KitError, match="not built yet"):
-        kits.load("ihp-sg13g2")
+def test_sg13g2_loads_without_leaves():
+    kit = kits.load("ihp-sg13g2")
+    assert kit.NAME == "ihp-sg13g2" and not kit.BUILT and kit.UNITS == {}
 
 
 # ---------------------------------------------------------------- catalogue

@@ -2,6 +2,9 @@
 # sky130.py: SKY130 (sky130A) layers, grid, rules and devices
 # ------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 NAME        = "sky130A"
 SIGNOFF_KIT = "sky130"
 GRID_NM     = 5
@@ -97,3 +100,65 @@ UNITS = {
 
 # ngspice model library, relative to PDK_ROOT
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# primitives drawn by the tiler
+BUILT = True
+
+# ---------------------------------------------------------------- simulation
+# ngspice start-up lines beside every deck of this kit
+def spiceinit(pdk_root):
+    return ["set ngbehavior=hsa"]
+
+# corner names of the passives, typical first
+PASSIVE_CORNERS = {"res": ("typ", "low", "high"), "cap": ("typ", "low", "high")}
+
+# bias resistors keep their temperature coefficient in ngspice; ratio resistors do not
+BIAS_RESISTOR    = "sky130_fd_pr__res_high_po"
+RATIO_RESISTOR   = "sky130_fd_pr__res_xhigh_po"
+RESISTOR_WIDTHS  = (0.35, 0.69, 1.41, 2.85, 5.73)
+BIAS_WIDTH       = 0.35
+SIZING_BJT       = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+
+def bjt_diode(name, node):
+    """A unit pnp with base and collector on ground, emitter on the node."""
+    return f"X{name} 0 0 {node} {SIZING_BJT}"
+
+
+def resistor(name, a, b, model, width, length):
+    return f"X{name} {a} {b} 0 {model} w={width:g} l={length:.4f}"
+
+
+def mos_diode(name, node, model, width, length):
+    """A diode-connected MOS unit: drain and gate on the node, source and bulk on ground (NMOS) or VDD (PMOS)."""
+    rail = "vdd" if "pfet" in model else "0"
+    return f"X{name} {node} {node} {rail} {rail} {model} w={width:g} l={length:g}"
+
+
+# devices of the matched parts
+MATCHING = {
+    "ota":    "sky130_fd_pr__pfet_01v8_lvt",
+    "mirror": "sky130_fd_pr__pfet_01v8",
+}
+
+
+def models(pdk_root, process="tt", res="typ", cap="typ", hbt="typ", mismatch=False):
+    """The process section of the combined library, with the passive corner swapped in."""
+    library = Path(pdk_root, MODEL_LIB)
+    text = library.read_text()
+    section = process + ("_mm" if mismatch else "")
+    found = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not found or hbt != "typ" or res not in PASSIVE_CORNERS["res"] or cap not in PASSIVE_CORNERS["cap"]:
+        raise ValueError(f"sky130A has no corner {process} with res {res}, cap {cap}, hbt {hbt}")
+    if (res == "typ") != (cap == "typ"):
+        raise ValueError("sky130A moves res and cap together")
+    lines = []
+    for line in found.group(1).splitlines():
+        if res != "typ":
+            line = line.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+            line = line.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+        if line.startswith(".include "):
+            line = f".include {library.parent / line.split()[1].strip(chr(34) + chr(39))}"
+        if line.startswith("."):
+            lines.append(line)
+    return lines

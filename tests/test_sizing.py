@@ -1,0 +1,157 @@
+# ------------------------------------------------------------------
+# test_sizing.py: worked case, closed form, fit and box TC
+# ------------------------------------------------------------------
+
+import math
+
+import pytest
+from scipy.optimize import fsolve
+
+from arolay import sizing
+from arolay.sizing import (K_Q, T_MAX, T_MIN, T_R, SizingError, box_tc_ppm, check_fit, closed_form, exponent,
+                           fit, lam, minmax_a1, vbe_exact, vbe_hat)
+
+GATE = 1.5e-7
+
+# printed in the section "Theoretical design using the approximation"
+PRINTED = {"eta": 4.6993044, "vg0": 1.1342006, "a1": 0.8286549, "a2": -0.6523192, "vbe1_r": 0.7136765}
+
+
+def worked_case():
+    vbe2 = [vbe_exact(t, 0.600, 2.5, 0) for t in (T_MIN, T_R, T_MAX)]
+    found = fit(*vbe2, m=0)
+    solution = closed_form(0.200, found.eta, found.vg0, 1, 0, 0.600)
+    return found, solution
+
+
+# ---------------------------------------------------------------- regression
+def test_worked_case_to_printed_digits():
+    found, solution = worked_case()
+    got = {"eta": found.eta, "vg0": found.vg0, "a1": solution.a1, "a2": solution.a2, "vbe1_r": solution.vbe1_r}
+    for name, printed in PRINTED.items():
+        assert abs(got[name] - printed) <= GATE, f"{name} = {got[name]:.9f}, printed {printed}"
+
+
+def test_gate_is_tight_enough_to_fail():
+    found, _ = worked_case()
+    assert abs(found.eta + 2 * GATE - PRINTED["eta"]) > GATE
+
+
+# ---------------------------------------------------------------- closed form against a numeric solve
+def numeric_solution(vref, eta, vg0, m1, m2, vbe2_r):
+    """Equations (5) to (7): VREF-hat meets VREF at three temperatures, so slope and curvature vanish."""
+    temps = (T_MIN, 300.0, T_MAX)
+
+    def residuals(x):
+        a1, a2, vbe1_r = x
+        return [a1 * vbe_hat(t, vbe1_r, vg0, eta, m1) + a2 * vbe_hat(t, vbe2_r, vg0, eta, m2) - vref for t in temps]
+
+    x, info, flag, message = fsolve(residuals, [2.0, -1.5, 0.7], full_output=True, xtol=1e-13)
+    assert flag == 1, message
+    return x
+
+
+@pytest.mark.parametrize("point", [
+    (0.400, 6.24, 1.0955, 0.82, 0.05, 0.62),
+    (0.400, 4.21, 0.979, 1.0, 0.0, 0.70),
+])
+def test_closed_form_meets_numeric_solve(point):
+    vref, eta, vg0, m1, m2, vbe2_r = point
+    solution = closed_form(vref, eta, vg0, m1, m2, vbe2_r)
+    a1, a2, vbe1_r = numeric_solution(*point)
+    assert solution.a1 == pytest.approx(a1, rel=1e-9)
+    assert solution.a2 == pytest.approx(a2, rel=1e-9)
+    assert solution.vbe1_r == pytest.approx(vbe1_r, rel=1e-9)
+
+    # both conditions of the method hold
+    assert solution.a1 * (eta - m1) + solution.a2 * (eta - m2) == pytest.approx(0, abs=1e-12)
+    slope = solution.a1 * lam(solution.vbe1_r, vg0, eta, m1) + solution.a2 * lam(vbe2_r, vg0, eta, m2)
+    assert slope == pytest.approx(0, abs=1e-12)
+
+
+def test_paper_ratio_for_ptat_and_constant_bias():
+    solution = closed_form(0.2, 4.7, 1.13, 1, 0, 0.6)
+    assert solution.a1 / solution.a2 == pytest.approx(-4.7 / 3.7)
+
+
+@pytest.mark.parametrize("m1, m2, eta", [(1, 1, 5), (1, 0, 0)])
+def test_closed_form_refuses_degenerate(m1, m2, eta):
+    with pytest.raises(SizingError):
+        closed_form(0.4, eta, 1.1, m1, m2, 0.6)
+
+
+# ---------------------------------------------------------------- fit
+def test_fit_recovers_its_own_curve():
+    points = [vbe_hat(t, 0.65, 1.10, 6.0, 0.8) for t in (T_MIN, T_R, T_MAX)]
+    found = fit(*points, m=0.8)
+    assert found.eta == pytest.approx(6.0, rel=1e-9)
+    assert found.vg0 == pytest.approx(1.10, rel=1e-9)
+
+
+def test_fit_just_inside_and_outside_tolerance():
+    found = fit(0.75, 0.65, 0.55, m=1)
+    points = [(t, vbe_hat(t, found.vbe_r, found.vg0, found.eta, found.m)) for t in (T_MIN, T_R, T_MAX)]
+    inside = [(t, v + 0.99 * sizing.FIT_TOLERANCE) if t == T_MAX else (t, v) for t, v in points]
+    outside = [(t, v + 1.01 * sizing.FIT_TOLERANCE) if t == T_MAX else (t, v) for t, v in points]
+    check_fit(found, inside)
+    with pytest.raises(SizingError, match="misses VBE at 373.15 K"):
+        check_fit(found, outside)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "0.6", True])
+def test_fit_refuses_garbled_input(bad):
+    with pytest.raises(SizingError):
+        fit(0.75, bad, 0.55, m=1)
+
+
+# ---------------------------------------------------------------- box TC and min-max
+def test_box_tc_by_hand():
+    # 400 mV with 1 mV between its extremes over 100 K is 25 ppm/K
+    assert box_tc_ppm([0.4000, 0.4010, 0.4005], [0, 50, 100], 0.4) == pytest.approx(25.0)
+
+
+def test_box_tc_picks_extremes_in_either_order():
+    temps = [0, 50, 100]
+    assert box_tc_ppm([0.401, 0.400, 0.402], temps, 0.4) == box_tc_ppm([0.402, 0.400, 0.401], temps, 0.4)
+
+
+@pytest.mark.parametrize("values, temps, reference", [([0.4], [0], 0.4), ([0.4, 0.4], [0, 50, 100], 0.4),
+                                                      ([0.4, 0.4], [0, 100], 0.0)])
+def test_box_tc_refuses_bad_input(values, temps, reference):
+    with pytest.raises(SizingError):
+        box_tc_ppm(values, temps, reference)
+
+
+def test_minmax_no_worse_than_closed_form():
+    temps = [T_MIN + 2 * k for k in range(51)]
+    vbe1 = [vbe_exact(t, 0.70, 4.0, 0.8) for t in temps]
+    vbe2 = [vbe_exact(t, 0.62, 4.0, 0.0) for t in temps]
+    index = temps.index(T_R)
+    found = fit(vbe2[0], vbe2[index], vbe2[-1], m=0)
+    solution = closed_form(0.4, found.eta, found.vg0, 0.8, 0, vbe2[index])
+    a2 = (0.4 - solution.a1 * vbe1[index]) / vbe2[index]
+    closed_tc = box_tc_ppm([solution.a1 * x + a2 * y for x, y in zip(vbe1, vbe2)], temps, 0.4)
+    a1, a2, tc = minmax_a1(vbe1, vbe2, temps, 0.4, index)
+    assert tc <= closed_tc + 1e-9
+    assert a1 * vbe1[index] + a2 * vbe2[index] == pytest.approx(0.4)
+    for step in (-1e-3, 1e-3):
+        moved = a1 + step
+        other = (0.4 - moved * vbe1[index]) / vbe2[index]
+        assert box_tc_ppm([moved * x + other * y for x, y in zip(vbe1, vbe2)], temps, 0.4) >= tc
+
+
+# ---------------------------------------------------------------- bias exponent
+def test_exponent_of_ptat_and_flat():
+    assert exponent(T_MIN * 1e-9, T_MAX * 1e-9) == pytest.approx(1.0)
+    assert exponent(1e-6, 1e-6) == 0.0
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 1e-6), (1e-6, -1e-6), (float("nan"), 1e-6)])
+def test_exponent_refuses_bad_current(low, high):
+    with pytest.raises(SizingError):
+        exponent(low, high)
+
+
+def test_thermal_voltage_constant():
+    assert K_Q * T_R == pytest.approx(0.027846, abs=1e-6)
+    assert math.isclose(T_R - T_MIN, T_MAX - T_R)
