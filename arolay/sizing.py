@@ -528,6 +528,15 @@ def design(kit_name, vref, current, folder, multiple):
     closed_tc = box_tc_ppm(vref_curve(closed.a1, closed.a2, final.vbe1, final.vbe2), temps, closed_vref)
     a1, a2, minmax_tc = minmax_a1(final.vbe1, final.vbe2, temps, vref, r)
 
+    # second simulation of the fit: a sweep in 5 C steps against equation (4)
+    check = run_core(kit, typical, folder / "fit_check", rp_len, rb_len, q2_gain, units, temperatures(5))
+    fit_miss = {}
+    for name, found in (("vbe1", q1), ("vbe2", q2)):
+        misses = [vbe_hat(kelvin(t), found.vbe_r, found.vg0, found.eta, found.m) - v
+                  for t, v in zip(check.temps, getattr(check, name))]
+        worst = max(range(len(misses)), key=lambda i: abs(misses[i]))
+        fit_miss[name] = (misses[worst], check.temps[worst])
+
     # DC sensitivity of the core at Tr: 1 mV on OA1, 1% on the Q2 copy
     shifted = run_core(kit, typical, folder / "oa1_offset", rp_len, rb_len, q2_gain, units, [50.0], vos=1e-3)
     core_gain = (a1 * (shifted.vbe1[0] - final.vbe1[r]) + a2 * (shifted.vbe2[0] - final.vbe2[r])) / 1e-3
@@ -547,7 +556,7 @@ def design(kit_name, vref, current, folder, multiple):
         "closed_tc": closed_tc, "minmax": (a1, a2, minmax_tc), "history": history, "settled": settled,
         "ratio": ratio, "mirror": (ref_units, copy_units), "vref": vref, "current": current, "temps": temps,
         "core_gain": core_gain, "q2_copy_gain": q2_copy_gain, "corner": corner, "cold": cold,
-        "corner_table": corner_table, "units": units,
+        "corner_table": corner_table, "units": units, "fit_miss": fit_miss,
     }
 
 
@@ -652,9 +661,9 @@ def size(kit_name, vref, current, folder, coefficients):
     tried, multiple = [], MULTIPLES[0]
     while True:
         d = design(kit_name, vref, current, Path(folder) / f"multiple_{multiple}", multiple)
-        a1, a2, _ = d["minmax"]
+        a1, a2, tc = d["minmax"]
         term = bjt_term(unit_sigma, a1, a2, d["core_gain"], d["units"])
-        tried.append((multiple, term))
+        tried.append((multiple, term, tc))
         if term <= limit:
             d["bjt_tried"] = tried
             return d
@@ -722,13 +731,17 @@ def report(d, coefficients, command, simulator, folder):
                 "vbe_ratio": math.exp((final.vbe1[r] - final.vbe2[r]) / vt),
                 "needed_ratio": math.exp((closed.vbe1_r - final.vbe2[r]) / vt),
                 "q2_copy_reference_units": d["mirror"][0], "q2_copy_units": d["mirror"][1],
-                "term_mv_tried": [term for _, term in d["bjt_tried"]],
-                "multiples_tried": [multiple for multiple, _ in d["bjt_tried"]]},
+                "multiples_tried": [multiple for multiple, _, _ in d["bjt_tried"]],
+                "term_mv_tried": [term for _, term, _ in d["bjt_tried"]],
+                "minmax_tc_ppm_tried": [tc for _, _, tc in d["bjt_tried"]]},
         "fit.q1": {"eta_hat": d["q1"].eta, "vg0_hat_v": d["q1"].vg0, "m": d["q1"].m, "vbe_r_v": d["q1"].vbe_r},
         "fit.q2": {"eta_hat": d["q2"].eta, "vg0_hat_v": d["q2"].vg0, "m": d["q2"].m, "vbe_r_v": d["q2"].vbe_r},
         "solution.closed_form": {"a1": closed.a1, "a2": closed.a2, "vbe1_r_v": closed.vbe1_r, "box_tc_ppm": d["closed_tc"]},
         "solution.paper": {"m1": 1.0, "m2": 0.0, "a1": d["paper"].a1, "a2": d["paper"].a2, "vbe1_r_v": d["paper"].vbe1_r},
         "solution.minmax": {"a1": a1, "a2": a2, "box_tc_ppm": minmax_tc, "used": True},
+        "fit_check": {"sweep": "0 to 100 C in 5 C steps, a separate run of the final design",
+                      "vbe1_largest_miss_uv": d["fit_miss"]["vbe1"][0] * 1e6, "vbe1_at_c": d["fit_miss"]["vbe1"][1],
+                      "vbe2_largest_miss_uv": d["fit_miss"]["vbe2"][0] * 1e6, "vbe2_at_c": d["fit_miss"]["vbe2"][1]},
         "sensitivity": {"oa1_mv_per_mv": d["core_gain"], "q2_copy_mv_per_percent": d["q2_copy_gain"] * 10},
         "mirrors": {"k": choice["k"], "n": choice["n"]},
     }

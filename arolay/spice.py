@@ -11,6 +11,10 @@ from pathlib import Path
 # a hung run is a failed run
 RUN_SECONDS = 600
 
+# ngspice goes on past these, so they are failures here
+FAILURES = re.compile(r"^\s*(Error|.*\bfatal\b|.*not a valid .* line, ignored|.*\bno such vector\b|"
+                      r"Warning from checkvalid|.*unknown (model|subckt)|.*could not find)", re.M | re.I)
+
 
 class SpiceError(RuntimeError):
     def __init__(self, message, output=""):
@@ -58,7 +62,7 @@ def run(kit, deck_text, folder, name="run"):
         raise SpiceError(f"ngspice {deck}: {error}") from None
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
-    if done.returncode != 0 or re.search(r"^\s*(Error|.*\bfatal\b)", output, re.M | re.I):
+    if done.returncode != 0 or FAILURES.search(output):
         raise SpiceError(f"ngspice {deck} failed (exit {done.returncode}), see {folder / name}.out", output)
     return output
 

@@ -61,9 +61,13 @@ that adds it is named. Sections refer to the architecture.
        ROUT = 320 kOhm, and the budget is taken at the cold end of the
        res-low corner (section 5.2).
      - A pytest hand calculation of the supply current from the sizing
-       output, compared with idd_ua of the tc bench at ff_hot_high. Not
-       built. Step 2 adds the hand calculation, and the comparison with
-       idd_ua comes with a later step (the bandgap benches).
+       output, compared with idd_ua of the tc bench at ff_hot_high.
+       Partly built. ``arolay size`` computes the supply current at tt and
+       at 0 C of the ff_hot_high corner (17.8 uA on sky130A, 16.6 uA on
+       ihp-sg13g2, doc/sizing.rst section 5), and tests/test_sizing.py
+       checks the function by hand and the committed sky130A total against
+       its branches. The comparison with idd_ua comes with a later step
+       (the bandgap benches).
    * - R4
      - The start-up figure could not fail. Under uic the core gate line
        starts at 0 V, which is the fully-on state, so a core without its
@@ -114,9 +118,13 @@ that adds it is named. Sections refer to the architecture.
        a1 = VREF (eta-hat - m2) / (VG0-hat (m1 - m2)), with the solution
        for m1 = 1 and m2 = 0 printed beside it (sections 4 and 5.1).
      - The sizing output lists the fitted m of every bias source, and the
-       tc bench runs at the three corners. Not built. Step 2 adds the fits
-       for both kits, and the tc bench comes with a later step (the
-       bandgap benches).
+       tc bench runs at the three corners. Partly built, and the fix was
+       replaced by T1 and T2 below: the core has Banba resistors on both
+       kits, and RP and RB are res_high_po on sky130A. Each sizing.toml
+       gives m1 and m2 from the currents of its own run (0.828 and 0.003
+       on sky130A, 0.995 and -0.015 on ihp-sg13g2), and
+       tests/test_sizing_runs.py holds both sky130A exponents. The tc bench
+       comes with a later step (the bandgap benches).
    * - R7
      - The mismatch allocation did not fit the area, and two gains were
        wrong. The allocation needed about 35,600 um2 of devices. Sized by
@@ -132,9 +140,16 @@ that adds it is named. Sections refer to the architecture.
        stretch row gives way to the binding mismatch row.
      - A DC sensitivity run (+1% on each resistor, +1 mV on each offset)
        that confirms the gains, then a 40-sample schematic Monte Carlo
-       before layout. Not built. Step 2 recomputes the gains and the area
-       allocation from the sizing. The sensitivity run and the Monte Carlo
-       come with a later step (the bandgap schematic and Monte Carlo).
+       before layout. Partly built. ``arolay size`` recomputes every gain
+       from the min-max coefficients, runs the ideal core with 1 mV on OA1
+       (0.606 mV/mV on sky130A, 0.582 on ihp-sg13g2) and 1% on the Q2
+       copy, measures the kit coefficients from 200 pairs, and allocates
+       29,350 um2 on sky130A and 4,115 um2 on ihp-sg13g2 for the 3 mV
+       target, with each resistor's width and length (doc/sizing.rst
+       section 4). tests/test_sizing_runs.py checks the OA1 gain against a
+       hand calculation to 5%. The sensitivity run on the schematic and
+       the Monte Carlo come with a later step (the bandgap schematic and
+       Monte Carlo).
    * - R8
      - OA3 must slew the M5/M6 gate line (14 to 24 pF at the mismatch
        allocation) with a tail of about 1 uA, and it has no bias until the
@@ -246,3 +261,95 @@ pending list until its bench passes.
        holds the OTA loops and every regulated-drain amplifier.
      - Not built. Pending row
        bandgap_sg13g2:phase_margin:regulated_drain_loops.
+
+3 Cases found by simulation of the kit models
+=============================================
+
+Three cases came from ngspice runs of the kit devices with ideal
+amplifiers and mirrors, after the first step. They replace the fix of R6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - No.
+     - Failing case
+     - Rule adopted
+     - Status
+   * - T1
+     - ngspice drops the tc1 and tc2 of res_xhigh_po, whose body
+       resistance is an expression. Bias currents through it would follow
+       1/R(T) in silicon only, and VBE1 and VBE2 would move together by
+       about 60 ppm/C at VREF, which no run here would show.
+     - RP and RB use res_high_po on sky130A, whose temperature coefficient
+       ngspice keeps. R1, R2', ROUT stay res_xhigh_po, because only their
+       ratios reach VREF. An own study reruns the tc bench with the
+       model's tc1 and tc2 applied.
+     - Built in step 2 for the sizing. The sizing's resistor run gives
+       res_xhigh_po below 1.4e-6/K at every width, res_high_po +5.5e-4/K
+       and rppd +1.85e-4/K, and tests/test_sizing_runs.py holds the three.
+       The tc bench with the model's coefficients comes with a later step.
+   * - T2
+     - Q2 biased by a copy of VBE2/R2' has m of about -1.1 in ngspice,
+       which asks for a density ratio above 2,000.
+     - Q2 takes a copy of the Banba branch current on both kits.
+     - Built in the sizing. The fitted m2 is 0.003 on sky130A and -0.015
+       on ihp-sg13g2. The restart case of the sky130A VBE2 loop (S2)
+       waits for the schematic.
+   * - T3
+     - eta-hat depends on the current, and the three-point fit is
+       ill-conditioned, so the closed form alone leaves a large residue.
+     - Each transistor is fitted at its own current, the density ratio is
+       iterated a fixed number of times (else held at 20), and a1 is
+       refined for the least box TC with VREF held.
+     - Built. The closed form leaves 14.9 ppm/C on sky130A and
+       131.6 ppm/C on ihp-sg13g2, and the min-max coefficients 0.11 and
+       12.4 ppm/C (doc/sizing.rst section 2). tests/test_sizing_runs.py
+       requires the sky130A residue to lie within 1 ppm/C of a separate
+       sweep in 1 C steps.
+
+4 Cases found in the sizing step
+================================
+
+The sizing runs of step 2 found three more cases. Each is recorded with
+the figure of its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - No.
+     - Failing case
+     - Rule adopted
+     - Status
+   * - U1
+     - Without ``ngbehavior=hsa``, a ``.dc temp`` sweep in ngspice is
+       path-dependent. The sky130A pnp at 1 uA gave a VBE at 50 C 0.45 mV
+       higher from a sweep started at 0 C than from a deck run at 50 C
+       alone, and ihp-sg13g2 MOS currents differed by up to 3.7e-4 under
+       the kit's own start-up file, which signoff also uses for that kit.
+       The fits of the plan's sky130A table that name a dc sweep may carry
+       this error.
+     - The sizing solves one operating point per temperature. The tc bench
+       of each kit either does the same or is shown to agree with it at
+       one corner before its figures are used.
+     - Built in the sizing; tests/test_spice.py holds the loop against a
+       fresh deck. The tc bench comes with a later step, and its rule is
+       part of the bandgap_sg13g2 and bandgap_sky130 pending rows.
+   * - U2
+     - The npn13G2 mismatch model spreads the emitter area of every
+       instance by 10%, whatever its size. A pair of units differs by
+       3.9 mV in VBE, so a single-unit Q1 alone puts about 7 mV of spread
+       on VREF, above the 4 mV limit.
+     - The 1:8:16 array is repeated 16 times on ihp-sg13g2 (16, 128 and
+       256 units), which brings the BJT term to 1.9 mV.
+     - Built in the sizing. The units then run at lower current, and the
+       min-max residue rises from 8.2 to 12.4 ppm/C (U3).
+   * - U3
+     - With the 16-fold array at 1 uA of PTAT current, the ihp-sg13g2
+       min-max residue at tt is 12.4 ppm/C with ideal amplifiers and
+       mirrors, above the 6.6 ppm/C of the TC budget and the 10 ppm/C
+       stretch row, before any corner or mirror term.
+     - No limit is eased. The density ratio and the PTAT current are
+       open for a search in the schematic step.
+     - Open, within the bandgap_sg13g2 pending rows.

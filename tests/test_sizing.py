@@ -155,3 +155,112 @@ def test_exponent_refuses_bad_current(low, high):
 def test_thermal_voltage_constant():
     assert K_Q * T_R == pytest.approx(0.027846, abs=1e-6)
     assert math.isclose(T_R - T_MIN, T_MAX - T_R)
+
+
+# ---------------------------------------------------------------- supply current
+SUPPLY = dict(ib=2e-6, iq2=1e-6, vbe1=0.6, vbe2=0.55, vref=0.4, a1=2.5, a2=-2.0, rout=400e3, k=1, n=4,
+              ota=4.5e-6, startup=0.2e-6)
+
+
+def test_supply_current_by_hand():
+    # IR1 = 2.5 x 0.6 / 400k = 3.75 uA, I2 = 2 x 0.55 / 400k = 2.75 uA, M4 = M7 = 1 uA
+    branches = sizing.supply_current(**SUPPLY)
+    assert branches["m6"] == pytest.approx(2.75e-6)
+    assert branches["m5"] == pytest.approx(2.75e-6 / 4)
+    assert branches["m4"] == pytest.approx(1.0e-6)
+    hand = 4e-6 + 1e-6 + 0.6875e-6 + 2.75e-6 + 1e-6 + 1e-6 + 4.5e-6 + 0.2e-6
+    assert branches["total"] == pytest.approx(hand)
+
+
+def test_supply_current_m4_off_refused():
+    # I2 just above VBE1/R1 leaves M4 with nothing
+    with pytest.raises(SizingError, match="M4"):
+        sizing.supply_current(**dict(SUPPLY, a2=-2.7273))
+
+
+@pytest.mark.parametrize("name, bad", [("ib", -1e-6), ("rout", 0.0), ("vbe1", float("nan")), ("a2", 0.5),
+                                       ("n", None)])
+def test_supply_current_refuses_bad_input(name, bad):
+    with pytest.raises(SizingError):
+        sizing.supply_current(**dict(SUPPLY, **{name: bad}))
+
+
+def test_supply_total_of_committed_sizing_by_hand():
+    """The cold-end total of the supply corner, from the file's own bias and coefficients."""
+    import tomllib
+    with open("designs/bandgap/sky130A/sizing.toml", "rb") as handle:
+        data = tomllib.load(handle)
+    corner = data["supply"]["corner_0"]
+    branches = ("core_ua", "q2_bias_ua", "m5_ua", "m6_ua", "m4_ua", "m7_ua", "otas_ua", "startup_ua")
+    assert corner["total_ua"] == pytest.approx(sum(corner[key] for key in branches))
+    assert corner["m5_ua"] == pytest.approx(corner["m6_ua"] / data["mirrors"]["n"])
+    assert corner["m7_ua"] == pytest.approx(data["mirrors"]["k"] * corner["m4_ua"])
+    assert corner["total_ua"] < 25
+
+
+# ---------------------------------------------------------------- mismatch allocation
+def test_allocation_meets_target_with_areas_in_proportion():
+    areas, shares = sizing.allocate({"a": 2.0, "b": 6.0}, 3.0, fixed=1.0)
+    assert areas["b"] / areas["a"] == pytest.approx(3.0)
+    assert math.sqrt(1.0 + sum(s * s for s in shares.values())) == pytest.approx(3.0)
+
+
+def test_allocation_same_in_either_order():
+    one, _ = sizing.allocate({"a": 2.0, "b": 6.0}, 3.0)
+    two, _ = sizing.allocate({"b": 6.0, "a": 2.0}, 3.0)
+    assert one == pytest.approx(two)
+
+
+@pytest.mark.parametrize("terms, fixed", [({"a": 1.0}, 3.0), ({"a": 1.0}, 3.0001), ({"a": 0.0}, 0.0),
+                                          ({"a": float("nan")}, 0.0)])
+def test_allocation_refuses(terms, fixed):
+    with pytest.raises(SizingError):
+        sizing.allocate(terms, 3.0, fixed)
+
+
+def test_pair_spread_by_hand():
+    # equal halves of 8 um2 each: A / sqrt(8)
+    assert sizing.pair_spread(4.0, 16.0) == pytest.approx(4.0 / math.sqrt(8.0))
+    # 1:4 with 10 um2: sides of 2 and 8 um2, A sqrt(1/2 + 1/8) / sqrt(2)
+    assert sizing.pair_spread(1.0, 10.0, 1, 4) == pytest.approx(math.sqrt(0.5 + 0.125) / math.sqrt(2))
+
+
+def test_bjt_term_by_hand():
+    # (a1 + g)^2 / 1 + g^2 / 8 + a2^2 / 16 with a1 = 2, g = 1, a2 = -2: 9 + 0.125 + 0.25
+    assert sizing.bjt_term(0.1, 2.0, -2.0, 1.0, (1, 8, 16)) == pytest.approx(0.1 * math.sqrt(9.375))
+
+
+# ---------------------------------------------------------------- small pieces
+@pytest.mark.parametrize("gain, units", [(2 / 3, (3, 2)), (0.25, (4, 1)), (1.0, (1, 1)), (0.3, (7, 2)),
+                                         (3.4, (2, 7))])
+def test_mirror_units_nearest(gain, units):
+    assert sizing.mirror_units(gain) == units
+
+
+def test_resistor_size_nearest_area_either_order():
+    line = {w: sizing.Line("r", w, 0.0, 1000.0 / w, 0.0) for w in (1.0, 2.0, 4.0)}
+    # 100 kOhm: lengths 100, 200, 400 um give 100, 400, 1600 um2
+    assert sizing.resistor_size(line, 1e5, 450.0, (1.0, 2.0, 4.0)) == (2.0, 200.0)
+    assert sizing.resistor_size(line, 1e5, 450.0, (4.0, 2.0, 1.0)) == (2.0, 200.0)
+    assert sizing.resistor_size(line, 1e5, 1e5, (1.0, 2.0, 4.0))[0] == 4.0
+
+
+def test_resistor_line_refuses_impossible_value():
+    with pytest.raises(SizingError):
+        sizing.Line("r", 1.0, 500.0, 100.0, 0.0).length(400.0)
+
+
+@pytest.mark.parametrize("text, value", [("1u", 1e-6), ("0.4", 0.4), ("2meg", 2e6), ("10n", 1e-8)])
+def test_spice_number(text, value):
+    assert sizing.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u1", "1x", "one"])
+def test_spice_number_refuses_garbled(text):
+    with pytest.raises(SizingError):
+        sizing.spice_number(text)
+
+
+def test_toml_refuses_nan():
+    with pytest.raises(SizingError):
+        sizing.toml_value(float("nan"))

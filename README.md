@@ -2,7 +2,7 @@
 
 arolay is a Python library of matched layout primitives and an array compiler for SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). A primitive is written once as a placement, a grid of unit devices with a label in every slot. The tiler draws it into GDS and the netlister writes its SPICE subcircuit from the same object, so the layout and the schematic that LVS compares are never typed apart. LEF and an xschem symbol are written from the tiler's pin list.
 
-The first block built from the library is a low-voltage curvature-corrected bandgap, VREF = a1 VBE1 + a2 VBE2 summed in current mode, specified on both kits. Its design rules stand in `designs/bandgap/README.rst`. It is not drawn yet.
+The first block built from the library is a low-voltage curvature-corrected bandgap, VREF = a1 VBE1 + a2 VBE2 summed in current mode, specified on both kits. Its design rules stand in `designs/bandgap/README.rst`, and its sizing on both kits in `doc/sizing.rst`. It is not drawn yet.
 
 ## 1 Cells
 
@@ -45,7 +45,8 @@ The packages come from these places:
 
 | Package | Source |
 |---|---|
-| klayout (Python module), pytest | PyPI, into `.venv` |
+| klayout (Python module) | PyPI, into `.venv` |
+| pytest, scipy (the numeric solve that the closed form is tested against) | PyPI, the test extra, into `.venv` |
 | make, util-linux (unshare), mount | Debian packages (apt) |
 | venv | the Python 3.11 on PATH, which carries it |
 | `signoff`, ngspice 45, Magic, Netgen, KLayout | installed on the machine, not by the project |
@@ -61,6 +62,9 @@ The library is run as `python -m arolay` (or `arolay` inside `.venv`). The kit i
 |---|---|
 | `arolay build --kit KIT [--catalogue FILE] [--out DIR]` | builds GDS, SPICE, LEF and symbol of every unit and array into `DIR/KIT/{gds,spice,lef,sym}/` (default `build`) |
 | `arolay list --kit KIT [--catalogue FILE]` | prints the array names of the catalogue |
+| `arolay size --kit KIT [--vref 0.4] [--current 1u] [--out DIR] [--run DIR]` | sum-of-VBE sizing of the bandgap into `DIR/KIT/sizing.toml` (default `designs/bandgap`), with its ngspice runs in `build/sizing/KIT/` |
+
+`arolay size` takes about 12 s on sky130A and 2 minutes on ihp-sg13g2, one ngspice process at a time on one thread. Its method, results and checks are in `doc/sizing.rst`.
 
 The catalogue defaults to `designs/primitives/KIT.toml`. Every recipe is read, placed, tiled and netlisted in memory before the first file is written, and the files are written into a staging folder and then moved into place. A refused catalogue leaves the output folder as it was. Every refusal is one line on standard error and exit code 2.
 
@@ -103,9 +107,9 @@ These checks are product code with their own tests in `tests/`. Each exits 0 on 
 |---|---|
 | `arolay/` | kits, leaves, placement, tiler, netlister, views, own checks, command line |
 | `designs/primitives/` | the catalogue of recipes that each `prims_<kit>` signs off |
-| `designs/bandgap/` | the bandgap's design description |
+| `designs/bandgap/` | the bandgap's design description, and `KIT/sizing.toml` written by `arolay size` |
 | `benches/` | ngspice decks |
 | `views/` | committed LEF and symbols, compared with the built ones by `signoff` |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the sizing |
 | `tests/` | pytest, with its own inputs in `tests/cases/` |
