@@ -64,8 +64,10 @@ most half of the variance of the 3 mV design target.
 
 The table below gives both kits' results at VREF = 400 mV and a PTAT
 current of 1 uA at 50 C. Each column is read from
-``designs/bandgap/KIT/sizing.toml``, which ``arolay size --kit KIT --vref
-0.4 --current 1u`` writes (ngspice-45, tt models, commit of this document).
+``designs/bandgap/KIT/sizing.toml``, as written by ``arolay size --kit KIT
+--vref 0.4 --current 1u`` (ngspice-45, tt models) at commit 77ad9a9. Every
+figure of this document comes from those two files unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
