@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from arolay import kits, spice
+from arolay import kits, matching, spice
 
 K_Q   = 8.617e-5        # k/q in V/K
 T_MIN = 273.15
@@ -371,6 +371,18 @@ def run_core(kit, header, folder, rp_len, rb_len, q2_gain, units, temps, vos=0.0
     return Core(order, *([rows[t][name] for t in order] for name in ("vbe1", "vbe2", "iq1", "ib", "iq2")))
 
 
+def run_constant(kit, header, folder, current, temps):
+    """VBE of one unit at a constant diode current."""
+    lines = [f"* sizing unit: {kit.NAME}, constant current", *header, SOLVERS[0], "",
+             f"iq 0 e dc {current:.6e}", kit.bjt_diode("Q", "e"), "",
+             ".control", f"foreach t {' '.join(f'{t:g}' for t in temps)}", "  option temp=$t", "  op",
+             "  echo \"temp = $t\"", "  let vbe = v(e)", "  print vbe", "end", ".endc", ".end"]
+    rows = spice.table(spice.run(kit, "\n".join(lines) + "\n", folder), ("vbe",))
+    if sorted(rows) != sorted(temps):
+        raise SizingError(f"unit run in {folder} printed {len(rows)} temperatures, not {len(temps)}")
+    return [rows[t]["vbe"] for t in temps]
+
+
 def kelvin(celsius):
     return celsius + 273.15
 
@@ -528,6 +540,9 @@ def design(kit_name, vref, current, folder, multiple):
     closed_tc = box_tc_ppm(vref_curve(closed.a1, closed.a2, final.vbe1, final.vbe2), temps, closed_vref)
     a1, a2, minmax_tc = minmax_a1(final.vbe1, final.vbe2, temps, vref, r)
 
+    # the unit alone at constant current, as in the plan's starting table
+    constant = fit(*run_constant(kit, typical, folder / "constant", current, [0.0, 50.0, 100.0]), m=0.0)
+
     # second simulation of the fit: a sweep in 5 C steps against equation (4)
     check = run_core(kit, typical, folder / "fit_check", rp_len, rb_len, q2_gain, units, temperatures(5))
     fit_miss = {}
@@ -556,7 +571,7 @@ def design(kit_name, vref, current, folder, multiple):
         "closed_tc": closed_tc, "minmax": (a1, a2, minmax_tc), "history": history, "settled": settled,
         "ratio": ratio, "mirror": (ref_units, copy_units), "vref": vref, "current": current, "temps": temps,
         "core_gain": core_gain, "q2_copy_gain": q2_copy_gain, "corner": corner, "cold": cold,
-        "corner_table": corner_table, "units": units, "fit_miss": fit_miss,
+        "corner_table": corner_table, "units": units, "fit_miss": fit_miss, "constant": constant,
     }
 
 
@@ -736,6 +751,11 @@ def report(d, coefficients, command, simulator, folder):
                 "minmax_tc_ppm_tried": [tc for _, _, tc in d["bjt_tried"]]},
         "fit.q1": {"eta_hat": d["q1"].eta, "vg0_hat_v": d["q1"].vg0, "m": d["q1"].m, "vbe_r_v": d["q1"].vbe_r},
         "fit.q2": {"eta_hat": d["q2"].eta, "vg0_hat_v": d["q2"].vg0, "m": d["q2"].m, "vbe_r_v": d["q2"].vbe_r},
+        "fit.constant": {"current_a": d["current"], "eta_hat": d["constant"].eta, "vg0_hat_v": d["constant"].vg0,
+                         "vbe_r_v": d["constant"].vbe_r,
+                         "paper_a1": closed_form(d["vref"], d["constant"].eta, d["constant"].vg0, 1, 0, d["constant"].vbe_r).a1,
+                         "paper_a2": closed_form(d["vref"], d["constant"].eta, d["constant"].vg0, 1, 0, d["constant"].vbe_r).a2,
+                         "note": "one unit at constant diode current, m = 0, for the plan's starting table"},
         "solution.closed_form": {"a1": closed.a1, "a2": closed.a2, "vbe1_r_v": closed.vbe1_r, "box_tc_ppm": d["closed_tc"]},
         "solution.paper": {"m1": 1.0, "m2": 0.0, "a1": d["paper"].a1, "a2": d["paper"].a2, "vbe1_r_v": d["paper"].vbe1_r},
         "solution.minmax": {"a1": a1, "a2": a2, "box_tc_ppm": minmax_tc, "used": True},
@@ -782,8 +802,6 @@ def spice_number(text):
 
 def sizing_text(kit_name, vref, current, run, command):
     """The whole sizing.toml of one kit."""
-    from arolay import matching
-
     kit = kits.load(kit_name)
     if not 0 < vref < 1.2 or not 0 < current < 1e-4:
         raise SizingError(f"VREF {vref} V or current {current} A is outside the method's range")

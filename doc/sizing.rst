@@ -119,6 +119,14 @@ named.
      - 0.11 ppm/C
      - 12.4 ppm/C
 
+One unit alone at a constant diode current of 1 uA (m = 0, the
+``fit.constant`` table) gives eta-hat = 5.637 and VG0-hat = 1.1093 V on
+sky130A, and 4.216 and 0.9788 V on ihp-sg13g2. The plan's starting table
+gives 5.57 and 1.114 V for sky130A from an operating point at each
+temperature at constant collector current, and 4.21 and 0.979 V for
+ihp-sg13g2, so both kits reproduce it. Its sky130A figure from a dc
+temperature sweep (6.05) carries the sweep error of design review U1.
+
 The box TC figures are the residue of the method on the kit with ideal
 amplifiers and mirrors, at tt. They hold no mirror, offset or corner term.
 
