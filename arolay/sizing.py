@@ -290,9 +290,6 @@ class Line:
             raise SizingError(f"{self.model} w = {self.width} um cannot make {ohms:.0f} Ohm")
         return length
 
-    def ohms(self, length):
-        return self.head + self.per_um * length
-
 
 RESISTOR_LENGTHS = (20.0, 120.0)
 
@@ -343,6 +340,7 @@ class Core:
     iq1:   list
     ib:    list
     iq2:   list
+    rp:    list
 
     def at(self, temp):
         return self.temps.index(temp)
@@ -368,7 +366,7 @@ def run_core(kit, header, folder, rp_len, rb_len, q2_gain, units, temps, vos=0.0
         if min(row["iq1"], row["ib"], row["vbe1"]) <= 0 or (q2_gain and min(row["iq2"], row["vbe2"]) <= 0):
             raise SizingError(f"core run in {folder}: a current or VBE is not positive at {temp:g} C")
     order = sorted(rows)
-    return Core(order, *([rows[t][name] for t in order] for name in ("vbe1", "vbe2", "iq1", "ib", "iq2")))
+    return Core(order, *([rows[t][name] for t in order] for name in ("vbe1", "vbe2", "iq1", "ib", "iq2", "rprobe")))
 
 
 def run_constant(kit, header, folder, current, temps):
@@ -497,10 +495,10 @@ def design(kit_name, vref, current, folder, multiple):
     rp *= probe.iq1[0] / current
     rp_len = bias.length(rp)
 
-    # RB for equal branch current at both ends
+    # RB for equal branch current at both ends; it scales with temperature as RP does
     plain = run_core(kit, typical, folder / "ptat", rp_len, 0, 1.0, units, temps)
     ends = (plain.at(0.0), plain.at(100.0))
-    scale = [vt_of(plain, i) * math.log(Q8_UNITS) / plain.iq1[i] / rp for i in ends]
+    scale = [plain.rp[i] / plain.rp[plain.at(50.0)] for i in ends]
     v_cold, v_hot = (plain.vbe1[i] for i in ends)
     i_cold, i_hot = (plain.iq1[i] for i in ends)
     rb = (v_cold / scale[0] - v_hot / scale[1]) / (i_hot - i_cold)
@@ -575,10 +573,6 @@ def design(kit_name, vref, current, folder, multiple):
     }
 
 
-def vt_of(core, index):
-    return K_Q * kelvin(core.temps[index])
-
-
 # ---------------------------------------------------------------- design numbers
 def resistor_size(line, ohms, area, widths):
     """The kit width whose length for the value gives the area nearest the allocation, on a log scale."""
@@ -598,17 +592,17 @@ def numbers(d, coefficients):
 
     # mismatch terms: contribution in mV times the square root of the area
     ota, mirror, resistor = coefficients["ota"], coefficients["mirror"], coefficients["resistor"]
-    offset = ota["avt"] * math.sqrt(2)
+    # spread of each part at 1 um2, in mV or as a fraction
+    offset = pair_spread(ota["avt"], 1.0)
     current = mirror["gm_id"] * mirror["avt"] * 1e-3
     spread = resistor["ar"] / 100
     gains = {
         "oa1_offset":  (abs(d["core_gain"]), "mV/mV", offset),
         "oa2_offset":  (a1, "mV/mV", offset),
         "oa3_offset":  (-a2, "mV/mV", offset),
-        "i2_copy":     (-a2 * vbe2 * 1e3, "mV/1", current * (1 + n) / math.sqrt(2 * n)),
-        "k_mirror":    (vref * 1e3, "mV/1", current * (1 + k) / math.sqrt(2 * k)),
-        "q2_copy":     (abs(d["q2_copy_gain"]) * 1e3, "mV/1",
-                        current * (ref_units + copy_units) / math.sqrt(2 * ref_units * copy_units)),
+        "i2_copy":     (-a2 * vbe2 * 1e3, "mV/1", pair_spread(current, 1.0, 1, n)),
+        "k_mirror":    (vref * 1e3, "mV/1", pair_spread(current, 1.0, 1, k)),
+        "q2_copy":     (abs(d["q2_copy_gain"]) * 1e3, "mV/1", pair_spread(current, 1.0, ref_units, copy_units)),
         "R1":          (a1 * vbe1 * 1e3, "mV/1", spread / math.sqrt(2)),
         "R2p":         (-a2 * vbe2 * 1e3, "mV/1", spread / math.sqrt(2)),
         "ROUT":        (vref * 1e3, "mV/1", spread / math.sqrt(2)),

@@ -63,7 +63,7 @@ that adds it is named. Sections refer to the architecture.
      - A pytest hand calculation of the supply current from the sizing
        output, compared with idd_ua of the tc bench at ff_hot_high.
        Partly built. ``arolay size`` computes the supply current at tt and
-       at 0 C of the ff_hot_high corner (17.8 uA on sky130A, 16.6 uA on
+       at 0 C of the ff_hot_high corner (17.8 uA on sky130A, 16.7 uA on
        ihp-sg13g2, doc/sizing.rst section 5), and tests/test_sizing.py
        checks the function by hand and the committed sky130A total against
        its branches. The comparison with idd_ua comes with a later step
@@ -121,8 +121,8 @@ that adds it is named. Sections refer to the architecture.
        tc bench runs at the three corners. Partly built, and the fix was
        replaced by T1 and T2 below: the core has Banba resistors on both
        kits, and RP and RB are res_high_po on sky130A. Each sizing.toml
-       gives m1 and m2 from the currents of its own run (0.828 and 0.003
-       on sky130A, 0.995 and -0.015 on ihp-sg13g2), and
+       gives m1 and m2 from the currents of its own run (0.828 and -0.001
+       on sky130A, 0.996 and -0.000 on ihp-sg13g2), and
        tests/test_sizing_runs.py holds both sky130A exponents. The tc bench
        comes with a later step (the bandgap benches).
    * - R7
@@ -142,9 +142,9 @@ that adds it is named. Sections refer to the architecture.
        that confirms the gains, then a 40-sample schematic Monte Carlo
        before layout. Partly built. ``arolay size`` recomputes every gain
        from the min-max coefficients, runs the ideal core with 1 mV on OA1
-       (0.606 mV/mV on sky130A, 0.582 on ihp-sg13g2) and 1% on the Q2
+       (0.608 mV/mV on sky130A, 0.620 on ihp-sg13g2) and 1% on the Q2
        copy, measures the kit coefficients from 200 pairs, and allocates
-       29,350 um2 on sky130A and 4,115 um2 on ihp-sg13g2 for the 3 mV
+       29,413 um2 on sky130A and 4,432 um2 on ihp-sg13g2 for the 3 mV
        target, with each resistor's width and length (doc/sizing.rst
        section 4). tests/test_sizing_runs.py checks the OA1 gain against a
        hand calculation to 5%. The sensitivity run on the schematic and
@@ -293,7 +293,7 @@ amplifiers and mirrors, after the first step. They replace the fix of R6.
      - Q2 biased by a copy of VBE2/R2' has m of about -1.1 in ngspice,
        which asks for a density ratio above 2,000.
      - Q2 takes a copy of the Banba branch current on both kits.
-     - Built in the sizing. The fitted m2 is 0.003 on sky130A and -0.015
+     - Built in the sizing. The fitted m2 is -0.001 on sky130A and -0.000
        on ihp-sg13g2. The restart case of the sky130A VBE2 loop (S2)
        waits for the schematic.
    * - T3
@@ -302,9 +302,9 @@ amplifiers and mirrors, after the first step. They replace the fix of R6.
      - Each transistor is fitted at its own current, the density ratio is
        iterated a fixed number of times (else held at 20), and a1 is
        refined for the least box TC with VREF held.
-     - Built. The closed form leaves 14.9 ppm/C on sky130A and
-       131.6 ppm/C on ihp-sg13g2, and the min-max coefficients 0.11 and
-       12.4 ppm/C (doc/sizing.rst section 2). tests/test_sizing_runs.py
+     - Built. The closed form leaves 7.6 ppm/C on sky130A and
+       82.1 ppm/C on ihp-sg13g2, and the min-max coefficients 0.19 and
+       12.3 ppm/C (doc/sizing.rst section 2). tests/test_sizing_runs.py
        requires the sky130A residue to lie within 1 ppm/C of a separate
        sweep in 1 C steps.
 
@@ -342,12 +342,12 @@ the figure of its run.
        3.9 mV in VBE, so a single-unit Q1 alone puts about 7 mV of spread
        on VREF, above the 4 mV limit.
      - The 1:8:16 array is repeated 16 times on ihp-sg13g2 (16, 128 and
-       256 units), which brings the BJT term to 1.9 mV.
+       256 units), which brings the BJT term to 1.94 mV.
      - Built in the sizing. The units then run at lower current, and the
-       min-max residue rises from 8.2 to 12.4 ppm/C (U3).
+       min-max residue rises from 7.6 to 12.3 ppm/C (U3).
    * - U3
      - With the 16-fold array at 1 uA of PTAT current, the ihp-sg13g2
-       min-max residue at tt is 12.4 ppm/C with ideal amplifiers and
+       min-max residue at tt is 12.3 ppm/C with ideal amplifiers and
        mirrors, above the 6.6 ppm/C of the TC budget and the 10 ppm/C
        stretch row, before any corner or mirror term.
      - No limit is eased. The density ratio and the PTAT current are

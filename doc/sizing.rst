@@ -80,8 +80,8 @@ named.
      - res_high_po, 0.35 um
      - rppd, 0.5 um
    * - m1 of IPTAT, m2 of the Q2 bias
-     - 0.828, 0.003
-     - 0.995, -0.015
+     - 0.828, -0.001
+     - 0.996, -0.000
    * - Array multiple, units of Q1, Q8, Q2
      - 1: 1, 8, 16
      - 16: 16, 128, 256
@@ -89,35 +89,35 @@ named.
      - 5.998, 1.0991 V
      - 4.466, 0.9754 V
    * - eta-hat, VG0-hat of Q2
-     - 6.004, 1.0995 V
-     - 5.235, 0.9606 V
+     - 6.007, 1.0994 V
+     - 5.183, 0.9618 V
    * - VBE1(Tr), VBE2(Tr)
-     - 635.05 mV, 560.80 mV
-     - 553.34 mV, 454.58 mV
+     - 635.05 mV, 560.91 mV
+     - 553.34 mV, 457.99 mV
    * - Density ratio, iterated
-     - 13.81 (settled in 3 steps)
-     - 30.14 (settled in 8 steps)
+     - 13.96 (settled in 3 steps)
+     - 29.43 (settled in 7 steps)
    * - Q2 copy of IB (reference : copy units)
      - 3 : 2
-     - 4 : 1
+     - 7 : 2
    * - Density ratio realised by the unit counts
-     - 13.93
-     - 31.54
+     - 13.88
+     - 28.01
    * - Closed form a1, a2
-     - 2.647, -2.283
-     - 2.164, -1.747
+     - 2.637, -2.273
+     - 2.164, -1.749
    * - Box TC of the closed form on the simulated VBEs
-     - 14.9 ppm/C
-     - 131.6 ppm/C
+     - 7.6 ppm/C
+     - 82.1 ppm/C
    * - Paper's solution (m1 = 1, m2 = 0) a1, a2
-     - 2.184, -1.821
-     - 2.180, -1.763
+     - 2.186, -1.822
+     - 2.155, -1.740
    * - Min-max a1, a2 (used)
-     - 2.633, -2.269
-     - 2.086, -1.659
+     - 2.635, -2.270
+     - 2.142, -1.714
    * - Box TC of the min-max coefficients
-     - 0.11 ppm/C
-     - 12.4 ppm/C
+     - 0.19 ppm/C
+     - 12.3 ppm/C
 
 One unit alone at a constant diode current of 1 uA (m = 0, the
 ``fit.constant`` table) gives eta-hat = 5.637 and VG0-hat = 1.1093 V on
@@ -131,10 +131,10 @@ The box TC figures are the residue of the method on the kit with ideal
 amplifiers and mirrors, at tt. They hold no mirror, offset or corner term.
 
 On ihp-sg13g2 the two transistors do not share one eta-hat (4.47 against
-5.23 at the two currents), so the closed form, which assumes a common
-eta-hat, leaves 131.6 ppm/C. The min-max refinement on the simulated VBEs
-brings it to 12.4 ppm/C. With a multiple of 1 the same flow gives
-8.2 ppm/C, but the BJT mismatch then reaches 7.0 mV (section 4). The
+5.18 at the two currents), so the closed form, which assumes a common
+eta-hat, leaves 82.1 ppm/C. The min-max refinement on the simulated VBEs
+brings it to 12.3 ppm/C. With a multiple of 1 the same flow gives
+7.6 ppm/C, but the BJT mismatch then reaches 7.0 mV (section 4). The
 multiple of 16 lowers the current of each unit by 16, and the Q2 units
 then run at about 2 nA each. The density ratio was not searched for the
 least TC. The SG13G2 curvature term of the TC budget (about 6.6 ppm/C) is
@@ -159,15 +159,15 @@ The table gives the drawn sizes.
      - ihp-sg13g2 value
      - ihp-sg13g2 W x L (um)
    * - R1
-     - 151.9 kOhm, xhigh_po
-     - 5.73 x 430.9
-     - 153.4 kOhm, rppd
-     - 1.0 x 594.4
+     - 151.8 kOhm, xhigh_po
+     - 5.73 x 430.6
+     - 149.4 kOhm, rppd
+     - 1.0 x 578.9
    * - R2'
-     - 705.3 kOhm, xhigh_po
-     - 2.85 x 985.2
-     - 771.5 kOhm, rppd
-     - 0.5 x 1512.8
+     - 704.9 kOhm, xhigh_po
+     - 2.85 x 984.6
+     - 746.8 kOhm, rppd
+     - 0.5 x 1464.3
    * - ROUT
      - 400.0 kOhm, xhigh_po
      - 2.85 x 558.7
@@ -179,10 +179,10 @@ The table gives the drawn sizes.
      - 59.5 kOhm, rppd
      - 0.5 x 116.4
    * - RB
-     - 878.2 kOhm, high_po
-     - 0.35 x 871.0
-     - 537.6 kOhm, rppd
-     - 0.5 x 1054.1
+     - 870.5 kOhm, high_po
+     - 0.35 x 863.3
+     - 553.8 kOhm, rppd
+     - 0.5 x 1085.7
 
 The resistor run of the sizing shows which types keep their temperature
 coefficient in ngspice. res_xhigh_po is flat (below 1.4e-6/K at every
@@ -244,45 +244,45 @@ error.
      - ihp-sg13g2 gain
      - ihp-sg13g2 area (um2), share (mV)
    * - OA1 offset
-     - 0.606 mV/mV
-     - 645, 0.36
-     - 0.582 mV/mV
-     - 102, 0.43
+     - 0.608 mV/mV
+     - 649, 0.37
+     - 0.620 mV/mV
+     - 121, 0.42
    * - OA2 offset
-     - 2.633 mV/mV
-     - 2804, 0.76
-     - 2.086 mV/mV
-     - 366, 0.81
+     - 2.635 mV/mV
+     - 2812, 0.76
+     - 2.142 mV/mV
+     - 418, 0.77
    * - OA3 offset
-     - 2.269 mV/mV
-     - 2416, 0.71
-     - 1.659 mV/mV
-     - 291, 0.72
+     - 2.270 mV/mV
+     - 2423, 0.71
+     - 1.714 mV/mV
+     - 335, 0.69
    * - I2 copy M6/M5
-     - 12.72 mV/%
-     - 12856, 1.63
-     - 7.54 mV/%
-     - 1138, 1.42
+     - 12.73 mV/%
+     - 12895, 1.63
+     - 7.85 mV/%
+     - 1320, 1.38
    * - Output mirror M7/M4
      - 4.00 mV/%
-     - 3234, 0.82
+     - 3241, 0.82
      - 4.00 mV/%
-     - 483, 0.93
+     - 538, 0.88
    * - Q2 copy (M3)
      - 0.64 mV/%
-     - 526, 0.33
-     - 0.47 mV/%
-     - 71, 0.36
+     - 527, 0.33
+     - 0.46 mV/%
+     - 75, 0.33
    * - R1
-     - 16.72 mV/%
-     - 2469, 1.64
-     - 11.54 mV/%
-     - 594, 0.84
+     - 16.73 mV/%
+     - 2467, 1.64
+     - 11.85 mV/%
+     - 579, 0.88
    * - R2'
-     - 12.72 mV/%
-     - 2808, 1.17
-     - 7.54 mV/%
-     - 756, 0.49
+     - 12.73 mV/%
+     - 2806, 1.17
+     - 7.85 mV/%
+     - 732, 0.52
    * - ROUT
      - 4.00 mV/%
      - 1592, 0.49
@@ -292,12 +292,12 @@ error.
      -
      - 0.23
      -
-     - 1.88
+     - 1.94
    * - Total
      -
-     - 29350, 3.00
+     - 29413, 3.00
      -
-     - 4115, 3.00
+     - 4432, 3.00
 
 Areas are allocated in proportion to gain times coefficient. The resistor
 widths are then rounded to the kit's widths, and the MOS parts share what
@@ -324,11 +324,11 @@ The limit is 25 uA.
      - sky130A (uA)
      - ihp-sg13g2 (uA)
    * - tt, 50 C
-     - 15.27
-     - 14.71
+     - 15.29
+     - 14.84
    * - ff_hot_high corner, 0 C
-     - 17.79
-     - 16.56
+     - 17.81
+     - 16.70
 
 ``tests/test_sizing.py`` checks the supply function by hand, and checks the
 committed sky130A total against the sum of its branches. The comparison
@@ -365,7 +365,7 @@ compared with each VBE. The largest differences are given below, from the
      - 17.6 uV at 20 C
    * - VBE2
      - 7.8 uV at 20 C
-     - -71.8 uV at 85 C
+     - -65.3 uV at 85 C
 
 ``tests/test_sizing_runs.py`` also runs the sky130A design again in 1 C
 steps and requires the box TC of the min-max coefficients to lie within
