@@ -6,7 +6,7 @@ The first block built from the library is a low-voltage curvature-corrected band
 
 ## 1 Cells
 
-The cells below are built by `make all` and signed off in `prims_sky130`. The figures come from `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS) on a clean clone at commit 7e3c11f.
+The cells below are built by `make all` and signed off in `prims_sky130`. The figures come from `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS) on a clean clone at commit 1fcc9a8.
 
 | Cell | Kit | Content | Size (um) | Area (um2) | Wiring (fF) | Sign-off |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Two commands do all the work on a fresh clone:
     make all     # makes .venv, builds every view into build/, then signoff run on every configuration
     make test    # makes .venv, then pytest
 
-Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all` and `make check-rings`, and prints `signoff/pending`. On this machine the whole `.ci/run` took 57 s on a clean clone at commit 7e3c11f with an empty HOME.
+Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all` and `make check-rings`, and prints `signoff/pending`. On this machine the whole `.ci/run` took 2 min 33 s on a clean clone at commit 1fcc9a8 with an empty HOME, of which pytest took 1 min 58 s (the sizing of both kits is run again there and compared with the committed files).
 
 The packages come from these places:
 
