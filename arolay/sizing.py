@@ -346,17 +346,19 @@ class Core:
         return self.temps.index(temp)
 
 
-def run_core(kit, header, folder, rp_len, rb_len, q2_gain, units, temps, vos=0.0):
+def solved(kit, folder, deck_for):
+    """Output of the first solver setting under which every operating point of the deck converges."""
     for solver in SOLVERS:
-        deck = core_deck(kit, header, rp_len, rb_len, q2_gain, units, temps, vos, solver)
         try:
-            output = spice.run(kit, deck, folder)
-            break
+            return spice.run(kit, deck_for(solver), folder)
         except spice.SpiceError as error:
             if not spice.unconverged(error):
                 raise
-    else:
-        raise SizingError(f"core run in {folder} did not converge with any of {len(SOLVERS)} solver settings")
+    raise SizingError(f"run in {folder} did not converge with any of {len(SOLVERS)} solver settings")
+
+
+def run_core(kit, header, folder, rp_len, rb_len, q2_gain, units, temps, vos=0.0):
+    output = solved(kit, folder, lambda solver: core_deck(kit, header, rp_len, rb_len, q2_gain, units, temps, vos, solver))
     rows = spice.table(output, CORE_FIGURES)
     if sorted(rows) != sorted(temps):
         raise SizingError(f"core run in {folder} printed {len(rows)} temperatures, not {len(temps)}")
@@ -371,11 +373,14 @@ def run_core(kit, header, folder, rp_len, rb_len, q2_gain, units, temps, vos=0.0
 
 def run_constant(kit, header, folder, current, temps):
     """VBE of one unit at a constant diode current."""
-    lines = [f"* sizing unit: {kit.NAME}, constant current", *header, SOLVERS[0], "",
-             f"iq 0 e dc {current:.6e}", kit.bjt_diode("Q", "e"), "",
-             ".control", f"foreach t {' '.join(f'{t:g}' for t in temps)}", "  option temp=$t", "  op",
-             "  echo \"temp = $t\"", "  let vbe = v(e)", "  print vbe", "end", ".endc", ".end"]
-    rows = spice.table(spice.run(kit, "\n".join(lines) + "\n", folder), ("vbe",))
+    def deck(solver):
+        lines = [f"* sizing unit: {kit.NAME}, constant current", *header, solver, "",
+                 f"iq 0 e dc {current:.6e}", kit.bjt_diode("Q", "e"), "",
+                 ".control", f"foreach t {' '.join(f'{t:g}' for t in temps)}", "  option temp=$t", "  op",
+                 "  echo \"temp = $t\"", "  let vbe = v(e)", "  print vbe", "end", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    rows = spice.table(solved(kit, folder, deck), ("vbe",))
     if sorted(rows) != sorted(temps):
         raise SizingError(f"unit run in {folder} printed {len(rows)} temperatures, not {len(temps)}")
     return [rows[t]["vbe"] for t in temps]
@@ -618,7 +623,6 @@ def numbers(d, coefficients):
         width, length = resistor_size(line, ohms, areas[name], kit.RESISTOR_WIDTHS)
         resistors[name] = {"model": kit.RATIO_RESISTOR, "ohms": ohms, "w_um": width, "l_um": length,
                            "area_um2": width * length}
-    bias = d["lines"][(kit.BIAS_RESISTOR, kit.BIAS_WIDTH)]
     for name, (ohms, length) in (("RP", d["rp"]), ("RB", d["rb"])):
         resistors[name] = {"model": kit.BIAS_RESISTOR, "ohms": ohms, "w_um": kit.BIAS_WIDTH, "l_um": length,
                            "area_um2": kit.BIAS_WIDTH * length}
@@ -693,8 +697,8 @@ def toml_value(value):
     if isinstance(value, int):
         return str(value)
     if isinstance(value, float):
-        finite("value", value)
-        return f"{value:.10g}" if "e" in f"{value:.10g}" or "." in f"{value:.10g}" else f"{value:.10g}.0"
+        text = f"{finite('value', value):.10g}"
+        return text if "e" in text or "." in text else text + ".0"
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     if isinstance(value, (list, tuple)):
@@ -724,6 +728,7 @@ def report(d, coefficients, command, simulator, folder):
     n1, n8, n2 = d["units"]
     ends = (final.at(0.0), r, final.at(100.0))
     closed = d["closed"]
+    constant_paper = closed_form(d["vref"], d["constant"].eta, d["constant"].vg0, 1.0, 0.0, d["constant"].vbe_r)
     tables = {
         "run": {"command": command, "simulator": simulator,
                 "method": "operating point at each temperature from 0 to 100 C in 2 C steps (option temp in a control loop), ideal OA1 and mirrors",
@@ -747,8 +752,7 @@ def report(d, coefficients, command, simulator, folder):
         "fit.q2": {"eta_hat": d["q2"].eta, "vg0_hat_v": d["q2"].vg0, "m": d["q2"].m, "vbe_r_v": d["q2"].vbe_r},
         "fit.constant": {"current_a": d["current"], "eta_hat": d["constant"].eta, "vg0_hat_v": d["constant"].vg0,
                          "vbe_r_v": d["constant"].vbe_r,
-                         "paper_a1": closed_form(d["vref"], d["constant"].eta, d["constant"].vg0, 1, 0, d["constant"].vbe_r).a1,
-                         "paper_a2": closed_form(d["vref"], d["constant"].eta, d["constant"].vg0, 1, 0, d["constant"].vbe_r).a2,
+                         "paper_a1": constant_paper.a1, "paper_a2": constant_paper.a2,
                          "note": "one unit at constant diode current, m = 0, for the plan's starting table"},
         "solution.closed_form": {"a1": closed.a1, "a2": closed.a2, "vbe1_r_v": closed.vbe1_r, "box_tc_ppm": d["closed_tc"]},
         "solution.paper": {"m1": 1.0, "m2": 0.0, "a1": d["paper"].a1, "a2": d["paper"].a2, "vbe1_r_v": d["paper"].vbe1_r},
