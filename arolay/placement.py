@@ -18,7 +18,7 @@ class PlacementError(ValueError):
 
 # ---------------------------------------------------------------- recipe
 # Values the tiler draws today; anything else is refused by name.
-GUARD_RINGS = ("ptap",)
+GUARD_RINGS = ("ptap", "ntap")
 STRAPS      = ("rows",)
 
 REQUIRED = ("name", "unit", "ratio", "device", "ports", "tie")
@@ -164,6 +164,13 @@ def load_catalogue(path, kit):
     return recipes
 
 
+def by_name(recipes, name):
+    for recipe in recipes:
+        if recipe.name == name:
+            return recipe
+    raise PlacementError(f"no recipe '{name}' among {', '.join(r.name for r in recipes)}")
+
+
 # ---------------------------------------------------------------- patterns
 def parse_pattern(recipe):
     rows = [row.strip() for row in recipe.pattern.split("/")]
@@ -225,8 +232,13 @@ def generate_pattern(recipe):
 class Placement:
     recipe:   Recipe
     grid:     list
-    pitch_nm: int
+    pitch_nm: object        # (x, y) in nm, or one number for both
     grid_nm:  int
+
+    def __post_init__(self):
+        if isinstance(self.pitch_nm, int):
+            self.pitch_nm = (self.pitch_nm, self.pitch_nm)
+        self.pitch_nm = tuple(self.pitch_nm)
 
     @property
     def rows(self):
@@ -238,12 +250,14 @@ class Placement:
 
     def slots(self):
         """(row, column, label, x_nm, y_nm) with row 0 at the top, as the pattern is written."""
+        px, py = self.pitch_nm
         for r, row in enumerate(self.grid):
             for c, label in enumerate(row):
-                yield r, c, label, c * self.pitch_nm, (self.rows - 1 - r) * self.pitch_nm
+                yield r, c, label, c * px, (self.rows - 1 - r) * py
 
     def array_centroid(self):
-        return (Fraction((self.cols - 1) * self.pitch_nm, 2), Fraction((self.rows - 1) * self.pitch_nm, 2))
+        px, py = self.pitch_nm
+        return (Fraction((self.cols - 1) * px, 2), Fraction((self.rows - 1) * py, 2))
 
     def centroid(self, label):
         points = [(x, y) for _, _, lab, x, y in self.slots() if lab == label]
@@ -257,6 +271,58 @@ class Placement:
 
     def pattern_text(self):
         return "/".join("".join(row) for row in self.grid)
+
+    def slot_nets(self):
+        """(row, column, label, name, {pin: net}) of every slot; name is the
+        instance name (device and count, or D and count).
+
+        A unit with series pins (first, second) chains the units of one
+        device in slot order, from the device's first-pin net to its
+        second-pin net. Alternate units are turned over, so each link joins
+        the same end of two neighbours."""
+        recipe = self.recipe
+        unit = kits.load(recipe.kit).UNITS[recipe.unit]
+        pins = unit["pins"]
+        series = unit.get("series")
+        totals = self.counts()
+        tied = dummy_net(recipe)
+        seen = {}
+        for r, c, label, _, _ in self.slots():
+            k = seen.get(label, 0)
+            seen[label] = k + 1
+            if label == DUMMY:
+                yield r, c, label, f"D_{k}", {pin: tied for pin in pins}
+                continue
+            device = recipe.devices[label]
+            nets = dict(device.pins)
+            if series:
+                first, second = series
+                n = totals[label]
+                node = lambda i: device.pins[first] if i == 0 else device.pins[second] if i == n else f"{device.name}_n{i}"
+                a, b = (first, second) if k % 2 == 0 else (second, first)
+                nets[a], nets[b] = node(k), node(k + 1)
+            yield r, c, label, f"{device.name}_{k}", nets
+
+
+def sheet_net(recipe):
+    """Net of the pin that the units join by abutment, or None."""
+    from arolay import leaves
+    module = leaves.drawer(kits.load(recipe.kit), recipe.unit)
+    if module.SHEET is None:
+        return None
+    nets = {device.pins.get(module.SHEET) for device in recipe.devices.values()}
+    if len(nets) != 1:
+        raise PlacementError(f"recipe '{recipe.name}': pin {module.SHEET} joins every unit, so it needs one net, not {sorted(map(str, nets))}")
+    net = nets.pop()
+    if module.SHEET_NET == "tie" and net != recipe.tie:
+        raise PlacementError(f"recipe '{recipe.name}': pin {module.SHEET} is joined to the guard ring, so it must be on the tie net {recipe.tie}, not {net}")
+    return net
+
+
+def dummy_net(recipe):
+    from arolay import leaves
+    module = leaves.drawer(kits.load(recipe.kit), recipe.unit)
+    return sheet_net(recipe) if module.DUMMY_NET == "sheet" else recipe.tie
 
 
 def centroid_of(points):
@@ -284,9 +350,12 @@ def off_grid(offsets, grid_nm):
 def place(recipe, pitch_nm):
     kit = kits.load(recipe.kit)
     grid_nm = kit.GRID_NM
-    if pitch_nm <= 0 or pitch_nm % grid_nm:
-        raise PlacementError(f"recipe '{recipe.name}': pitch {pitch_nm} nm is not a positive multiple of the {grid_nm} nm grid")
+    pitches = (pitch_nm, pitch_nm) if isinstance(pitch_nm, int) else tuple(pitch_nm)
+    for pitch in pitches:
+        if pitch <= 0 or pitch % grid_nm:
+            raise PlacementError(f"recipe '{recipe.name}': pitch {pitch} nm is not a positive multiple of the {grid_nm} nm grid")
 
+    sheet_net(recipe)
     core = parse_pattern(recipe) if recipe.pattern else generate_pattern(recipe)
 
     # counts against the ratio

@@ -2,18 +2,17 @@
 # tiler.py: unit arrays with dummies, straps and a guard ring
 # ------------------------------------------------------------------
 #
-# Each slot of the placement holds one wrapper cell around the unlabelled
-# unit: an active wrapper per device adds the vias from its emitter and
-# base to the row straps, and the dummy wrapper ties emitter and base to
-# the collector mesh in first metal. Straps run on met2 along each row.
-# A net that appears in more than one row is collected by a met3 column
-# outside the guard ring; a net in one row ends in a met2 pin.
+# Each slot holds a wrapper cell named after its device (or D) around the
+# unlabelled unit. Straps are drawn in the top cell: in every row, each net
+# gets a horizontal track in the band of the unit that its terminals lie in,
+# with a via wherever the track crosses one of its terminals. Tracks of nets
+# that stay in one row share a track where they do not overlap. A net that
+# leaves its row runs left to a column outside the guard ring (or to a pin
+# where it has one track only); the tie net lands on the guard ring itself.
 
 import klayout.db as db
 
 from arolay import kits, leaves
-from arolay.leaves import sky130_pnp as unit_geometry
-from arolay.leaves.sky130_pnp import box, cut
 from arolay.placement import DUMMY
 
 
@@ -22,31 +21,32 @@ class TileError(ValueError):
 
 
 # ---------------------------------------------------------------- geometry (nm)
-EMITTER_TRACKS = (-750, 750)    # met2 track centres, per emitter net
-EMITTER_TRACK_W = 500
-VIA_ROW_HALF    = 1300          # via1 rows over the emitter pad and base ring
-BRIDGE_HALF     = 300           # dummy tie bridges in met1
-GUARD_W         = 500           # guard ring tap width
-COLUMN_W        = 600           # met3 collection columns
-COLUMN_GAP      = 700           # guard ring to first column, column to column
-PIN_LEN         = 600
+GUARD_W     = 500           # guard ring tap width
+COLUMN_W    = 600           # narrowest collection column
+COLUMN_GAP  = 700           # guard ring to first column, column to column
+PIN_LEN     = 600
+CUT_CORNER  = 400           # ring contacts stay this far from each corner
 
 
-def via_row(x1, x2, y, size, space):
-    return [cut(x, y, size) for x in unit_geometry.array_1d(x1, x2, size, space)]
+def box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
-def rect_ring_cuts(inner, width, size, space, corner):
-    """Cuts along the four sides of a rectangular ring of one width."""
-    x0, y0, x1, y1 = inner
-    shapes = []
-    for x in unit_geometry.array_1d(x0 + corner, x1 - corner, size, space):
-        for y in (y0 - width // 2, y1 + width // 2):
-            shapes.append(cut(x, y, size))
-    for y in unit_geometry.array_1d(y0 + corner, y1 - corner, size, space):
-        for x in (x0 - width // 2, x1 + width // 2):
-            shapes.append(cut(x, y, size))
-    return shapes
+def cut(x, y, size):
+    """A square cut of one size centred on (x, y)."""
+    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def array_1d(lo, hi, size, space):
+    """Centres of the most cuts of one size that fit in [lo, hi], centred, on the 5 nm grid."""
+    pitch = size + space
+    n = (hi - lo + space) // pitch
+    if n < 1:
+        return []
+    span = n * pitch - space
+    start = lo + (hi - lo - span) // 2 + size // 2
+    start -= start % 5
+    return [start + i * pitch for i in range(n)]
 
 
 def rect_ring(inner, width):
@@ -54,66 +54,95 @@ def rect_ring(inner, width):
     return db.Region(box(x0 - width, y0 - width, x1 + width, y1 + width)) - db.Region(box(x0, y0, x1, y1))
 
 
-# ---------------------------------------------------------------- nets
-def emitter_nets(recipe):
-    """Emitter nets in device order; each gets one track in every row."""
-    nets = []
-    for label in recipe.ratio:
-        net = recipe.devices[label].pins["e"]
-        if net not in nets:
-            nets.append(net)
-    if len(nets) > len(EMITTER_TRACKS):
-        raise TileError(f"recipe '{recipe.name}': {len(nets)} emitter nets, the rows hold {len(EMITTER_TRACKS)} tracks")
-    return nets
+def rect_ring_cuts(inner, width, size, space, corner):
+    """Cuts along the four sides of a rectangular ring of one width."""
+    x0, y0, x1, y1 = inner
+    shapes = []
+    for x in array_1d(x0 + corner, x1 - corner, size, space):
+        for y in (y0 - width // 2, y1 + width // 2):
+            shapes.append(cut(x, y, size))
+    for y in array_1d(y0 + corner, y1 - corner, size, space):
+        for x in (x0 - width // 2, x1 + width // 2):
+            shapes.append(cut(x, y, size))
+    return shapes
 
 
-def base_net(recipe):
-    nets = {device.pins["b"] for device in recipe.devices.values()}
-    if len(nets) != 1:
-        raise TileError(f"recipe '{recipe.name}': the bases are on {sorted(nets)}, the strap holds one net")
-    return nets.pop()
+def nm(kit, value_um):
+    return round(value_um * 1000)
 
 
-# ---------------------------------------------------------------- cells
-def wrapper_active(layout, L, name, body, track_y):
+def grid_up(value, step=10):
+    return -(-value // step) * step
+
+
+class Via:
+    """A cut layer's rule in nm."""
+
+    def __init__(self, kit, layer):
+        rule = kit.VIAS[layer]
+        self.layer = layer
+        self.size = nm(kit, rule["size"])
+        self.space = nm(kit, rule["space"])
+        self.below, self.above = (nm(kit, e) for e in rule["enclosure"])
+
+    def row(self, x1, x2, y):
+        """Cuts along [x1, x2] at y, clear of the ends by the lower enclosure."""
+        return [cut(x, y, self.size) for x in array_1d(x1 + self.below, x2 - self.below, self.size, self.space)]
+
+
+# ---------------------------------------------------------------- guard rings
+def tap_ring(layout, L, kit, name, inner, implant, well=None):
     cell = layout.create_cell(name)
-    cell.insert(db.CellInstArray(body.cell_index(), db.Trans()))
-    via, space = unit_geometry.VIA, unit_geometry.VIA_SP
-    for shape in via_row(-VIA_ROW_HALF, VIA_ROW_HALF, track_y, via, space):
-        cell.shapes(L["via"]).insert(shape)
-    base_y = (unit_geometry.BASE_IN + unit_geometry.BASE_OUT) // 2
-    for shape in via_row(-VIA_ROW_HALF, VIA_ROW_HALF, base_y, via, space):
-        cell.shapes(L["via"]).insert(shape)
-    return cell
-
-
-def wrapper_dummy(layout, L, name, body):
-    cell = layout.create_cell(name)
-    cell.insert(db.CellInstArray(body.cell_index(), db.Trans()))
-    g = unit_geometry
-    cell.shapes(L["met1"]).insert(box(-BRIDGE_HALF, g.EMITTER_M1, BRIDGE_HALF, g.BASE_IN))
-    cell.shapes(L["met1"]).insert(box(-BRIDGE_HALF, g.BASE_OUT, BRIDGE_HALF, g.COLL_IN))
-    return cell
-
-
-def ptap_ring(layout, L, name, inner):
-    cell = layout.create_cell(name)
-    g = unit_geometry
-    width = GUARD_W
-    cell.shapes(L["tap"]).insert(rect_ring(inner, width))
-    cell.shapes(L["psdm"]).insert(rect_ring(inner, width + g.IMPLANT_ENC))
-    cell.shapes(L["li1"]).insert(rect_ring(inner, width))
-    cell.shapes(L["met1"]).insert(rect_ring(inner, width))
-    for shape in rect_ring_cuts(inner, width, g.LICON, g.LICON_SP, 400):
+    enc = nm(kit, kit.RULES["implant_tap_enc"])
+    cell.shapes(L["tap"]).insert(rect_ring(inner, GUARD_W))
+    x0, y0, x1, y1 = inner
+    implant_inner = (x0 + enc, y0 + enc, x1 - enc, y1 - enc)
+    cell.shapes(L[implant]).insert(rect_ring(implant_inner, GUARD_W + 2 * enc))
+    cell.shapes(L["li1"]).insert(rect_ring(inner, GUARD_W))
+    cell.shapes(L["met1"]).insert(rect_ring(inner, GUARD_W))
+    for shape in rect_ring_cuts(inner, GUARD_W, nm(kit, kit.RULES["licon_size"]), nm(kit, kit.RULES["licon_space"]), CUT_CORNER):
         cell.shapes(L["licon1"]).insert(shape)
-    for shape in rect_ring_cuts(inner, width, g.MCON, g.MCON_SP, 400):
+    for shape in rect_ring_cuts(inner, GUARD_W, nm(kit, kit.RULES["mcon_size"]), nm(kit, kit.RULES["mcon_space"]), CUT_CORNER):
         cell.shapes(L["mcon"]).insert(shape)
+    if well:
+        # one well under array, gap and ring, so the ring taps the units' well
+        out = GUARD_W + nm(kit, kit.RULES["nwell_ntap_enc"])
+        cell.shapes(L[well]).insert(box(x0 - out, y0 - out, x1 + out, y1 + out))
     return cell
+
+
+def ptap_ring(layout, L, kit, name, inner, well=None):
+    if well:
+        raise TileError(f"{name}: a ptap ring cannot tap units drawn in {well}")
+    return tap_ring(layout, L, kit, name, inner, "psdm")
+
+
+def ntap_ring(layout, L, kit, name, inner, well=None):
+    if well != "nwell":
+        raise TileError(f"{name}: an ntap ring needs units drawn in nwell")
+    return tap_ring(layout, L, kit, name, inner, "nsdm", well)
 
 
 # guard ring and strap styles by their recipe names
-GUARD_RINGS = {"ptap": ptap_ring}
+GUARD_RINGS = {"ptap": ptap_ring, "ntap": ntap_ring}
 STRAPS      = ("rows",)
+
+
+# ---------------------------------------------------------------- tracks
+def assign(items, count, gap):
+    """items: (start, end, key); the lowest track free over each interval,
+    or None where a row needs more tracks than the band holds."""
+    ends = [None] * count
+    result = {}
+    for start, end, key in sorted(items):
+        for t in range(count):
+            if ends[t] is None or ends[t] + gap <= start:
+                ends[t] = end
+                result[key] = t
+                break
+        else:
+            return None
+    return result
 
 
 # ---------------------------------------------------------------- array
@@ -122,104 +151,146 @@ def tile(placement):
     recipe = placement.recipe
     kit = kits.load(recipe.kit)
     module = leaves.drawer(kit, recipe.unit)
-    if module is not unit_geometry:
-        raise TileError(f"recipe '{recipe.name}': the tiler draws only the {unit_geometry.__name__} unit")
+    params = leaves.params(kit, recipe.unit)
     if recipe.guard_ring not in GUARD_RINGS or recipe.straps not in STRAPS:
         raise TileError(f"recipe '{recipe.name}': guard ring '{recipe.guard_ring}' with '{recipe.straps}' straps is not drawn")
-    pitch = placement.pitch_nm
-    if pitch != module.PITCH:
-        raise TileError(f"recipe '{recipe.name}': pitch {pitch} nm differs from the unit's {module.PITCH} nm")
+    if tuple(module.pitch(params)) != tuple(placement.pitch_nm):
+        raise TileError(f"recipe '{recipe.name}': pitch {placement.pitch_nm} nm differs from the unit's {module.pitch(params)} nm")
 
     layout = db.Layout()
     layout.dbu = kit.DBU_UM
     L = {key: layout.layer(*spec) for key, spec in kit.LAYERS.items()}
     top = layout.create_cell(recipe.name)
-    body = module.draw(layout, kit, f"{recipe.unit}_body")
+    body = module.draw(layout, kit, f"{recipe.unit}_body", params)
 
-    emitters = emitter_nets(recipe)
-    track_of = {net: EMITTER_TRACKS[k] for k, net in enumerate(emitters)}
-    base = base_net(recipe)
+    straps = module.STRAPS
+    via = Via(kit, straps["via"])
+    column_via = Via(kit, straps["column_via"])
+    terminals = module.terminals(params)
+    bands, track_w = module.tracks(params)
+    tie_by_track = not hasattr(module, "draw_dummy")
 
     # wrappers
-    wrappers = {DUMMY: wrapper_dummy(layout, L, f"{recipe.name}_{DUMMY}", body)}
-    for label, device in recipe.devices.items():
-        wrappers[label] = wrapper_active(layout, L, f"{recipe.name}_{device.name}", body,
-                                         track_of[device.pins["e"]])
-
-    # slots
-    rows_of = {}
-    for r, c, label, x, y in placement.slots():
-        top.insert(db.CellInstArray(wrappers[label].cell_index(), db.Trans(x, y)))
-        if label != DUMMY:
-            device = recipe.devices[label]
-            for net in (device.pins["e"], base):
-                rows_of.setdefault(net, {})[r] = y
-
-    # array and guard ring bounds
-    half = module.COLL_OUT
-    x0, y0 = -half, -half
-    x1 = (placement.cols - 1) * pitch + half
-    y1 = (placement.rows - 1) * pitch + half
-    ring = GUARD_RINGS[recipe.guard_ring](layout, L, f"{recipe.name}_ring", (x0, y0, x1, y1))
-    top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
-    outer_left, outer_right = x0 - GUARD_W, x1 + GUARD_W
-
-    # met2 straps and met3 columns
-    pins = []
-    base_half = (module.BASE_OUT - module.BASE_IN) // 2
-    base_mid = (module.BASE_IN + module.BASE_OUT) // 2
-    left_nets = [net for net in emitters if net in rows_of]
-    columns = [net for net in left_nets if len(rows_of[net]) > 1]
-    column_x = {}
-    edge = outer_left
-    for net in columns:
-        right = edge - COLUMN_GAP
-        column_x[net] = (right - COLUMN_W, right)
-        edge = right - COLUMN_W
-    left_end = edge - COLUMN_GAP - PIN_LEN
-    right_column = (outer_right + COLUMN_GAP, outer_right + COLUMN_GAP + COLUMN_W)
-
-    def strap(y, half_w, start, stop):
-        top.shapes(L["met2"]).insert(box(start, y - half_w, stop, y + half_w))
-
-    def column(net, xs, ys, half_w):
-        xa, xb = xs
-        low, high = min(ys) - half_w, max(ys) + half_w
-        top.shapes(L["met3"]).insert(box(xa, low, xb, high))
-        for y in ys:
-            top.shapes(L["via2"]).insert(cut((xa + xb) // 2, y, unit_geometry.VIA2))
-        pins.append({"name": net, "layer": "met3",
-                     "box": tuple(v / 1000 for v in (xa, high - PIN_LEN, xb, high))})
-
-    for net in left_nets:
-        offset = track_of[net]
-        ys = [y + offset for y in rows_of[net].values()]
-        half_w = EMITTER_TRACK_W // 2
-        start = column_x[net][0] if net in column_x else left_end
-        for y in ys:
-            strap(y, half_w, start, (placement.cols - 1) * pitch + unit_geometry.EMITTER_M1)
-        if net in column_x:
-            column(net, column_x[net], ys, half_w)
-        else:
-            y = ys[0]
-            pins.append({"name": net, "layer": "met2",
-                         "box": tuple(v / 1000 for v in (left_end, y - half_w, left_end + PIN_LEN, y + half_w))})
-
-    ys = [y + base_mid for y in rows_of[base].values()]
-    for y in ys:
-        strap(y, base_half, -module.EMITTER_M1, right_column[1])
-    if len(ys) > 1:
-        column(base, right_column, ys, base_half)
+    if tie_by_track:
+        dummy = layout.create_cell(f"{recipe.name}_{DUMMY}")
+        dummy.insert(db.CellInstArray(body.cell_index(), db.Trans()))
     else:
-        y = ys[0]
-        pins.append({"name": base, "layer": "met2",
-                     "box": tuple(v / 1000 for v in (right_column[1] - PIN_LEN, y - base_half, right_column[1], y + base_half))})
+        dummy = module.draw_dummy(layout, kit, f"{recipe.name}_{DUMMY}", params, body)
+    wrappers = {DUMMY: dummy}
+    for label, device in recipe.devices.items():
+        cell = layout.create_cell(f"{recipe.name}_{device.name}")
+        cell.insert(db.CellInstArray(body.cell_index(), db.Trans()))
+        wrappers[label] = cell
 
-    # collector pin on the guard ring
-    tie_y = (y1, y1 + GUARD_W)
+    # slots and the terminal boxes of every net, by row and band
+    slots = [(r, c, label, x, y, nets) for (r, c, label, x, y), (_, _, _, _, nets)
+             in zip(placement.slots(), placement.slot_nets())]
+    crossings = {}
+    row_y = {}
+    positions = {}
+    for r, c, label, x, y, nets in slots:
+        top.insert(db.CellInstArray(wrappers[label].cell_index(), db.Trans(x, y)))
+        row_y[r] = y
+        positions[(r, c)] = (x, y)
+        if label == DUMMY and not tie_by_track:
+            continue
+        for pin, (band, (x1, y1, x2, y2)) in terminals.items():
+            crossings.setdefault((r, band, nets[pin]), []).append((x + x1, y + y1, x + x2, y + y2))
+
+    # array, guard ring and columns
+    px, py = placement.pitch_nm
+    gap = module.ring_gap(params)
+    x0, y0 = -px // 2 - gap, -py // 2 - gap
+    x1 = (placement.cols - 1) * px + px // 2 + gap
+    y1 = (placement.rows - 1) * py + py // 2 + gap
+    ring = GUARD_RINGS[recipe.guard_ring](layout, L, kit, f"{recipe.name}_ring", (x0, y0, x1, y1), module.WELL)
+    top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+    ring_left = x0 - GUARD_W
+
+    places = {}
+    for r, band, net in crossings:
+        places.setdefault(net, []).append((r, band))
+    if recipe.tie in places and straps["via"] != "via":
+        raise TileError(f"recipe '{recipe.name}': the tie net reaches the guard ring in met1, not through {straps['track']} tracks")
+    leaving = [net for net in places if net != recipe.tie and (net in recipe.ports or len({r for r, _ in places[net]}) > 1)]
+    columns = [net for net in leaving if len(places[net]) > 1]
+    column_w = max(COLUMN_W, grid_up(column_via.size + 2 * column_via.above))
+    column_x = {}
+    edge = ring_left
+    for net in sorted(columns, key=lambda n: (n not in recipe.ports, recipe.ports.index(n) if n in recipe.ports else n)):
+        right = edge - COLUMN_GAP
+        column_x[net] = (right - column_w, right)
+        edge = right - column_w
+    left_end = edge - COLUMN_GAP - PIN_LEN
+
+    # tracks
+    pins = []
+    column_ys = {net: [] for net in columns}
+    for r in sorted(row_y):
+        for band, offsets in bands.items():
+            items = []
+            for (row, b, net), found in crossings.items():
+                if row != r or b != band:
+                    continue
+                end = max(x2 for _, _, x2, _ in found)
+                if net == recipe.tie:
+                    start = ring_left
+                elif net in column_x:
+                    start = column_x[net][0]
+                elif net in leaving:
+                    start = left_end
+                else:
+                    start = min(x1 for x1, _, _, _ in found)
+                items.append((start, end, net))
+            if not items:
+                continue
+            chosen = assign(items, len(offsets), track_w)
+            if chosen is None:
+                raise TileError(f"recipe '{recipe.name}': row {r} needs more than the {len(offsets)} tracks of band '{band}'")
+            for start, end, net in items:
+                ty = row_y[r] + offsets[chosen[net]]
+                top.shapes(L[straps["track"]]).insert(box(start, ty - track_w // 2, end, ty + track_w // 2))
+                for bx1, by1, bx2, by2 in crossings[(r, band, net)]:
+                    reach = via.size // 2 + via.below
+                    if by1 > ty - reach or by2 < ty + reach:
+                        raise TileError(f"recipe '{recipe.name}': a terminal box of band '{band}' does not hold the track at {ty} nm")
+                    for shape in via.row(bx1, bx2, ty):
+                        top.shapes(L[straps["via"]]).insert(shape)
+                if net == recipe.tie:
+                    for shape in via.row(ring_left, x0, ty):
+                        top.shapes(L[straps["via"]]).insert(shape)
+                elif net in column_x:
+                    column_ys[net].append(ty)
+                elif net in leaving:
+                    pins.append({"name": net, "layer": straps["track"],
+                                 "box": tuple(v / 1000 for v in (left_end, ty - track_w // 2, left_end + PIN_LEN, ty + track_w // 2))})
+
+    # columns, with a landing pad on each track
+    pad = grid_up(column_via.size + 2 * column_via.below)
+    for net, (xa, xb) in column_x.items():
+        ys = column_ys[net]
+        cx = (xa + xb) // 2
+        low, high = min(ys) - pad // 2, max(ys) + pad // 2
+        top.shapes(L[straps["column"]]).insert(box(xa, low, xb, high))
+        for ty in ys:
+            top.shapes(L[column_via.layer]).insert(cut(cx, ty, column_via.size))
+            if pad > track_w:
+                top.shapes(L[straps["track"]]).insert(box(cx - pad // 2, ty - pad // 2, cx + pad // 2, ty + pad // 2))
+        if net in recipe.ports:
+            pins.append({"name": net, "layer": straps["column"],
+                         "box": tuple(v / 1000 for v in (xa, high - PIN_LEN, xb, high))})
+
+    # sheet of its own net, pinned on the top centre slot
+    if module.SHEET and module.SHEET_NET == "own":
+        net = next(iter(recipe.devices.values())).pins[module.SHEET]
+        cx, cy = positions[(0, placement.cols // 2)]
+        pins.append({"name": net, "layer": module.SHEET_LAYER,
+                     "box": tuple(v / 1000 for v in (cx - 500, cy - 500, cx + 500, cy + 500))})
+
+    # tie pin on the guard ring
     cx = (x0 + x1) // 2
     pins.append({"name": recipe.tie, "layer": "met1",
-                 "box": tuple(v / 1000 for v in (cx - 1000, tie_y[0], cx + 1000, tie_y[1]))})
+                 "box": tuple(v / 1000 for v in (cx - 1000, y1, cx + 1000, y1 + GUARD_W))})
 
     missing = set(recipe.ports) - {pin["name"] for pin in pins}
     if missing:

@@ -18,7 +18,7 @@ CATALOGUE = "designs/primitives/sky130A.toml"
 REFUSED = {
     "unknown_key":     ["recipe 'pnp_bad'", "unknown key 'dumy_ring'", "dummy_ring"],
     "pitch_um":        ["recipe 'pnp_bad'", "unknown key 'pitch_um'"],
-    "guard_nwell":     ["recipe 'pnp_bad'", "guard_ring = 'nwell'", "accepted: ptap"],
+    "guard_nwell":     ["recipe 'pnp_bad'", "guard_ring = 'nwell'", "accepted: ptap, ntap"],
     "straps_diagonal": ["recipe 'pnp_bad'", "straps = 'diagonal'", "accepted: rows"],
     "dummy_ring_zero": ["recipe 'pnp_bad'", "dummy_ring = 0", "1 or more"],
     "device_key":      ["recipe 'pnp_bad', device B", "unknown key 'model'", "name, pins"],
@@ -27,7 +27,7 @@ REFUSED = {
     "counts":          ["recipe 'pnp_bad'", "1:7 do not match the ratio 1:8"],
     "label":           ["recipe 'pnp_bad'", "unknown label 'C'"],
     "dummy_ratio":     ["recipe 'pnp_bad'", "D, which is the dummy label"],
-    "three_emitters":  ["recipe 'pnp_bad'", "3 emitter nets"],
+    "four_emitters":   ["recipe 'pnp_bad'", "row 1 needs more than the 3 tracks of band 'emitter'"],
     "twice":           ["recipe 'pnp_good' is given twice"],
     "top_key":         ["unknown key 'version'", "kit, recipe"],
     "no_recipes":      ["holds no [[recipe]]"],

@@ -11,7 +11,7 @@ import pytest
 
 from arolay import kits, leaves
 from arolay.checks import centroid, edge_dummies, rings
-from arolay.placement import Placement, load_catalogue, place, recipe_from_dict
+from arolay.placement import Placement, by_name, load_catalogue, place, recipe_from_dict
 from arolay.tiler import tile
 
 CATALOGUE = "designs/primitives/sky130A.toml"
@@ -25,7 +25,7 @@ ONE_UP = "DBDDD/DDBBD/DBABD/DBBBD/DDDDD"
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    (recipe,) = load_catalogue(CATALOGUE, "sky130A")
+    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), TOP)
     placed = place(recipe, leaves.pitch_nm(kits.load("sky130A"), recipe.unit))
     layout, _, _ = tile(placed)
     path = tmp_path_factory.mktemp("gds") / f"{TOP}.gds"
@@ -72,6 +72,20 @@ def test_built_array_passes(built):
     for name in CHECKS:
         code, lines = command(name, path, TOP)
         assert (code, lines) == (0, [f"{name}: PASS"])
+    assert centroid.check_placement(placed).passed
+    assert edge_dummies.check_placement(placed).passed
+
+
+# Every array of the catalogue, from its placement and from its GDS.
+@pytest.mark.parametrize("name", [recipe.name for recipe in load_catalogue(CATALOGUE, "sky130A")])
+def test_catalogue_array_passes(name, tmp_path):
+    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), name)
+    placed = place(recipe, leaves.pitch_nm(kits.load("sky130A"), recipe.unit))
+    layout, _, _ = tile(placed)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    for check in CHECKS:
+        assert command(check, path, name) == (0, [f"{check}: PASS"])
     assert centroid.check_placement(placed).passed
     assert edge_dummies.check_placement(placed).passed
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from arolay.netlister import NetlistError, leaf_subcircuit, subcircuit
-from arolay.placement import load_catalogue, place
+from arolay.placement import by_name, load_catalogue, place
 
 CATALOGUE = "designs/primitives/sky130A.toml"
 MODEL     = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -19,7 +19,7 @@ MODEL     = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
 @pytest.fixture
 def pnp():
-    (recipe,) = load_catalogue(CATALOGUE, "sky130A")
+    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), "pnp_1x8")
     return place(recipe, 6700)
 
 

@@ -7,7 +7,7 @@ from fractions import Fraction
 import pytest
 
 from arolay import kits
-from arolay.placement import (DUMMY, PlacementError, centroid_offsets, load_catalogue, off_grid,
+from arolay.placement import (DUMMY, by_name, PlacementError, centroid_offsets, load_catalogue, off_grid,
                               parse_ratio, place, recipe_from_dict)
 
 CATALOGUE = "designs/primitives/sky130A.toml"
@@ -38,7 +38,7 @@ def test_sg13g2_loads_without_leaves():
 
 # ---------------------------------------------------------------- catalogue
 def test_catalogue_pnp_1x8():
-    (pnp,) = load_catalogue(CATALOGUE, "sky130A")
+    pnp = by_name(load_catalogue(CATALOGUE, "sky130A"), "pnp_1x8")
     placed = place(pnp, PITCH)
     assert placed.pattern_text() == "DDDDD/DBBBD/DBABD/DBBBD/DDDDD"
     assert placed.counts() == {"D": 16, "B": 8, "A": 1}

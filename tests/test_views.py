@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from arolay import kits, leaves
-from arolay.placement import load_catalogue, place
+from arolay.placement import by_name, load_catalogue, place
 from arolay.tiler import tile
 from arolay.views import lef, symbol
 from arolay.views.lef import ViewError
@@ -17,7 +17,7 @@ from arolay.views.lef import ViewError
 @pytest.fixture(scope="module")
 def array():
     kit = kits.load("sky130A")
-    (recipe,) = load_catalogue("designs/primitives/sky130A.toml", "sky130A")
+    recipe = by_name(load_catalogue("designs/primitives/sky130A.toml", "sky130A"), "pnp_1x8")
     layout, cell, pins = tile(place(recipe, leaves.pitch_nm(kit, recipe.unit)))
     return kit, recipe, layout, cell, pins
 
@@ -28,7 +28,7 @@ def test_lef_pins_in_port_order(array):
     text = lef.write(layout, cell, pins, recipe.ports, kit)
     order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert order == recipe.ports
-    assert "SIZE 42.000 BY 38.350 ;" in text
+    assert "SIZE 42.125 BY 38.350 ;" in text
     for layer in ("li1", "met1", "met2", "met3"):
         assert f"    LAYER {layer} ;" in text.split("  OBS")[1]
 

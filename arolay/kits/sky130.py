@@ -90,13 +90,28 @@ DEVICES = {
     "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt",
 }
 
-# unit leaves: subcircuit model, its pin order, emitter side
+# unit leaves: leaf module, sizes (um), pin order, and one netlist line
+# per device of the unit as (model, its pins in model order, parameters)
 UNITS = {
     "pnp_w3p40": {
-        "model": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
-        "pins":  ("c", "b", "e"),
+        "leaf":    "pnp",
+        "params":  {},
+        "pins":    ("c", "b", "e"),
+        "devices": [("sky130_fd_pr__pnp_05v5_W3p40L3p40", ("c", "b", "e"), "")],
     },
 }
+
+# leaf modules are arolay.leaves.<LEAF_PREFIX>_<leaf>
+LEAF_PREFIX = "sky130"
+
+# cut layers: size, space, enclosure by the metal below and the metal above (um)
+VIAS = {
+    "via":  {"below": "met1", "above": "met2", "size": 0.15, "space": 0.17, "enclosure": (0.085, 0.085)},
+    "via2": {"below": "met2", "above": "met3", "size": 0.20, "space": 0.20, "enclosure": (0.085, 0.065)},
+}
+
+# routing metals of LEF pins and obstructions, lowest first
+ROUTING = ("met1", "met2", "met3")
 
 # ngspice model library, relative to PDK_ROOT
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"

@@ -2,30 +2,37 @@
 # leaves: unit devices of each kit, drawn from kit layers
 # ------------------------------------------------------------------
 
-import klayout.db as db
+import importlib
 
-from arolay.leaves import sky130_pnp
+import klayout.db as db
 
 
 class LeafError(ValueError):
     pass
 
 
-# kit name and unit name to the module that draws it
-DRAWERS = {
-    ("sky130A", "pnp_w3p40"): sky130_pnp,
-}
+def unit_of(kit, unit):
+    if unit not in kit.UNITS:
+        raise LeafError(f"kit '{kit.NAME}' has no unit '{unit}'")
+    return kit.UNITS[unit]
 
 
 def drawer(kit, unit):
+    """The leaf module that draws the unit."""
+    leaf = unit_of(kit, unit)["leaf"]
     try:
-        return DRAWERS[(kit.NAME, unit)]
-    except KeyError:
-        raise LeafError(f"kit '{kit.NAME}' has no drawn leaf '{unit}'") from None
+        return importlib.import_module(f"arolay.leaves.{kit.LEAF_PREFIX}_{leaf}")
+    except ModuleNotFoundError:
+        raise LeafError(f"kit '{kit.NAME}' has no drawn leaf '{leaf}' for unit '{unit}'") from None
+
+
+def params(kit, unit):
+    return dict(unit_of(kit, unit)["params"])
 
 
 def pitch_nm(kit, unit):
-    return drawer(kit, unit).PITCH
+    """Slot pitch (x, y) in nm."""
+    return tuple(drawer(kit, unit).pitch(params(kit, unit)))
 
 
 def pin_shapes(layout, cell, kit, pins):
@@ -38,11 +45,10 @@ def pin_shapes(layout, cell, kit, pins):
 
 
 def alone(kit, unit):
-    """The unit as its own top cell, terminals labelled C, B, E."""
+    """The unit as its own top cell, every pin labelled in upper case."""
     module = drawer(kit, unit)
     layout = db.Layout()
     layout.dbu = kit.DBU_UM
-    cell = module.draw(layout, kit, unit)
-    pins = module.pins()
+    cell, pins = module.alone(layout, kit, unit, params(kit, unit))
     pin_shapes(layout, cell, kit, pins)
     return layout, cell, pins

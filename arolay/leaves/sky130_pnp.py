@@ -22,6 +22,18 @@ COLL_IN       = 3300        # collector tap ring
 COLL_OUT      = 3710
 PITCH         = 2 * COLL_OUT
 EMITTER_M1    = 1500        # emitter met1 pad, half width
+VIA_HALF      = 1300        # strap via rows over the emitter pad and base ring
+BRIDGE_HALF   = 300         # dummy tie bridges in met1
+TRACK_W       = 320
+EMITTER_TRACKS = (-900, 0, 900)
+
+# ---------------------------------------------------------------- leaf interface
+STRAPS      = {"terminal": "met1", "track": "met2", "via": "via", "column": "met3", "column_via": "via2"}
+SHEET       = "c"           # collector rings abut into one mesh with the guard ring
+SHEET_NET   = "tie"
+SHEET_LAYER = None
+DUMMY_NET   = "tie"
+WELL        = None
 
 # contact rules, nm
 LICON, LICON_SP   = 170, 170
@@ -74,7 +86,7 @@ def ring_cuts(inner, outer, size, space, corner):
 
 
 # ---------------------------------------------------------------- drawing
-def draw(layout, kit, name):
+def draw(layout, kit, name, params=None):
     """Draw the unit into a new cell, with no labels."""
     cell = layout.create_cell(name)
     L = {key: layout.layer(*spec) for key, spec in kit.LAYERS.items()}
@@ -116,10 +128,40 @@ def draw(layout, kit, name):
     return cell
 
 
-def pins():
+def draw_dummy(layout, kit, name, params, body):
+    """Emitter and base bridged to the collector mesh in met1."""
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(body.cell_index(), db.Trans()))
+    met1 = layout.layer(*kit.LAYERS["met1"])
+    cell.shapes(met1).insert(box(-BRIDGE_HALF, EMITTER_M1, BRIDGE_HALF, BASE_IN))
+    cell.shapes(met1).insert(box(-BRIDGE_HALF, BASE_OUT, BRIDGE_HALF, COLL_IN))
+    return cell
+
+
+def pitch(params=None):
+    return (PITCH, PITCH)
+
+
+def terminals(params=None):
+    return {
+        "e": ("emitter", (-VIA_HALF, -EMITTER_M1, VIA_HALF, EMITTER_M1)),
+        "b": ("base", (-VIA_HALF, BASE_IN, VIA_HALF, BASE_OUT)),
+    }
+
+
+def tracks(params=None):
+    return {"emitter": list(EMITTER_TRACKS), "base": [(BASE_IN + BASE_OUT) // 2]}, TRACK_W
+
+
+def ring_gap(params=None):
+    return 0
+
+
+def alone(layout, kit, name, params=None):
     """Pin boxes in um: each terminal's met1 piece under its label."""
     um = lambda v: v / 1000
-    return [
+    cell = draw(layout, kit, name)
+    return cell, [
         {"name": "C", "layer": "met1", "box": (um(-1000), um(COLL_IN), um(1000), um(COLL_OUT))},
         {"name": "B", "layer": "met1", "box": (um(-1000), um(BASE_IN), um(1000), um(BASE_OUT))},
         {"name": "E", "layer": "met1", "box": (um(-EMITTER_M1), um(-EMITTER_M1), um(EMITTER_M1), um(EMITTER_M1))},

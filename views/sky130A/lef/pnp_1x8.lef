@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO pnp_1x8
   CLASS BLOCK ;
   FOREIGN pnp_1x8 ;
-  ORIGIN 6.810 4.335 ;
-  SIZE 42.000 BY 38.350 ;
+  ORIGIN 8.110 4.335 ;
+  SIZE 42.125 BY 38.350 ;
   PIN E1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -6.810 13.840 -6.210 14.340 ;
+        RECT -8.110 13.780 -7.510 14.100 ;
     END
   END E1
   PIN E8
@@ -20,7 +20,7 @@ MACRO pnp_1x8
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT -5.510 22.660 -4.910 23.260 ;
+        RECT -5.510 20.945 -4.910 21.545 ;
     END
   END E8
   PIN B
@@ -28,7 +28,7 @@ MACRO pnp_1x8
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 34.590 24.370 35.190 24.970 ;
+        RECT -6.810 24.350 -6.210 24.950 ;
     END
   END B
   PIN C
@@ -391,16 +391,28 @@ MACRO pnp_1x8
       RECT 31.980 27.380 32.390 32.390 ;
       RECT 32.980 -3.300 33.890 32.980 ;
     LAYER met2 ;
-      RECT -6.210 13.840 31.180 14.340 ;
-      RECT -5.510 7.920 31.180 8.420 ;
-      RECT -5.510 15.340 31.180 15.840 ;
-      RECT -5.510 22.760 31.180 23.260 ;
-      RECT -1.500 9.720 35.190 10.130 ;
-      RECT -1.500 17.140 35.190 17.550 ;
-      RECT -1.500 24.560 35.190 24.970 ;
+      RECT -7.510 13.780 16.140 14.100 ;
+      RECT -6.810 9.765 -6.695 10.085 ;
+      RECT -6.810 17.185 -6.695 17.505 ;
+      RECT -6.810 24.605 -6.695 24.925 ;
+      RECT -6.695 9.740 -6.325 10.110 ;
+      RECT -6.695 17.160 -6.325 17.530 ;
+      RECT -6.695 24.580 -6.325 24.950 ;
+      RECT -6.325 9.765 23.560 10.085 ;
+      RECT -6.325 17.185 23.560 17.505 ;
+      RECT -6.325 24.605 23.560 24.925 ;
+      RECT -5.510 6.360 -5.395 6.680 ;
+      RECT -5.510 14.680 -5.395 15.000 ;
+      RECT -5.510 21.200 -5.395 21.520 ;
+      RECT -5.395 6.335 -5.025 6.705 ;
+      RECT -5.395 14.655 -5.025 15.025 ;
+      RECT -5.395 21.175 -5.025 21.545 ;
+      RECT -5.025 6.360 23.560 6.680 ;
+      RECT -5.025 14.680 23.560 15.000 ;
+      RECT -5.025 21.200 23.560 21.520 ;
     LAYER met3 ;
-      RECT -5.510 7.920 -4.910 22.660 ;
-      RECT 34.590 9.720 35.190 24.370 ;
+      RECT -6.810 9.740 -6.210 24.350 ;
+      RECT -5.510 6.335 -4.910 20.945 ;
   END
 END pnp_1x8
 

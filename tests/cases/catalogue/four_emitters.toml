@@ -1,4 +1,4 @@
-# three_emitters.toml: three emitter nets, one more than the row straps hold, after one good recipe
+# four_emitters.toml: four emitter nets in one row, one more than the emitter tracks hold, after one good recipe
 
 kit = "sky130A"
 
@@ -21,9 +21,9 @@ pins = { c = "C", b = "B", e = "E8" }
 [[recipe]]
 name       = "pnp_bad"
 unit       = "pnp_w3p40"
-ratio      = "A:B:C = 1:4:4"
-pattern    = "BCB/CAC/BCB"
-ports      = ["E1", "E4", "E5", "B", "C"]
+ratio      = "A:B:C:E = 1:1:1:1"
+pattern    = "ABCE/ECBA"
+ports      = ["E1", "E2", "E3", "E4", "B", "C"]
 tie        = "C"
 
 [recipe.device.A]
@@ -31,9 +31,13 @@ name = "Q1"
 pins = { c = "C", b = "B", e = "E1" }
 
 [recipe.device.B]
-name = "Q4"
-pins = { c = "C", b = "B", e = "E4" }
+name = "Q2"
+pins = { c = "C", b = "B", e = "E2" }
 
 [recipe.device.C]
-name = "Q5"
-pins = { c = "C", b = "B", e = "E5" }
+name = "Q3"
+pins = { c = "C", b = "B", e = "E3" }
+
+[recipe.device.E]
+name = "Q4"
+pins = { c = "C", b = "B", e = "E4" }
