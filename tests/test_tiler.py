@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------
+# test_tiler.py: track sharing, rings and straps of tiled arrays
+# ------------------------------------------------------------------
+
+import klayout.db as db
+import pytest
+
+from arolay import kits, leaves
+from arolay.placement import by_name, load_catalogue, place
+from arolay.tiler import TileError, assign, tile
+
+CATALOGUE = "designs/primitives/sky130A.toml"
+GAP       = 320
+
+
+# ---------------------------------------------------------------- track sharing
+def test_overlapping_nets_get_their_own_tracks():
+    chosen = assign([(0, 1000, "a"), (500, 2000, "b")], 2, GAP)
+    assert chosen["a"] != chosen["b"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_separate_nets_share_a_track_in_either_order(order):
+    items = [(0, 1000, "a"), (1000 + GAP, 3000, "b")][::order]
+    assert assign(items, 1, GAP) == {"a": 0, "b": 0}
+
+
+def test_gap_just_short_is_refused():
+    assert assign([(0, 1000, "a"), (1000 + GAP - 5, 3000, "b")], 1, GAP) is None
+
+
+def test_lowest_free_track_first():
+    chosen = assign([(0, 900, "a"), (100, 5000, "b"), (1500, 2000, "c")], 2, GAP)
+    assert chosen == {"a": 0, "b": 1, "c": 0}
+
+
+# ---------------------------------------------------------------- arrays
+def built(name):
+    kit = kits.load("sky130A")
+    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), name)
+    return kit, recipe, tile(place(recipe, leaves.pitch_nm(kit, recipe.unit)))
+
+
+def flat(layout, cell, kit, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[layer]))).merged()
+
+
+def test_every_port_pinned_once():
+    kit, recipe, (layout, cell, pins) = built("pnp_bandgap")
+    names = [pin["name"] for pin in pins]
+    assert sorted(names) == sorted(recipe.ports)
+    # E1 lies in one row, so it ends in a met2 pin; the others need a column
+    layers = {pin["name"]: pin["layer"] for pin in pins}
+    assert layers == {"E1": "met2", "E8": "met3", "E2": "met3", "B": "met3", "C": "met1"}
+
+
+def test_pitch_mismatch_refused():
+    kit = kits.load("sky130A")
+    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), "pnp_1x8")
+    with pytest.raises(TileError, match="differs from the unit's"):
+        tile(place(recipe, 7000))
