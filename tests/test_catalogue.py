@@ -5,6 +5,7 @@
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -116,3 +117,30 @@ def test_good_catalogue_builds(tmp_path):
     assert code == 0, stderr
     assert "wrote" in stdout
     assert not [p for p in (tmp_path / "sky130A").iterdir() if p.name.startswith(".staging")]
+
+
+# ---------------------------------------------------------------- sign-off list
+def unsigned(config):
+    """Units and arrays of the catalogue that the configuration does not list."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    recipes = placement.load_catalogue(CATALOGUE, "sky130A")
+    return ({recipe.name for recipe in recipes} | {recipe.unit for recipe in recipes}) - set(cells)
+
+
+def test_every_recipe_and_unit_is_signed_off():
+    assert unsigned("signoff/prims_sky130.toml") == set()
+
+
+def test_unlisted_recipe_is_found(tmp_path):
+    config = tmp_path / "prims.toml"
+    listed = set(placement.by_name(placement.load_catalogue(CATALOGUE, "sky130A"), "pnp_1x8").unit for _ in [0])
+    config.write_text(f'[library]\ncells = {sorted(listed | {"pnp_1x8"})!r}\n'.replace("'", '"'))
+    assert "pnp_bandgap" in unsigned(config)
+
+
+def test_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "prims.toml"
+    config.write_text("[library\ncells = ")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        unsigned(config)
