@@ -25,6 +25,11 @@ LAYERS = {
     "met2":     (69, 20),
     "via2":     (69, 44),
     "met3":     (70, 20),
+    "via3":     (70, 44),
+    "met4":     (71, 20),
+    "via4":     (71, 44),
+    "met5":     (72, 20),
+    "capm":     (89, 44),
     "nsdm":     (93, 44),
     "psdm":     (94, 20),
     "pnp":      (82, 44),
@@ -37,12 +42,16 @@ LABELS = {
     "met1": (68, 5),
     "met2": (69, 5),
     "met3": (70, 5),
+    "met4": (71, 5),
+    "met5": (72, 5),
 }
 PINS = {
     "li1":  (67, 16),
     "met1": (68, 16),
     "met2": (69, 16),
     "met3": (70, 16),
+    "met4": (71, 16),
+    "met5": (72, 16),
 }
 
 # ---------------------------------------------------------------- rules (um)
@@ -74,6 +83,25 @@ RULES = {
     "met3_via2_enc":     0.065,
     "met3_width":        0.30,
     "met3_space":        0.30,
+    "via3_size":         0.20,
+    "via3_space":        0.20,
+    "met3_via3_enc":     0.06,
+    "met4_via3_enc":     0.065,
+    "met4_width":        0.30,
+    "met4_space":        0.30,
+    "met4_wide_space":   0.40,      # met4.5ab, beside met4 wider than 3 um
+    "via4_size":         0.80,
+    "via4_space":        0.80,
+    "met4_via4_enc":     0.19,
+    "met5_via4_enc":     0.31,
+    "met5_width":        1.60,
+    "met5_space":        1.60,
+    "capm_width":        1.00,
+    "capm_space":        0.84,
+    "capm_met3_enc":     0.14,
+    "capm_via3_enc":     0.14,
+    "capm_via3_space":   0.14,
+    "capm_met3_space":   1.34,      # capm.11 as Magic checks it; the KLayout deck has 0.5
     "implant_tap_enc":   0.125,
     "nwell_width":       0.84,
     "nwell_space":       1.27,
@@ -88,6 +116,7 @@ DEVICES = {
     "nmos":     "sky130_fd_pr__nfet_01v8",
     "pmos":     "sky130_fd_pr__pfet_01v8",
     "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+    "mim":      "sky130_fd_pr__cap_mim_m3_1",
 }
 
 # unit leaves: subcircuit model, its pin order, emitter side
@@ -96,7 +125,16 @@ UNITS = {
         "model": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
         "pins":  ("c", "b", "e"),
     },
+    "mim_w5": {
+        "leaf":    "mim",
+        "params":  {"w": 5.0, "l": 5.0},
+        "pins":    ("c0", "c1"),
+        "devices": [("sky130_fd_pr__cap_mim_m3_1", ("c0", "c1"), "w=5 l=5")],
+    },
 }
+
+# MIM plate sides the kit's device generator accepts, um
+MIM_SIDE_RANGE = (2.0, 30.0)
 
 # ngspice model library, relative to PDK_ROOT
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
