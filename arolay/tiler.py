@@ -5,7 +5,8 @@
 # Each slot holds a wrapper cell named after its device (or D) around the
 # unlabelled unit. Straps are drawn in the top cell: in every row, each net
 # gets a horizontal track in the band of the unit that its terminals lie in,
-# with a via wherever the track crosses one of its terminals. Tracks of nets
+# with a via wherever the track crosses one of its terminals (one via at
+# the terminal's centre, or a row along it where the leaf asks for rows). Tracks of nets
 # that stay in one row share a track where they do not overlap. A net that
 # leaves its row runs left to a column outside the guard ring (or to a pin
 # where it has one track only); the tie net lands on the guard ring itself.
@@ -169,6 +170,7 @@ def tile(placement):
     terminals = module.terminals(params)
     bands, track_w = module.tracks(params)
     tie_by_track = not hasattr(module, "draw_dummy")
+    via_rows = getattr(module, "VIA_ROWS", False)
 
     # wrappers
     if tie_by_track:
@@ -254,7 +256,7 @@ def tile(placement):
                     reach = via.size // 2 + via.below
                     if by1 > ty - reach or by2 < ty + reach:
                         raise TileError(f"recipe '{recipe.name}': a terminal box of band '{band}' does not hold the track at {ty} nm")
-                    for shape in via.row(bx1, bx2, ty):
+                    for shape in via.row(bx1, bx2, ty) if via_rows else [cut((bx1 + bx2) // 2, ty, via.size)]:
                         top.shapes(L[straps["via"]]).insert(shape)
                 if net == recipe.tie:
                     for shape in via.row(ring_left, x0, ty):

@@ -34,6 +34,7 @@ SHEET_NET   = "tie"
 SHEET_LAYER = None
 DUMMY_NET   = "tie"
 WELL        = None
+VIA_ROWS    = True          # a row of vias along each terminal
 
 # contact rules, nm
 LICON, LICON_SP   = 170, 170
