@@ -28,6 +28,10 @@ LAYERS = {
     "nsdm":     (93, 44),
     "psdm":     (94, 20),
     "pnp":      (82, 44),
+    "poly_res": (66, 13),
+    "npc":      (95, 20),
+    "rpm":      (86, 20),
+    "urpm":     (79, 20),
     "prbndry":  (235, 4),
 }
 
@@ -79,6 +83,21 @@ RULES = {
     "nwell_space":       1.27,
     "nwell_ntap_enc":    0.18,
     "nwell_pdiff_enc":   0.18,
+    # precision poly resistors
+    "res_head":          2.08,     # poly past the poly_res marker at each end
+    "res_slot_width":    0.19,     # licon slot of a resistor head
+    "res_slot_length":   2.00,
+    "res_slot_space":    0.52,     # between the long sides of two slots
+    "res_slot_end_gap":  0.35,     # between the short sides of two slots
+    "res_slot_poly_enc": 0.08,
+    "res_space":         0.48,     # strip to strip, side by side
+    "res_end_space":     0.52,     # head to head, row over row
+    "res_diff_space":    0.48,
+    "res_npc_enc":       0.095,
+    "res_psdm_enc":      0.11,
+    "rpm_poly_enc":      0.20,     # rpm and urpm around the poly
+    "rpm_width":         1.27,
+    "psdm_space":        0.38,
 }
 
 # ---------------------------------------------------------------- devices
@@ -95,6 +114,24 @@ UNITS = {
     "pnp_w3p40": {
         "model": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
         "pins":  ("c", "b", "e"),
+    },
+    "rxhigh_w2p85_l20": {
+        "leaf":    "res",
+        "params":  {"w": 2.85, "l": 20.0},
+        "pins":    ("r1", "r2", "b"),
+        "devices": [("sky130_fd_pr__res_xhigh_po_2p85", ("r1", "r2", "b"), "l=20")],
+    },
+    "rxhigh_w0p69_l20": {
+        "leaf":    "res",
+        "params":  {"w": 0.69, "l": 20.0},
+        "pins":    ("r1", "r2", "b"),
+        "devices": [("sky130_fd_pr__res_xhigh_po_0p69", ("r1", "r2", "b"), "l=20")],
+    },
+    "rhigh_w0p35_l20": {
+        "leaf":    "res",
+        "params":  {"w": 0.35, "l": 20.0, "kind": "high"},
+        "pins":    ("r1", "r2", "b"),
+        "devices": [("sky130_fd_pr__res_high_po_0p35", ("r1", "r2", "b"), "l=20")],
     },
 }
 
