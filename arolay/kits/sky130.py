@@ -139,7 +139,8 @@ DEVICES = {
 }
 
 # unit leaves: leaf module, sizes (um), pin order, and one netlist line
-# per device of the unit as (model, its pins in model order, parameters)
+# per device of the unit as (model, its pins in model order, parameters).
+# A unit with series pins is chained, unit after unit, into one device.
 UNITS = {
     "pnp_w3p40": {
         "leaf":    "pnp",
@@ -157,18 +158,21 @@ UNITS = {
         "leaf":    "res",
         "params":  {"w": 2.85, "l": 20.0},
         "pins":    ("r1", "r2", "b"),
+        "series":  ("r1", "r2"),
         "devices": [("sky130_fd_pr__res_xhigh_po_2p85", ("r1", "r2", "b"), "l=20")],
     },
     "rxhigh_w0p69_l20": {
         "leaf":    "res",
         "params":  {"w": 0.69, "l": 20.0},
         "pins":    ("r1", "r2", "b"),
+        "series":  ("r1", "r2"),
         "devices": [("sky130_fd_pr__res_xhigh_po_0p69", ("r1", "r2", "b"), "l=20")],
     },
     "rhigh_w0p35_l20": {
         "leaf":    "res",
         "params":  {"w": 0.35, "l": 20.0, "kind": "high"},
         "pins":    ("r1", "r2", "b"),
+        "series":  ("r1", "r2"),
         "devices": [("sky130_fd_pr__res_high_po_0p35", ("r1", "r2", "b"), "l=20")],
     },
 }
