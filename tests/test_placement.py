@@ -133,3 +133,50 @@ def test_off_grid_worst_first_both_orders():
     small, large = {"A": Fraction(5)}, {"B": Fraction(10)}
     assert off_grid({**small, **large}, 5) == ["B", "A"]
     assert off_grid({**large, **small}, 5) == ["B", "A"]
+
+
+# ---------------------------------------------------------------- series chains
+def chain(pattern):
+    entry = {
+        "name": "rr", "unit": "rxhigh_w2p85_l20", "ratio": "A:B = 1:2", "pattern": pattern,
+        "ports": ["RA1", "RA2", "RB1", "RB2", "VSS"], "tie": "VSS",
+        "device": {"A": {"name": "RA", "pins": {"r1": "RA1", "r2": "RA2", "b": "VSS"}},
+                   "B": {"name": "RB", "pins": {"r1": "RB1", "r2": "RB2", "b": "VSS"}}},
+    }
+    return place(recipe_from_dict("sky130A", entry), (3330, 24680))
+
+
+def test_series_chain_turns_every_other_unit():
+    nets = {name: pins for _, _, _, name, pins in chain("BABBAB").slot_nets()}
+    assert [(nets[f"RB_{k}"]["r1"], nets[f"RB_{k}"]["r2"]) for k in range(4)] == [
+        ("RB1", "RB_n1"), ("RB_n2", "RB_n1"), ("RB_n2", "RB_n3"), ("RB2", "RB_n3")]
+    assert [(nets[f"RA_{k}"]["r1"], nets[f"RA_{k}"]["r2"]) for k in range(2)] == [("RA1", "RA_n1"), ("RA2", "RA_n1")]
+
+
+def test_series_chain_dummies_on_the_tie():
+    dummies = [pins for _, _, label, _, pins in chain("BABBAB").slot_nets() if label == DUMMY]
+    assert len(dummies) == 18
+    assert all(set(pins.values()) == {"VSS"} for pins in dummies)
+
+
+def test_body_off_the_tie_refused():
+    entry = {
+        "name": "rr", "unit": "rxhigh_w2p85_l20", "ratio": "A:B = 1:1", "pattern": "AB/BA",
+        "ports": ["RA1", "RA2", "RB1", "RB2", "SUB", "VSS"], "tie": "VSS",
+        "device": {"A": {"name": "RA", "pins": {"r1": "RA1", "r2": "RA2", "b": "SUB"}},
+                   "B": {"name": "RB", "pins": {"r1": "RB1", "r2": "RB2", "b": "SUB"}}},
+    }
+    with pytest.raises(PlacementError, match="must be on the tie net VSS, not SUB"):
+        place(recipe_from_dict("sky130A", entry), (3330, 24680))
+
+
+@pytest.mark.parametrize("first, second", [("BOT", "TOP"), ("TOP", "BOT")])
+def test_sheet_on_two_nets_refused(first, second):
+    entry = {
+        "name": "mm", "unit": "mim_w5", "ratio": "A:B = 1:1", "pattern": "AB/BA",
+        "ports": ["CA", "CB", first, second, "VSS"], "tie": "VSS",
+        "device": {"A": {"name": "CA", "pins": {"c0": "CA", "c1": first}},
+                   "B": {"name": "CB", "pins": {"c0": "CB", "c1": second}}},
+    }
+    with pytest.raises(PlacementError, match="pin c1 joins every unit, so it needs one net, not \\['BOT', 'TOP'\\]"):
+        place(recipe_from_dict("sky130A", entry), (5840, 6400))

@@ -59,3 +59,21 @@ def test_pitch_mismatch_refused():
     recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), "pnp_1x8")
     with pytest.raises(TileError, match="differs from the unit's"):
         tile(place(recipe, 7000))
+
+
+def test_chains_across_rows_get_columns_without_pins():
+    from arolay.placement import recipe_from_dict
+    entry = {
+        "name": "rr", "unit": "rxhigh_w2p85_l20", "ratio": "A:B = 1:2", "pattern": "BAB/BAB",
+        "ports": ["RA1", "RA2", "RB1", "RB2", "VSS"], "tie": "VSS",
+        "device": {"A": {"name": "RA", "pins": {"r1": "RA1", "r2": "RA2", "b": "VSS"}},
+                   "B": {"name": "RB", "pins": {"r1": "RB1", "r2": "RB2", "b": "VSS"}}},
+    }
+    kit = kits.load("sky130A")
+    recipe = recipe_from_dict("sky130A", entry)
+    layout, cell, pins = tile(place(recipe, leaves.pitch_nm(kit, recipe.unit)))
+    assert sorted(pin["name"] for pin in pins) == sorted(recipe.ports)
+    # RA_n1 joins A's bottom ends in rows 1 and 2, RB_n2 joins B1 in row 1
+    # to B2 in row 2; every port lies in one row and ends in a met2 pin
+    assert {pin["layer"] for pin in pins if pin["name"] != "VSS"} == {"met2"}
+    assert len(list(flat(layout, cell, kit, "met3").each())) == 2
