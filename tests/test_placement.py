@@ -180,3 +180,15 @@ def test_sheet_on_two_nets_refused(first, second):
     }
     with pytest.raises(PlacementError, match="pin c1 joins every unit, so it needs one net, not \\['BOT', 'TOP'\\]"):
         place(recipe_from_dict("sky130A", entry), (5840, 6400))
+
+
+def test_bandgap_array_counts_follow_the_sizing():
+    import tomllib
+    with open("designs/bandgap/sky130A/sizing.toml", "rb") as handle:
+        bjt = tomllib.load(handle)["bjt"]
+    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), "pnp_bandgap")
+    counts = place(recipe, 7420).counts()
+    names = {device.name: label for label, device in recipe.devices.items()}
+    assert (counts[names["Q1"]], counts[names["Q8"]], counts[names["Q2"]]) == (
+        bjt["q1_units"], bjt["q8_units"], bjt["q2_units"])
+    assert recipe.unit == "pnp_w3p40" and bjt["unit"] == "sky130_fd_pr__pnp_05v5_W3p40L3p40"
