@@ -27,6 +27,8 @@ LAYERS = {
     "met3":     (70, 20),
     "nsdm":     (93, 44),
     "psdm":     (94, 20),
+    "npc":      (95, 20),
+    "lvtn":     (125, 44),
     "pnp":      (82, 44),
     "prbndry":  (235, 4),
 }
@@ -62,6 +64,7 @@ RULES = {
     "met1_mcon_enc":     0.06,
     "met1_width":        0.14,
     "met1_space":        0.14,
+    "met1_wide_width":   3.0,
     "via_size":          0.15,
     "via_space":         0.17,
     "met1_via_enc":      0.085,
@@ -79,6 +82,30 @@ RULES = {
     "nwell_space":       1.27,
     "nwell_ntap_enc":    0.18,
     "nwell_pdiff_enc":   0.18,
+    # MOS leaves
+    "poly_space":             0.21,
+    "poly_endcap":            0.13,
+    "diff_gate_ext":          0.25,
+    "licon_diff_enc":         0.04,
+    "licon_diff_enc_end":     0.06,
+    "licon_gate_space":       0.055,
+    "licon_poly_enc_end":     0.08,
+    "licon_poly_diff_space":  0.19,
+    "licon_poly_pdiff_space": 0.235,
+    "npc_licon_enc":          0.10,
+    "met1_mcon_enc_min":      0.03,
+    "met2_via_enc_min":       0.055,
+    "implant_diff_enc":       0.125,
+    "lvtn_gate_enc":          0.18,
+    "lvtn_space":             0.38,
+    "lvtn_gate_space":        0.415,
+}
+
+# MOS model ranges in um: (w_min, w_max, l_min, l_max), the union of the model bins
+MOS_RANGES = {
+    "sky130_fd_pr__nfet_01v8":     (0.42, 1010.0, 0.15, 20.2),
+    "sky130_fd_pr__pfet_01v8":     (0.42, 1010.0, 0.15, 20.2),
+    "sky130_fd_pr__pfet_01v8_lvt": (0.42, 1010.0, 0.35, 20.2),
 }
 
 # ---------------------------------------------------------------- devices
@@ -95,6 +122,33 @@ UNITS = {
     "pnp_w3p40": {
         "model": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
         "pins":  ("c", "b", "e"),
+    },
+
+    # MOS leaves: sizes in um, pins in subcircuit order, one netlist line per device
+    "nfet_w2l2": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 2.0, "l": 2.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=2 l=2")],
+    },
+    "pfet_w2l2": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "w": 2.0, "l": 2.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8", ("d", "g", "s", "b"), "w=2 l=2")],
+    },
+    "pfetlvt_w2l1": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos_lvt", "w": 2.0, "l": 1.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "s", "b"), "w=2 l=1")],
+    },
+    "pfetcasc_w2l2": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 2.0, "l": 2.0, "lc": 1.0},
+        "pins":    ("d", "gc", "m", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=2 l=2"),
+                    ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=2 l=1")],
     },
 }
 
