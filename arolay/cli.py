@@ -28,8 +28,8 @@ def views_of(kit_name, catalogue):
     recipes = placement.load_catalogue(catalogue, kit_name)
     views = []
 
-    # leaves alone
-    for unit in sorted({recipe.unit for recipe in recipes}):
+    # every unit of the kit alone, each signed off before an array uses it
+    for unit in sorted(kit.UNITS):
         layout, cell, pins = leaves.alone(kit, unit)
         ports = [p.upper() for p in kit.UNITS[unit]["pins"]]
         views += [("gds", f"{unit}.gds", layout),

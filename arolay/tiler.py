@@ -85,6 +85,7 @@ class Via:
         self.size = nm(kit, rule["size"])
         self.space = nm(kit, rule["space"])
         self.below, self.above = (nm(kit, e) for e in rule["enclosure"])
+        self.below_min, self.above_min = (nm(kit, e) for e in rule["enclosure_min"])
 
     def row(self, x1, x2, y):
         """Cuts along [x1, x2] at y, clear of the ends by the lower enclosure."""
@@ -172,6 +173,17 @@ def tile(placement):
     tie_by_track = not hasattr(module, "draw_dummy")
     via_rows = getattr(module, "VIA_ROWS", False)
 
+    # column landing pads: the full enclosure along the track, the least
+    # across it; the leaf's tracks must leave room for them
+    pad_x = grid_up(column_via.size + 2 * column_via.below)
+    pad_y = max(track_w, grid_up(column_via.size + 2 * column_via.below_min))
+    space = nm(kit, kit.RULES[f"{straps['track']}_space"])
+    for band, offsets in bands.items():
+        steps = [b - a for a, b in zip(sorted(offsets), sorted(offsets)[1:])]
+        if steps and min(steps) < (track_w + pad_y) // 2 + space:
+            raise TileError(f"recipe '{recipe.name}': tracks of band '{band}' are {min(steps)} nm apart, "
+                            f"too close for a {pad_y} nm column pad beside a {track_w} nm track")
+
     # wrappers
     if tie_by_track:
         dummy = layout.create_cell(f"{recipe.name}_{DUMMY}")
@@ -205,7 +217,8 @@ def tile(placement):
     x0, y0 = -px // 2 - gap, -py // 2 - gap
     x1 = (placement.cols - 1) * px + px // 2 + gap
     y1 = (placement.rows - 1) * py + py // 2 + gap
-    ring = GUARD_RINGS[recipe.guard_ring](layout, L, kit, f"{recipe.name}_ring", (x0, y0, x1, y1), module.WELL)
+    well = module.well(params) if hasattr(module, "well") else module.WELL
+    ring = GUARD_RINGS[recipe.guard_ring](layout, L, kit, f"{recipe.name}_ring", (x0, y0, x1, y1), well)
     top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
     ring_left = x0 - GUARD_W
 
@@ -267,17 +280,16 @@ def tile(placement):
                     pins.append({"name": net, "layer": straps["track"],
                                  "box": tuple(v / 1000 for v in (left_end, ty - track_w // 2, left_end + PIN_LEN, ty + track_w // 2))})
 
-    # columns, with a landing pad on each track
-    pad = grid_up(column_via.size + 2 * column_via.below)
     for net, (xa, xb) in column_x.items():
         ys = column_ys[net]
         cx = (xa + xb) // 2
-        low, high = min(ys) - pad // 2, max(ys) + pad // 2
+        end = column_via.size // 2 + column_via.above
+        low, high = min(ys) - end, max(ys) + end
         top.shapes(L[straps["column"]]).insert(box(xa, low, xb, high))
         for ty in ys:
             top.shapes(L[column_via.layer]).insert(cut(cx, ty, column_via.size))
-            if pad > track_w:
-                top.shapes(L[straps["track"]]).insert(box(cx - pad // 2, ty - pad // 2, cx + pad // 2, ty + pad // 2))
+            if pad_x > xb - xa or pad_y > track_w:
+                top.shapes(L[straps["track"]]).insert(box(cx - pad_x // 2, ty - pad_y // 2, cx + pad_x // 2, ty + pad_y // 2))
         if net in recipe.ports:
             pins.append({"name": net, "layer": straps["column"],
                          "box": tuple(v / 1000 for v in (xa, high - PIN_LEN, xb, high))})

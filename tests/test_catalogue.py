@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from arolay import placement, tiler
+from arolay import kits, placement, tiler
 
 CASES     = Path("tests/cases/catalogue")
 CATALOGUE = "designs/primitives/sky130A.toml"
@@ -121,11 +121,11 @@ def test_good_catalogue_builds(tmp_path):
 
 # ---------------------------------------------------------------- sign-off list
 def unsigned(config):
-    """Units and arrays of the catalogue that the configuration does not list."""
+    """Units of the kit and arrays of the catalogue that the configuration does not list."""
     with open(config, "rb") as handle:
         cells = tomllib.load(handle)["library"]["cells"]
     recipes = placement.load_catalogue(CATALOGUE, "sky130A")
-    return ({recipe.name for recipe in recipes} | {recipe.unit for recipe in recipes}) - set(cells)
+    return ({recipe.name for recipe in recipes} | set(kits.load("sky130A").UNITS)) - set(cells)
 
 
 def test_every_recipe_and_unit_is_signed_off():

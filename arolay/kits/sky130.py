@@ -32,9 +32,10 @@ LAYERS = {
     "capm":     (89, 44),
     "nsdm":     (93, 44),
     "psdm":     (94, 20),
+    "npc":      (95, 20),
+    "lvtn":     (125, 44),
     "pnp":      (82, 44),
     "poly_res": (66, 13),
-    "npc":      (95, 20),
     "rpm":      (86, 20),
     "urpm":     (79, 20),
     "prbndry":  (235, 4),
@@ -75,6 +76,7 @@ RULES = {
     "met1_mcon_enc":     0.06,
     "met1_width":        0.14,
     "met1_space":        0.14,
+    "met1_wide_width":   3.0,
     "via_size":          0.15,
     "via_space":         0.17,
     "met1_via_enc":      0.085,
@@ -126,6 +128,30 @@ RULES = {
     "rpm_poly_enc":      0.20,     # rpm and urpm around the poly
     "rpm_width":         1.27,
     "psdm_space":        0.38,
+    # MOS leaves
+    "poly_space":             0.21,
+    "poly_endcap":            0.13,
+    "diff_gate_ext":          0.25,
+    "licon_diff_enc":         0.04,
+    "licon_diff_enc_end":     0.06,
+    "licon_gate_space":       0.055,
+    "licon_poly_enc_end":     0.08,
+    "licon_poly_diff_space":  0.19,
+    "licon_poly_pdiff_space": 0.235,
+    "npc_licon_enc":          0.10,
+    "met1_mcon_enc_min":      0.03,
+    "met2_via_enc_min":       0.055,
+    "implant_diff_enc":       0.125,
+    "lvtn_gate_enc":          0.18,
+    "lvtn_space":             0.38,
+    "lvtn_gate_space":        0.415,
+}
+
+# MOS model ranges in um: (w_min, w_max, l_min, l_max), the union of the model bins
+MOS_RANGES = {
+    "sky130_fd_pr__nfet_01v8":     (0.42, 1010.0, 0.15, 20.2),
+    "sky130_fd_pr__pfet_01v8":     (0.42, 1010.0, 0.15, 20.2),
+    "sky130_fd_pr__pfet_01v8_lvt": (0.42, 1010.0, 0.35, 20.2),
 }
 
 # ---------------------------------------------------------------- devices
@@ -175,17 +201,57 @@ UNITS = {
         "series":  ("r1", "r2"),
         "devices": [("sky130_fd_pr__res_high_po_0p35", ("r1", "r2", "b"), "l=20")],
     },
+
+    # MOS leaves: sizes in um, pins in subcircuit order, one netlist line per device
+    "nfet_w2l2": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 2.0, "l": 2.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=2 l=2")],
+    },
+    "pfet_w2l2": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "w": 2.0, "l": 2.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8", ("d", "g", "s", "b"), "w=2 l=2")],
+    },
+    "pfetlvt_w2l1": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos_lvt", "w": 2.0, "l": 1.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "s", "b"), "w=2 l=1")],
+    },
+    "pfetcasc_w2l2": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 2.0, "l": 2.0, "lc": 1.0},
+        "pins":    ("d", "gc", "m", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=2 l=2"),
+                    ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=2 l=1")],
+    },
+    "pfetcasc_w4l2": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 4.0, "l": 2.0, "lc": 1.0},
+        "pins":    ("d", "gc", "m", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=4 l=2"),
+                    ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=4 l=1")],
+    },
 }
 
 # leaf modules are arolay.leaves.<LEAF_PREFIX>_<leaf>
 LEAF_PREFIX = "sky130"
 
-# cut layers: size, space, enclosure by the metal below and the metal above (um)
+# cut layers: size, space, and the enclosure by the metal below and the
+# metal above, on two opposite sides (enclosure) and on the other two
+# (enclosure_min), um
 VIAS = {
-    "via":  {"below": "met1", "above": "met2", "size": 0.15, "space": 0.17, "enclosure": (0.085, 0.085)},
-    "via2": {"below": "met2", "above": "met3", "size": 0.20, "space": 0.20, "enclosure": (0.085, 0.065)},
-    "via3": {"below": "met3", "above": "met4", "size": 0.20, "space": 0.20, "enclosure": (0.06, 0.065)},
-    "via4": {"below": "met4", "above": "met5", "size": 0.80, "space": 0.80, "enclosure": (0.19, 0.31)},
+    "via":  {"below": "met1", "above": "met2", "size": 0.15, "space": 0.17,
+             "enclosure": (0.085, 0.085), "enclosure_min": (0.055, 0.055)},
+    "via2": {"below": "met2", "above": "met3", "size": 0.20, "space": 0.20,
+             "enclosure": (0.085, 0.065), "enclosure_min": (0.04, 0.065)},
+    "via3": {"below": "met3", "above": "met4", "size": 0.20, "space": 0.20,
+             "enclosure": (0.09, 0.065), "enclosure_min": (0.06, 0.065)},
+    "via4": {"below": "met4", "above": "met5", "size": 0.80, "space": 0.80,
+             "enclosure": (0.19, 0.31), "enclosure_min": (0.19, 0.31)},
 }
 
 # routing metals of LEF pins and obstructions, lowest first

@@ -12,7 +12,7 @@ MACRO mim_array
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT -6.880 14.390 -5.460 14.990 ;
+        RECT -6.880 14.510 -5.460 15.110 ;
     END
   END CA
   PIN CB
@@ -20,7 +20,7 @@ MACRO mim_array
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT -9.000 11.190 -7.580 11.790 ;
+        RECT -9.000 11.310 -7.580 11.910 ;
     END
   END CB
   PIN BOT
@@ -57,8 +57,8 @@ MACRO mim_array
       RECT -2.920 19.700 32.120 22.400 ;
       RECT 18.020 -3.200 32.120 19.700 ;
     LAYER met4 ;
-      RECT -9.000 4.210 -7.580 11.190 ;
-      RECT -6.880 7.410 -5.460 14.390 ;
+      RECT -9.000 4.090 -7.580 11.310 ;
+      RECT -6.880 7.290 -5.460 14.510 ;
       RECT -2.500 -2.500 2.500 2.500 ;
       RECT -2.500 3.900 2.500 8.900 ;
       RECT -2.500 10.300 2.500 15.300 ;

@@ -20,7 +20,7 @@ MACRO pnp_bandgap
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT -5.510 29.265 -4.910 29.865 ;
+        RECT -5.510 29.245 -4.910 29.845 ;
     END
   END E8
   PIN E2
@@ -28,7 +28,7 @@ MACRO pnp_bandgap
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT -6.810 35.785 -6.210 36.385 ;
+        RECT -6.810 35.765 -6.210 36.365 ;
     END
   END E2
   PIN B
@@ -36,7 +36,7 @@ MACRO pnp_bandgap
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT -8.110 39.190 -7.510 39.790 ;
+        RECT -8.110 39.170 -7.510 39.770 ;
     END
   END B
   PIN C
@@ -708,49 +708,23 @@ MACRO pnp_bandgap
       RECT 47.820 -3.300 48.730 47.820 ;
     LAYER met2 ;
       RECT -8.810 21.200 23.560 21.520 ;
-      RECT -8.110 9.765 -7.995 10.085 ;
-      RECT -8.110 17.185 -7.995 17.505 ;
-      RECT -8.110 24.605 -7.995 24.925 ;
-      RECT -8.110 32.025 -7.995 32.345 ;
-      RECT -8.110 39.445 -7.995 39.765 ;
-      RECT -7.995 9.740 -7.625 10.110 ;
-      RECT -7.995 17.160 -7.625 17.530 ;
-      RECT -7.995 24.580 -7.625 24.950 ;
-      RECT -7.995 32.000 -7.625 32.370 ;
-      RECT -7.995 39.420 -7.625 39.790 ;
-      RECT -7.625 9.765 38.400 10.085 ;
-      RECT -7.625 17.185 38.400 17.505 ;
-      RECT -7.625 24.605 38.400 24.925 ;
-      RECT -7.625 32.025 38.400 32.345 ;
-      RECT -7.625 39.445 38.400 39.765 ;
-      RECT -6.810 6.360 -6.695 6.680 ;
-      RECT -6.810 13.780 -6.695 14.100 ;
-      RECT -6.810 22.100 -6.695 22.420 ;
-      RECT -6.810 28.620 -6.695 28.940 ;
-      RECT -6.810 36.040 -6.695 36.360 ;
-      RECT -6.695 6.335 -6.325 6.705 ;
-      RECT -6.695 13.755 -6.325 14.125 ;
-      RECT -6.695 22.075 -6.325 22.445 ;
-      RECT -6.695 28.595 -6.325 28.965 ;
-      RECT -6.695 36.015 -6.325 36.385 ;
-      RECT -6.325 6.360 38.400 6.680 ;
-      RECT -6.325 13.780 38.400 14.100 ;
-      RECT -6.325 22.100 38.400 22.420 ;
-      RECT -6.325 28.620 38.400 28.940 ;
-      RECT -6.325 36.040 38.400 36.360 ;
-      RECT -5.510 14.680 -5.395 15.000 ;
-      RECT -5.510 23.000 -5.395 23.320 ;
-      RECT -5.510 29.520 -5.395 29.840 ;
-      RECT -5.395 14.655 -5.025 15.025 ;
-      RECT -5.395 22.975 -5.025 23.345 ;
-      RECT -5.395 29.495 -5.025 29.865 ;
-      RECT -5.025 14.680 30.980 15.000 ;
-      RECT -5.025 23.000 30.980 23.320 ;
-      RECT -5.025 29.520 30.980 29.840 ;
+      RECT -8.110 9.765 38.400 10.085 ;
+      RECT -8.110 17.185 38.400 17.505 ;
+      RECT -8.110 24.605 38.400 24.925 ;
+      RECT -8.110 32.025 38.400 32.345 ;
+      RECT -8.110 39.445 38.400 39.765 ;
+      RECT -6.810 6.360 38.400 6.680 ;
+      RECT -6.810 13.780 38.400 14.100 ;
+      RECT -6.810 22.100 38.400 22.420 ;
+      RECT -6.810 28.620 38.400 28.940 ;
+      RECT -6.810 36.040 38.400 36.360 ;
+      RECT -5.510 14.680 30.980 15.000 ;
+      RECT -5.510 23.000 30.980 23.320 ;
+      RECT -5.510 29.520 30.980 29.840 ;
     LAYER met3 ;
-      RECT -8.110 9.740 -7.510 39.190 ;
-      RECT -6.810 6.335 -6.210 35.785 ;
-      RECT -5.510 14.655 -4.910 29.265 ;
+      RECT -8.110 9.760 -7.510 39.170 ;
+      RECT -6.810 6.355 -6.210 35.765 ;
+      RECT -5.510 14.675 -4.910 29.245 ;
   END
 END pnp_bandgap
 

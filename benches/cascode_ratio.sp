@@ -1,0 +1,25 @@
+* cascode_ratio.sp: drain current ratio of the cascoded 1:4 PMOS mirror
+
+* ---------------------------------------------------------------- bias
+* Mirror gates 1.1 V below VDD, cascode gates 0.5 V lower again, both
+* drains at ground; the middle nodes MA and MB are left to the cascodes.
+.param vsg = 1.1
+.param vcas = 0.5
+
+xdut da db ma mb gc g vdd mirror_cascode
+vdd vdd 0  dc {vdd}
+vg  g   0  dc {vdd - vsg}
+vgc gc  0  dc {vdd - vsg - vcas}
+vda da  0  dc 0
+vdb db  0  dc 0
+
+* ---------------------------------------------------------------- figures
+.control
+op
+let ratio = i(vdb) / i(vda)
+let ia_ua = 1e6 * i(vda)
+echo "cascode_ratio = $&ratio"
+echo "ia_ua = $&ia_ua"
+.endc
+
+.end
