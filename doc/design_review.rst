@@ -178,8 +178,11 @@ that adds it is named. Sections refer to the architecture.
        that pattern counts which do not match the ratio are refused (1:7
        against 1:8) and that a generated 1:4 placement keeps both
        centroids at the array centre. The ptat_ratio fault itself is not
-       built and comes with a later step (the bandgap faults). Step 3 adds
-       dummy_active.
+       built and comes with a later step (the bandgap faults).
+       dummy_active is built on the BJT array pnp_bandgap. In
+       ``signoff run signoff/prims_sky130.toml`` at commit f6a091a it was
+       caught by lvs (Q8 has 8 units in the schematic and 9 in the
+       layout), and the build of the faulted copy did not fail.
    * - R10
      - The CI time table had no line for the fault runs or for the
        KLayout LVS run.

@@ -77,3 +77,45 @@ def test_chains_across_rows_get_columns_without_pins():
     # to B2 in row 2; every port lies in one row and ends in a met2 pin
     assert {pin["layer"] for pin in pins if pin["name"] != "VSS"} == {"met2"}
     assert len(list(flat(layout, cell, kit, "met3").each())) == 2
+
+
+# ---------------------------------------------------------------- limits
+def mos_recipe(bulk):
+    from arolay.placement import recipe_from_dict
+    return recipe_from_dict("sky130A", {
+        "name": "pp", "unit": "pfetlvt_w2l1", "ratio": "A:B = 1:1", "pattern": "ABBA/BAAB",
+        "guard_ring": "ntap", "ports": ["DA", "DB", "INP", "INN", "S"] + ([bulk] if bulk != "S" else []), "tie": bulk,
+        "device": {"A": {"name": "MA", "pins": {"d": "DA", "g": "INP", "s": "S", "b": bulk}},
+                   "B": {"name": "MB", "pins": {"d": "DB", "g": "INN", "s": "S", "b": bulk}}}})
+
+
+def test_five_nets_fill_the_five_tracks():
+    kit = kits.load("sky130A")
+    recipe = mos_recipe("S")
+    assert len(leaves.drawer(kit, recipe.unit).tracks(leaves.params(kit, recipe.unit))[0]["main"]) == 5
+    tile(place(recipe, leaves.pitch_nm(kit, recipe.unit)))
+
+
+def test_six_nets_in_a_row_refused():
+    kit = kits.load("sky130A")
+    recipe = mos_recipe("NW")
+    with pytest.raises(TileError, match="row 1 needs more than the 5 tracks of band 'main'"):
+        tile(place(recipe, leaves.pitch_nm(kit, recipe.unit)))
+
+
+@pytest.mark.parametrize("shrink, refused", [(0, False), (5, True)])
+def test_tracks_too_close_for_a_column_pad(monkeypatch, shrink, refused):
+    kit = kits.load("sky130A")
+    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), "mirror")
+    module = leaves.drawer(kit, recipe.unit)
+    bands, width = module.tracks(leaves.params(kit, recipe.unit))
+    # 260 nm tracks beside 280 nm pads with 140 nm between: 410 nm at least
+    ys = sorted(bands["main"])
+    closer = [ys[0] + k * (410 - shrink) for k in range(len(ys))]
+    monkeypatch.setattr(module, "tracks", lambda params: ({"main": closer}, width))
+    placed = place(recipe, leaves.pitch_nm(kit, recipe.unit))
+    if refused:
+        with pytest.raises(TileError, match="405 nm apart, too close for a 280 nm column pad"):
+            tile(placed)
+    else:
+        tile(placed)

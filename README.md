@@ -6,31 +6,68 @@ The first block built from the library is a low-voltage curvature-corrected band
 
 ## 1 Cells
 
-The cells below are built by `make all` and signed off in `prims_sky130`. The figures come from `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS) on a clean clone at commit 1fcc9a8.
+Every unit of the sky130A kit table is built alone, and every array of the catalogue `designs/primitives/sky130A.toml` is built from its units, by `make all`. All of them are signed off in `prims_sky130`. The figures below come from `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS, every cell clean in DRC, LVS, PEX and LEF) at commit f6a091a. The size is the LEF size, and the wiring is the capacitance of the extracted wiring (no wire resistance is extracted).
 
-| Cell | Kit | Content | Size (um) | Area (um2) | Wiring (fF) | Sign-off |
-|---|---|---|---|---|---|---|
-| `pnp_w3p40` | sky130A | one pnp_05v5 W3p40L3p40, emitter, base and collector rings on met1 | 7.42 x 7.42 | 55.06 | 3.40 | DRC, LVS, PEX, LEF pass |
-| `pnp_1x8` | sky130A | Q1 (1 unit) at the centre, Q8 (8 units) around it, one ring of 16 dummies, closed p+ guard ring | 42.00 x 38.35 | 1610.7 | 59.32 | DRC, LVS, PEX, LEF and `pnp_ratio` pass |
+The units are listed below. Each is drawn from kit layers by a leaf module in `arolay/leaves/`.
 
-The ports of `pnp_1x8` are listed below.
+| Unit | Device | Size W x L (um) | Cell (um) | Wiring (fF) |
+|---|---|---|---|---|
+| `pnp_w3p40` | pnp_05v5 W3p40L3p40 | emitter 3.40 x 3.40 | 7.42 x 7.42 | 3.40 |
+| `nfet_w2l2` | nfet_01v8 | 2 x 2 | 3.08 x 3.44 | 2.06 |
+| `pfet_w2l2` | pfet_01v8 | 2 x 2 | 3.19 x 3.67 | 3.80 |
+| `pfetlvt_w2l1` | pfet_01v8_lvt | 2 x 1 | 2.19 x 3.67 | 2.85 |
+| `pfetcasc_w2l2` | pfet_01v8 under a pfet_01v8_lvt cascode | 2 x 2 and 2 x 1 | 4.61 x 3.67 | 5.75 |
+| `pfetcasc_w4l2` | pfet_01v8 under a pfet_01v8_lvt cascode | 4 x 2 and 4 x 1 | 4.61 x 5.67 | 8.51 |
+| `rxhigh_w2p85_l20` | res_xhigh_po_2p85 | 2.85 x 20 | 4.37 x 24.68 | 4.09 |
+| `rxhigh_w0p69_l20` | res_xhigh_po_0p69 | 0.69 x 20 | 2.31 x 24.68 | 3.02 |
+| `rhigh_w0p35_l20` | res_high_po_0p35 | 0.35 x 20 | 2.31 x 24.68 | 2.84 |
+| `mim_w5` | cap_mim_m3_1 | 5 x 5 | 5.84 x 6.40 | 4.92 |
 
-| Port | Metal | Net |
+The arrays are listed below. Each has one ring of dummies on every edge and a closed tap guard ring (ptap, or ntap in one n-well for the PMOS arrays), and the patterns are given with the top row first.
+
+| Array | Unit | Devices | Core pattern | Cell (um) | Wiring (fF) |
+|---|---|---|---|---|---|
+| `pnp_1x8` | `pnp_w3p40` | Q1 (1), Q8 (8) | `BBB/BAB/BBB` | 42.13 x 38.35 | 48.4 |
+| `pnp_bandgap` | `pnp_w3p40` | Q1 (1), Q8 (8), Q2 (16) | generated 5 x 5, Q1 at the centre | 58.27 x 53.19 | 138.9 |
+| `res_ratio` | `rxhigh_w2p85_l20` | RA (2 in series), RB (4 in series) | `BABBAB` | 30.08 x 76.30 | 45.0 |
+| `mirror` | `pfet_w2l2` | MA (2), MB (8) | `BBABB/BBABB` | 25.14 x 12.93 | 72.0 |
+| `mirror_cascode` | `pfetcasc_w4l2` | MA (2), MB (8), each with its cascode | `BBABB/BBABB` | 38.98 x 20.93 | 176.3 |
+| `pair` | `pfetlvt_w2l1` | MA (4), MB (4) | `ABBA/BAAB` | 17.61 x 12.93 | 50.3 |
+| `nmirror` | `nfet_w2l2` | MA (4), MB (4) | `ABBA/BAAB` | 22.26 x 12.62 | 33.5 |
+| `mim_array` | `mim_w5` | CA (4), CB (4) on one bottom plate | `ABBA/BAAB` | 43.09 x 29.53 | 76.8 |
+
+The Q1, Q8 and Q2 counts of `pnp_bandgap` are those of `designs/bandgap/sky130A/sizing.toml` (multiple 1), and a test keeps the two equal. The sizing does not call for the pnp_05v5 W0p68L0p68 unit, so that unit is not drawn.
+
+The ports of each array are listed below, in subcircuit order.
+
+| Array | Ports | Tie net (dummies and guard ring) |
 |---|---|---|
-| `E1` | met2 | emitter of Q1 |
-| `E8` | met3 | emitters of Q8 |
-| `B` | met3 | bases of Q1 and Q8 |
-| `C` | met1 | collectors, dummies and guard ring (substrate) |
+| `pnp_1x8` | E1 E8 B C | C |
+| `pnp_bandgap` | E1 E8 E2 B C | C |
+| `res_ratio` | RA1 RA2 RB1 RB2 VSS | VSS |
+| `mirror` | DA DB G VDD | VDD |
+| `mirror_cascode` | DA DB MA MB GC G VDD | VDD |
+| `pair` | DA DB INP INN S | S (the pair's own n-well) |
+| `nmirror` | DA DB G VSS | VSS |
+| `mim_array` | CA CB BOT VSS | VSS |
 
-The emitter-current ratio of Q8 over Q1 at equal VEB (0.65 V) is measured by `benches/ratio.sp` on the extracted netlist at every corner of the locked limits. The table gives the spec table of the run above (`build/signoff/prims_sky130/spec/table.md` and `values.csv`), with the emitter current of Q1 that the bench prints in each corner's log. The limit is 7.92 to 8.08, and the hand value from the unit counts is exactly 8 (8 units over 1).
+A net that lies in one row ends in a met2 pin (met5 on the MIM array). A net that spans rows is collected by a met3 column (met4 on the MIM array) to the left of the guard ring, with its pin at the top of the column. The tie net's pin is on the guard ring in met1, and the common bottom plate BOT is pinned on met3 over the top centre slot.
 
-| Corner | current_ratio | IE of Q1 (uA) |
-|---|---|---|
-| tt, 50 C | 8 | 1.698 |
-| ss_cold_low, 0 C, res high | 8 | 0.02886 |
-| ff_hot_high, 100 C, res low | 8 | 36.63 |
+Each array carries a ratio row of its own in `signoff/prims_sky130.toml` beside the locked `pnp_ratio` row. Every bench drives the extracted array at equal bias, so the hand value is the unit count ratio. The table gives the spec table of the run above (`build/signoff/prims_sky130/spec/table.md`) at the three corners.
 
-The extraction holds no wire resistance, and the bench is an operating point with both emitters driven from one source. The figure therefore shows a miscounted or miswired unit, not a gradient or an emitter-resistance error across the array.
+| Row | Bench | Array | Limit | Hand value | tt | ss_cold_low | ff_hot_high |
+|---|---|---|---|---|---|---|---|
+| `pnp_ratio` (locked) | `ratio.sp` | `pnp_1x8` | 7.92 to 8.08 | 8 | 8 | 8 | 8 |
+| `pnp_bandgap_q8` | `pnp_bandgap_ratio.sp` | `pnp_bandgap` | 7.92 to 8.08 | 8 | 8 | 8 | 8 |
+| `pnp_bandgap_q2` | `pnp_bandgap_ratio.sp` | `pnp_bandgap` | 15.84 to 16.16 | 16 | 16 | 16 | 16 |
+| `res_ratio` | `res_ratio.sp` | `res_ratio` | 1.98 to 2.02 | 2 | 2.0004 | 2.0003 | 2.0005 |
+| `mirror_ratio` | `mirror_ratio.sp` | `mirror` | 3.96 to 4.04 | 4 | 4 | 4 | 4 |
+| `cascode_ratio` | `cascode_ratio.sp` | `mirror_cascode` | 3.96 to 4.04 | 4 | 4 | 4 | 4 |
+| `pair_ratio` | `pair_balance.sp` | `pair` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `nmirror_ratio` | `nmirror_ratio.sp` | `nmirror` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `mim_array_ratio` | `mim_ratio.sp` | `mim_array` | 0.99 to 1.01 | 1 | 1.0008 | 1.0007 | 1.0009 |
+
+The extraction holds no wire resistance and the runs hold no mismatch, so a ratio row shows a miscounted, miswired or missing unit, not a gradient. The resistor chain RA measures 28.70 kOhm at tt, which agrees with the 14.36 kOhm that a lone `rxhigh_w2p85_l20` gives in ngspice at tt (two strips in series). The MIM capacitor CA measures 246.9 fF at tt. By hand, four 5 um plates give 4 x (2.0 fF/um2 x 25 um2 + 0.19 fF/um x 20 um) = 215.2 fF with the typical camimc and cpmimc of the kit, and the extracted netlist of the same run holds 34.7 fF of wiring from CA to BOT, CB and VSS, which makes 249.9 fF, 1.2% above the simulated figure.
 
 ## 2 Set-up
 
@@ -75,17 +112,23 @@ A catalogue holds `kit` and one `[[recipe]]` table for each array. Any other key
 | Key | Meaning | Values accepted | Default |
 |---|---|---|---|
 | `name` | cell name of the array | letters, digits and underscore, unique in the catalogue | required |
-| `unit` | unit leaf of every slot | `pnp_w3p40` (sky130A) | required |
+| `unit` | unit leaf of every slot | a unit of the kit table (section 1) | required |
 | `ratio` | device labels and their proportion | `"A:B = 1:8"`, labels A to Z except D | required |
-| `device.<label>` | each label's device name and its pin-to-net table | `name`, `pins` (the unit's pins c, b, e) | required |
+| `device.<label>` | each label's device name and its pin-to-net table | `name`, `pins` (every pin of the unit) | required |
 | `ports` | subcircuit and LEF pins, in order | every net of the devices and the tie net | required |
 | `tie` | net of the dummies and the guard ring | a net name | required |
 | `pattern` | slot labels of the core | rows as below; empty for a generated common-centroid core | generated |
 | `dummy_ring` | rings of dummies around the core | a whole number of 1 or more | 1 |
-| `guard_ring` | guard ring around the dummies | `ptap` | `ptap` |
-| `straps` | strap style | `rows` (met2 along each row, met3 columns outside the ring) | `rows` |
+| `guard_ring` | guard ring around the dummies | `ptap`, or `ntap` for units drawn in an n-well | `ptap` |
+| `straps` | strap style | `rows` (tracks along each row, columns outside the ring) | `rows` |
 
 A pattern is written row by row, top row first, with `/` between rows (`BBB/BAB/BBB`). Every row has the same length, and `D` marks a dummy. The ratio is a proportion, so a pattern may hold any whole multiple of it (`A:B = 1:2` accepts 3 A and 6 B). The placer refuses a pattern whose counts miss the ratio, an unknown label, and a device whose unit centroid misses the array centroid by half the 5 nm grid or more.
+
+Some pins of a unit are joined by abutment across the whole array (the pnp collector, the MOS bulk, the resistor body, the MIM bottom plate). Such a pin must be on one net in every device, and where the guard ring taps it (all but the MIM bottom plate) that net must be the tie net. A dummy has every pin on the tie net, except on the MIM array, where a dummy is a capacitor shorted to the bottom plate.
+
+The units of a resistor are chained in series, in slot order, from the device's `r1` net to its `r2` net. Every other unit is turned over, so each link joins the same ends of two neighbours, and the inner nodes are named after the device (`RA_n1`). A link that stays in one row shares a track with other links where they do not overlap. A row that needs more tracks than the unit holds is refused by name.
+
+The build time was measured on this machine at commit f6a091a. `make all` from an empty `build/` took 17.4 s (the views and the whole `prims_sky130` sign-off, its two faults included). `arolay build` of the single 16 x 16 array in `tests/cases/timing/sixteen.toml` (a 14 x 14 core and one ring of dummies) took 0.37 s. A `signoff run --only drc,lvs,pex` of that array, from a configuration under `build/` that is not committed, passed all three checks in 10.6 s.
 
 ## 5 Open items
 
