@@ -34,7 +34,7 @@ def views_of(kit_name, catalogue):
         ports = [p.upper() for p in kit.UNITS[unit]["pins"]]
         views += [("gds", f"{unit}.gds", layout),
                   ("spice", f"{unit}.spice", netlister.leaf_subcircuit(kit_name, unit)),
-                  ("lef", f"{unit}.lef", lef.write(layout, cell, pins, ports, kit, kit.ROUTING)),
+                  ("lef", f"{unit}.lef", lef.write(layout, cell, pins, ports, kit, kit.ROUTING, kit.LOCAL)),
                   ("sym", f"{unit}.sym", symbol.write(unit, ports))]
 
     # arrays
@@ -46,7 +46,7 @@ def views_of(kit_name, catalogue):
             raise BuildError(f"catalogue {catalogue}: {error}") from None
         views += [("gds", f"{recipe.name}.gds", layout),
                   ("spice", f"{recipe.name}.spice", netlister.subcircuit(placed, catalogue)),
-                  ("lef", f"{recipe.name}.lef", lef.write(layout, cell, pins, recipe.ports, kit, kit.ROUTING)),
+                  ("lef", f"{recipe.name}.lef", lef.write(layout, cell, pins, recipe.ports, kit, kit.ROUTING, kit.LOCAL)),
                   ("sym", f"{recipe.name}.sym", symbol.write(recipe.name, recipe.ports))]
         print(f"placed {kit_name} {recipe.name} {placed.rows}x{placed.cols} {placed.pattern_text()}")
     return views

@@ -93,22 +93,24 @@ class Via:
 
 
 # ---------------------------------------------------------------- guard rings
-def tap_ring(layout, L, kit, name, inner, implant, well=None):
+def tap_ring(layout, L, kit, name, inner, style, well=None):
     cell = layout.create_cell(name)
-    enc = nm(kit, kit.RULES["implant_tap_enc"])
-    cell.shapes(L["tap"]).insert(rect_ring(inner, GUARD_W))
+    ring = kit.RING
     x0, y0, x1, y1 = inner
-    implant_inner = (x0 + enc, y0 + enc, x1 - enc, y1 - enc)
-    cell.shapes(L[implant]).insert(rect_ring(implant_inner, GUARD_W + 2 * enc))
-    cell.shapes(L["li1"]).insert(rect_ring(inner, GUARD_W))
-    cell.shapes(L["met1"]).insert(rect_ring(inner, GUARD_W))
-    for shape in rect_ring_cuts(inner, GUARD_W, nm(kit, kit.RULES["licon_size"]), nm(kit, kit.RULES["licon_space"]), CUT_CORNER):
-        cell.shapes(L["licon1"]).insert(shape)
-    for shape in rect_ring_cuts(inner, GUARD_W, nm(kit, kit.RULES["mcon_size"]), nm(kit, kit.RULES["mcon_space"]), CUT_CORNER):
-        cell.shapes(L["mcon"]).insert(shape)
+    cell.shapes(L[ring["tap"]]).insert(rect_ring(inner, GUARD_W))
+    implant = ring["implants"].get(style)
+    if implant:
+        enc = nm(kit, ring["implant_enclosure"])
+        implant_inner = (x0 + enc, y0 + enc, x1 - enc, y1 - enc)
+        cell.shapes(L[implant]).insert(rect_ring(implant_inner, GUARD_W + 2 * enc))
+    for layer in ring["conductors"]:
+        cell.shapes(L[layer]).insert(rect_ring(inner, GUARD_W))
+    for layer, (size, space) in ring["cuts"].items():
+        for shape in rect_ring_cuts(inner, GUARD_W, nm(kit, size), nm(kit, space), CUT_CORNER):
+            cell.shapes(L[layer]).insert(shape)
     if well:
         # one well under array, gap and ring, so the ring taps the units' well
-        out = GUARD_W + nm(kit, kit.RULES["nwell_ntap_enc"])
+        out = GUARD_W + nm(kit, ring["well_enclosure"])
         cell.shapes(L[well]).insert(box(x0 - out, y0 - out, x1 + out, y1 + out))
     return cell
 
@@ -116,13 +118,13 @@ def tap_ring(layout, L, kit, name, inner, implant, well=None):
 def ptap_ring(layout, L, kit, name, inner, well=None):
     if well:
         raise TileError(f"{name}: a ptap ring cannot tap units drawn in {well}")
-    return tap_ring(layout, L, kit, name, inner, "psdm")
+    return tap_ring(layout, L, kit, name, inner, "ptap")
 
 
 def ntap_ring(layout, L, kit, name, inner, well=None):
-    if well != "nwell":
-        raise TileError(f"{name}: an ntap ring needs units drawn in nwell")
-    return tap_ring(layout, L, kit, name, inner, "nsdm", well)
+    if well != kit.RING["well"]:
+        raise TileError(f"{name}: an ntap ring needs units drawn in {kit.RING['well']}")
+    return tap_ring(layout, L, kit, name, inner, "ntap", well)
 
 
 # guard ring and strap styles by their recipe names
@@ -225,8 +227,8 @@ def tile(placement):
     places = {}
     for r, band, net in crossings:
         places.setdefault(net, []).append((r, band))
-    if recipe.tie in places and straps["via"] != "via":
-        raise TileError(f"recipe '{recipe.name}': the tie net reaches the guard ring in met1, not through {straps['track']} tracks")
+    if recipe.tie in places and straps["terminal"] != kit.RING["metal"]:
+        raise TileError(f"recipe '{recipe.name}': the tie net reaches the guard ring in {kit.RING['metal']}, not through {straps['track']} tracks")
     leaving = [net for net in places if net != recipe.tie and (net in recipe.ports or len({r for r, _ in places[net]}) > 1)]
     columns = [net for net in leaving if len(places[net]) > 1]
     column_w = max(COLUMN_W, grid_up(column_via.size + 2 * column_via.above))
@@ -303,7 +305,7 @@ def tile(placement):
 
     # tie pin on the guard ring
     cx = (x0 + x1) // 2
-    pins.append({"name": recipe.tie, "layer": "met1",
+    pins.append({"name": recipe.tie, "layer": kit.RING["metal"],
                  "box": tuple(v / 1000 for v in (cx - 1000, y1, cx + 1000, y1 + GUARD_W))})
 
     missing = set(recipe.ports) - {pin["name"] for pin in pins}

@@ -15,8 +15,6 @@ from arolay import kits
 from arolay.checks import CheckError, Result, flat, main as run, read_top, slots
 
 CHECK = "rings"
-LOOPS = ("tap", "li1", "met1")
-CUTS  = "licon1"
 
 
 # ---------------------------------------------------------------- geometry
@@ -99,7 +97,10 @@ def judge_cuts(key, cuts, tap_rest, array):
 
 def check_gds(path, top, kit="sky130A"):
     try:
-        layers = kits.load(kit).LAYERS
+        kit = kits.load(kit)
+        layers = kit.LAYERS
+        loops = (kit.RING["tap"],) + tuple(kit.RING["conductors"])
+        cuts = next(iter(kit.RING["cuts"]))
         layout, cell = read_top(path, top)
         array = db.Region([slot.box for slot in slots(layout, cell)]).merged()
     except (CheckError, kits.KitError) as error:
@@ -108,15 +109,15 @@ def check_gds(path, top, kit="sky130A"):
     # loop layers
     findings = []
     rests = {}
-    for key in LOOPS:
+    for key in loops:
         rests[key] = flat(layout, cell, layers[key]) - array
         rests[key].min_coherence = True
         findings += judge_loop(key, rests[key], array)
 
     # contacts on every side
-    findings += judge_cuts(CUTS, flat(layout, cell, layers[CUTS]), rests["tap"], array)
+    findings += judge_cuts(cuts, flat(layout, cell, layers[cuts]), rests[loops[0]], array)
 
-    failed = sorted({line.split(":")[0] for line in findings}, key=(LOOPS + (CUTS,)).index)
+    failed = sorted({line.split(":")[0] for line in findings}, key=(loops + (cuts,)).index)
     return Result(CHECK, findings, f"guard ring of {top} fails on {', '.join(failed)}")
 
 

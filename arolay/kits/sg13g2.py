@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------
 # sg13g2.py: IHP SG13G2 (ihp-sg13g2) devices and models
 # ------------------------------------------------------------------
-#
-# Only what simulation needs is here yet: no leaf of this kit is drawn,
-# so the tiler refuses it.
 
 from pathlib import Path
 
@@ -11,6 +8,101 @@ NAME        = "ihp-sg13g2"
 SIGNOFF_KIT = "ihp-sg13g2"
 GRID_NM     = 5
 DBU_UM      = 0.001
+
+# ---------------------------------------------------------------- layers
+# name:        (layer, datatype)
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD":         (7, 0),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "RES":         (24, 0),
+    "TRANS":       (26, 0),
+    "SalBlock":    (28, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "EmWind":      (33, 0),
+    "MIM":         (36, 0),
+    "Substrate":   (40, 0),
+    "ThickGateOx": (44, 0),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "Recog":       (99, 0),
+    "EXTBlock":    (111, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "PolyRes":     (128, 0),
+    "Vmim":        (129, 0),
+    "TopVia2":     (133, 0),
+    "TopMetal2":   (134, 0),
+}
+
+# text and pin purposes of the routing layers
+LABELS = {
+    "Metal1":    (8, 25),
+    "Metal2":    (10, 25),
+    "Metal3":    (30, 25),
+    "Metal4":    (50, 25),
+    "Metal5":    (67, 25),
+    "TopMetal1": (126, 25),
+    "TopMetal2": (134, 25),
+}
+PINS = {
+    "Metal1":    (8, 2),
+    "Metal2":    (10, 2),
+    "Metal3":    (30, 2),
+    "Metal4":    (50, 2),
+    "Metal5":    (67, 2),
+    "TopMetal1": (126, 2),
+    "TopMetal2": (134, 2),
+}
+
+# ---------------------------------------------------------------- rules (um)
+RULES = {
+    "Metal1_space":    0.18,
+    "Metal2_space":    0.21,
+    "Metal3_space":    0.21,
+    "Metal4_space":    0.21,
+    "Metal5_space":    0.21,
+    "TopMetal1_space": 1.64,
+    "TopMetal2_space": 2.0,
+}
+
+# cut layers: size, space, and the enclosure by the metal below and the
+# metal above, on two opposite sides (enclosure) and on the other two
+# (enclosure_min), um
+VIAS = {
+    "Via1": {"below": "Metal1", "above": "Metal2", "size": 0.19, "space": 0.22,
+             "enclosure": (0.05, 0.05), "enclosure_min": (0.01, 0.005)},
+    "Via2": {"below": "Metal2", "above": "Metal3", "size": 0.19, "space": 0.22,
+             "enclosure": (0.05, 0.05), "enclosure_min": (0.005, 0.005)},
+}
+
+# routing metals of LEF pins and obstructions, lowest first; no local layer
+ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+LOCAL   = ()
+
+# tap guard ring (see the sky130 module): n+ is Activ without pSD
+RING = {
+    "tap":        "Activ",
+    "implants":   {"ptap": "pSD", "ntap": None},
+    "well":       "NWell",
+    "cuts":       {"Cont": (0.16, 0.18)},
+    "conductors": ("Metal1",),
+    "metal":      "Metal1",
+    "implant_enclosure": 0.03,
+    "well_enclosure":    0.24,
+}
+
+# leaf modules are arolay.leaves.<LEAF_PREFIX>_<leaf>
+LEAF_PREFIX = "sg13g2"
 
 # ---------------------------------------------------------------- devices
 DEVICES = {

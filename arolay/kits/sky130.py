@@ -254,8 +254,24 @@ VIAS = {
              "enclosure": (0.19, 0.31), "enclosure_min": (0.19, 0.31)},
 }
 
-# routing metals of LEF pins and obstructions, lowest first
+# routing metals of LEF pins and obstructions, lowest first, and the local
+# interconnect that LEF only obstructs
 ROUTING = ("met1", "met2", "met3", "met4", "met5")
+LOCAL   = ("li1",)
+
+# tap guard ring: the tap layer, its implant for each ring style, the well
+# of an ntap ring, the cuts (size and space, um) and the conductors from
+# the tap up to the ring's metal, which takes the tie pin
+RING = {
+    "tap":        "tap",
+    "implants":   {"ptap": "psdm", "ntap": "nsdm"},
+    "well":       "nwell",
+    "cuts":       {"licon1": (0.17, 0.17), "mcon": (0.17, 0.19)},
+    "conductors": ("li1", "met1"),
+    "metal":      "met1",
+    "implant_enclosure": 0.125,
+    "well_enclosure":    0.18,
+}
 
 # MIM plate sides the kit's device generator accepts, um
 MIM_SIDE_RANGE = (2.0, 30.0)
