@@ -3,14 +3,14 @@
 # ------------------------------------------------------------------
 
 BASE_PYTHON ?= python3
+PYTHON_EXE  ?= /opt/eda/bin/python3
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
-KIT         := sky130A
-BUILD       := build/$(KIT)
+KITS        := sky130A
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ARRAYS       = $(shell $(PYTHON) -m arolay list --kit $(KIT))
+LVS_KIT     := ihp-sg13g2
 
-.PHONY: all views signoff test check-rings views-commit clean
+.PHONY: all views signoff test check-rings lvs-klayout views-commit clean
 
 all: views signoff
 
@@ -24,13 +24,17 @@ $(VENV)/installed: pyproject.toml
 
 # ---------------------------------------------------------------- views
 views: $(VENV)/installed
-	$(PYTHON) -m arolay build --kit $(KIT) --out build
+	@for kit in $(KITS); do \
+	    $(PYTHON) -m arolay build --kit $$kit --out build || exit 1; \
+	done
 
 # Refresh the committed LEF and symbols after a deliberate change.
 views-commit: views
-	mkdir -p views/$(KIT)/lef views/$(KIT)/sym
-	cp $(BUILD)/lef/*.lef views/$(KIT)/lef/
-	cp $(BUILD)/sym/*.sym views/$(KIT)/sym/
+	@for kit in $(KITS); do \
+	    mkdir -p views/$$kit/lef views/$$kit/sym; \
+	    cp build/$$kit/lef/*.lef views/$$kit/lef/; \
+	    cp build/$$kit/sym/*.sym views/$$kit/sym/; \
+	done
 
 # ---------------------------------------------------------------- sign-off
 signoff: views
@@ -42,10 +46,24 @@ signoff: views
 
 # ---------------------------------------------------------------- own checks
 check-rings: views
-	@test -n "$(ARRAYS)" || { echo "check-rings: no arrays in the $(KIT) catalogue"; exit 2; }
 	@status=0; \
-	for array in $(ARRAYS); do \
-	    $(PYTHON) -m arolay.checks.rings $(BUILD)/gds/$$array.gds $$array || status=1; \
+	for kit in $(KITS); do \
+	    arrays="$$($(PYTHON) -m arolay list --kit $$kit)" || exit 2; \
+	    test -n "$$arrays" || { echo "check-rings: no arrays in the $$kit catalogue"; exit 2; }; \
+	    for array in $$arrays; do \
+	        $(PYTHON) -m arolay.checks.rings build/$$kit/gds/$$array.gds $$array --kit $$kit || status=1; \
+	    done; \
+	done; \
+	exit $$status
+
+# The kit's own KLayout LVS deck on every SG13G2 unit and array.
+lvs-klayout: views
+	@cells="$$($(PYTHON) -m arolay list --kit $(LVS_KIT) --cells)" || exit 2; \
+	test -n "$$cells" || { echo "lvs-klayout: no cells of $(LVS_KIT)"; exit 2; }; \
+	status=0; \
+	for cell in $$cells; do \
+	    PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m arolay.checks.lvs_klayout build/$(LVS_KIT)/gds/$$cell.gds \
+	        build/$(LVS_KIT)/spice/$$cell.spice $$cell --run build/lvs_klayout/$$cell || status=1; \
 	done; \
 	exit $$status
 

@@ -107,6 +107,7 @@ def main(argv=None):
     cmd = sub.add_parser("list", help="print the array names of a kit's primitive catalogue")
     cmd.add_argument("--kit", required=True)
     cmd.add_argument("--catalogue", default=None)
+    cmd.add_argument("--cells", action="store_true", help="the kit's units too, units first")
     args = parser.parse_args(argv)
 
     try:
@@ -116,8 +117,10 @@ def main(argv=None):
             size(args)
         elif args.command == "list":
             from arolay import placement
-            for recipe in placement.load_catalogue(catalogue, args.kit):
-                print(recipe.name)
+            recipes = placement.load_catalogue(catalogue, args.kit)
+            names = sorted(kits.load(args.kit).UNITS) if args.cells else []
+            for name in names + [recipe.name for recipe in recipes]:
+                print(name)
         else:
             build(args.kit, catalogue, args.out)
     except (ValueError, OSError, SpiceError) as error:
