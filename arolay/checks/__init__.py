@@ -112,13 +112,13 @@ def flat(layout, top, spec):
 
 
 # ---------------------------------------------------------------- command line
-def main(check, judge, argv=None):
+def main(check, judge, argv=None, kit="sky130A"):
     """Run judge(gds, top, kit) and print its findings; returns the exit code."""
     # No help option: an exit code of 0 must only ever mean a pass.
     parser = argparse.ArgumentParser(prog=f"python3 -m arolay.checks.{check}", add_help=False)
     parser.add_argument("gds")
     parser.add_argument("top")
-    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--kit", default=kit)
     try:
         args = parser.parse_args(argv)
     except SystemExit:

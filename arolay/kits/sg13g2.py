@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------
-# sg13g2.py: IHP SG13G2 (ihp-sg13g2) devices and models
+# sg13g2.py: IHP SG13G2 (ihp-sg13g2) layers, rules, devices and models
 # ------------------------------------------------------------------
 #
-# Only what simulation needs is here yet: no leaf of this kit is drawn,
-# so the tiler refuses it.
+# No leaf of this kit is drawn yet, so the tiler refuses it. The layers
+# and rules below serve the own checks ihp_lu_b and ihp_wide_metal.
 
 from pathlib import Path
 
@@ -11,6 +11,41 @@ NAME        = "ihp-sg13g2"
 SIGNOFF_KIT = "ihp-sg13g2"
 GRID_NM     = 5
 DBU_UM      = 0.001
+
+# ---------------------------------------------------------------- layers
+# name:        (layer, datatype), as in the kit's sg13g2.lyp
+LAYERS = {
+    "activ":     (1, 0),
+    "cont":      (6, 0),
+    "nsd_block": (7, 21),
+    "metal1":    (8, 0),
+    "metal2":    (10, 0),
+    "psd":       (14, 0),
+    "ind":       (27, 0),
+    "metal3":    (30, 0),
+    "nwell":     (31, 0),
+    "metal4":    (50, 0),
+    "metal5":    (67, 0),
+    "topmetal2": (134, 0),
+}
+
+# ---------------------------------------------------------------- rules (um)
+# Values from the SG13G2 layout rules (rule name in the comment).
+RULES = {
+    "lu_tie_distance": 20.0,    # LU.b
+}
+
+# Space beside a wide line: the space applies where the line is wider
+# than "width" and runs beside its neighbour for more than "run".
+# TM2.bR is not applied to TopMetal2 inside IND (inductors).
+# rule:     (layers, space, width, run)
+WIDE_SPACING = {
+    "M1.e":   (("metal1",),                               0.22,  0.30,  1.0),
+    "Mn.e":   (("metal2", "metal3", "metal4", "metal5"),  0.24,  0.39,  1.0),
+    "M1.f":   (("metal1",),                               0.60, 10.0,  10.0),
+    "Mn.f":   (("metal2", "metal3", "metal4", "metal5"),  0.60, 10.0,  10.0),
+    "TM2.bR": (("topmetal2",),                            5.0,   5.0,  50.0),
+}
 
 # ---------------------------------------------------------------- devices
 DEVICES = {

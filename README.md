@@ -143,6 +143,12 @@ These checks are product code with their own tests in `tests/`. Each exits 0 on 
 | `python3 -m arolay.checks.centroid GDS TOP` | every device's unit centroid lies on the array centroid to half the 5 nm grid |
 | `python3 -m arolay.checks.edge_dummies GDS TOP` | every slot on the outer edge of the array is a dummy |
 | `python3 -m arolay.checks.rings GDS TOP` (`make check-rings`) | tap, li1 and met1 of the guard ring each close around the array, with contacts on all four sides |
+| `python3 -m arolay.checks.ihp_lu_b GDS TOP` | every point of N+ Activ outside NWell lies within 20 um of a contacted P+ tap (LU.b), measured Euclidean, the farthest point reported |
+| `python3 -m arolay.checks.ihp_wide_metal GDS TOP` | the space beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, Mn.e, M1.f, Mn.f, TM2.bR), worst first |
+
+The two `ihp_` checks work on the flattened top cell, take `--kit ihp-sg13g2` by default and read their layers and rule values from `arolay/kits/sg13g2.py`. The kit's own KLayout deck judges LU.b per N+ polygon and flags only a polygon that lies wholly out of reach, whereas `ihp_lu_b` also flags an N+ area that is only partly out of reach.
+
+The test `test_kit_deck_agrees` in `tests/test_ihp_rules.py` runs one planted fail case of each check through the kit's deck (`ihp-sg13g2.drc` under `klayout -b`, one thread, flat mode, only the tables that hold the rules) and requires every deck marker of those rules to carry a finding of the check. It took 2.7 s for each check on this machine (pytest --durations), and `pytest -m "not kit_deck"` leaves it out.
 
 ## 7 Layout
 
