@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# sg13g2.py: IHP SG13G2 (ihp-sg13g2) devices and models
+# sg13g2.py: IHP SG13G2 (ihp-sg13g2) layers, rules, devices and models
 # ------------------------------------------------------------------
 
 from pathlib import Path
@@ -16,12 +16,14 @@ LAYERS = {
     "GatPoly":     (5, 0),
     "Cont":        (6, 0),
     "nSD":         (7, 0),
+    "nSD_block":   (7, 21),
     "Metal1":      (8, 0),
     "Metal2":      (10, 0),
     "pSD":         (14, 0),
     "Via1":        (19, 0),
     "RES":         (24, 0),
     "TRANS":       (26, 0),
+    "IND":         (27, 0),
     "SalBlock":    (28, 0),
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
@@ -66,6 +68,7 @@ PINS = {
 
 # ---------------------------------------------------------------- rules (um)
 RULES = {
+    "lu_tie_distance": 20.0,    # LU.b
     "Metal1_space":    0.18,
     "Metal2_space":    0.21,
     "Metal3_space":    0.21,
@@ -73,6 +76,18 @@ RULES = {
     "Metal5_space":    0.21,
     "TopMetal1_space": 1.64,
     "TopMetal2_space": 2.0,
+}
+
+# Space beside a wide line: the space applies where the line is wider
+# than "width" and runs beside its neighbour for more than "run".
+# TM2.bR is not applied to TopMetal2 inside IND (inductors).
+# rule:     (layers, space, width, run)
+WIDE_SPACING = {
+    "M1.e":   (("Metal1",),                               0.22,  0.30,  1.0),
+    "Mn.e":   (("Metal2", "Metal3", "Metal4", "Metal5"),  0.24,  0.39,  1.0),
+    "M1.f":   (("Metal1",),                               0.60, 10.0,  10.0),
+    "Mn.f":   (("Metal2", "Metal3", "Metal4", "Metal5"),  0.60, 10.0,  10.0),
+    "TM2.bR": (("TopMetal2",),                            5.0,   5.0,  50.0),
 }
 
 # cut layers: size, space, and the enclosure by the metal below and the
