@@ -232,13 +232,15 @@ def tile(placement):
     leaving = [net for net in places if net != recipe.tie and (net in recipe.ports or len({r for r, _ in places[net]}) > 1)]
     columns = [net for net in leaving if len(places[net]) > 1]
     column_w = max(COLUMN_W, grid_up(column_via.size + 2 * column_via.above))
+    # columns on a top metal keep that metal's wider space
+    column_gap = max(COLUMN_GAP, grid_up(nm(kit, kit.RULES.get(f"{straps['column']}_space", 0))))
     column_x = {}
     edge = ring_left
     for net in sorted(columns, key=lambda n: (n not in recipe.ports, recipe.ports.index(n) if n in recipe.ports else n)):
-        right = edge - COLUMN_GAP
+        right = edge - column_gap
         column_x[net] = (right - column_w, right)
         edge = right - column_w
-    left_end = edge - COLUMN_GAP - PIN_LEN
+    left_end = edge - column_gap - PIN_LEN
 
     # tracks
     pins = []
@@ -249,7 +251,9 @@ def tile(placement):
             for (row, b, net), found in crossings.items():
                 if row != r or b != band:
                     continue
-                end = max(x2 for _, _, x2, _ in found)
+                # the track covers each centred via by its own endcap enclosure
+                reach = 0 if via_rows else via.size // 2 + via.above
+                end = max(max(x2, (x1 + x2) // 2 + reach) for x1, _, x2, _ in found)
                 if net == recipe.tie:
                     start = ring_left
                 elif net in column_x:
@@ -257,7 +261,7 @@ def tile(placement):
                 elif net in leaving:
                     start = left_end
                 else:
-                    start = min(x1 for x1, _, _, _ in found)
+                    start = min(min(x1, (x1 + x2) // 2 - reach) for x1, _, x2, _ in found)
                 items.append((start, end, net))
             if not items:
                 continue

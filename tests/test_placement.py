@@ -31,9 +31,10 @@ def test_kits_refuse_unknown_name():
         kits.load("nokit")
 
 
-def test_sg13g2_loads_without_leaves():
+def test_sg13g2_loads_with_its_units():
     kit = kits.load("ihp-sg13g2")
-    assert kit.NAME == "ihp-sg13g2" and not kit.BUILT and kit.UNITS == {}
+    assert kit.NAME == "ihp-sg13g2" and kit.BUILT
+    assert {entry["leaf"] for entry in kit.UNITS.values()} == {"mos", "res", "mim"}
 
 
 # ---------------------------------------------------------------- catalogue

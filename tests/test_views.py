@@ -75,11 +75,11 @@ def test_build_refuses_unknown_kit(tmp_path):
     assert not any(tmp_path.iterdir())
 
 
-def test_build_refuses_sg13g2_until_drawn(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "arolay", "build", "--kit", "ihp-sg13g2", "--out", str(tmp_path)],
-                          capture_output=True, text=True)
+def test_build_refuses_sg13g2_without_catalogue(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "arolay", "build", "--kit", "ihp-sg13g2", "--out", str(tmp_path),
+                           "--catalogue", str(tmp_path / "none.toml")], capture_output=True, text=True)
     assert done.returncode == 2
-    assert "no drawn primitives yet" in done.stderr
+    assert "none.toml" in done.stderr
     assert not any(tmp_path.iterdir())
 
 

@@ -66,23 +66,59 @@ PINS = {
 
 # ---------------------------------------------------------------- rules (um)
 RULES = {
-    "Metal1_space":    0.18,
-    "Metal2_space":    0.21,
-    "Metal3_space":    0.21,
-    "Metal4_space":    0.21,
-    "Metal5_space":    0.21,
-    "TopMetal1_space": 1.64,
-    "TopMetal2_space": 2.0,
+    # front end
+    "Activ_space":           0.21,   # Act.b
+    "GatPoly_space":         0.18,   # Gat.b
+    "GatPoly_Activ_space":   0.07,   # Gat.d
+    "Cont_size":             0.16,   # Cnt.a
+    "Cont_space":            0.18,   # Cnt.b
+    "Cont_Activ_enc":        0.07,   # Cnt.c
+    "Cont_GatPoly_enc":      0.07,   # Cnt.d
+    "Cont_GatPoly_Activ":    0.14,   # Cnt.e, contact on poly to Activ
+    "pSD_space":             0.31,   # pSD.b
+    "pSD_pActiv_enc":        0.18,   # pSD.c, P+Activ in NWell
+    "pSD_ptap_enc":          0.03,   # pSD.c1, P+Activ in PWell
+    "pSD_nActiv_space":      0.18,   # pSD.d
+    "pSD_pgate_enc":         0.30,   # pSD.i
+    "pSD_ngate_space":       0.30,   # pSD.j
+    "pSD_ntap_space":        0.03,   # pSD.d1
+    "NWell_ntap_enc":        0.24,   # NW.e
+    "EXTBlock_pSD_space":    0.31,   # EXTB.c
+    "SalBlock_Activ_space":  0.20,   # Sal.d
+    "SalBlock_enc":          0.20,   # Sal.c
+    "MIM_space":             0.60,   # MIM.b
+    "Metal5_MIM_enc":        0.60,   # MIM.c
+    "TopMetal1_MIM_space":   0.60,   # MIM.e
+    "tap_width":             0.30,   # Cont plus Activ enclosure on both sides
+
+    # metals
+    "Metal1_width":          0.16,   # M1.a
+    "Metal1_space":          0.18,   # M1.b
+    "Metal1_wide_space":     0.22,   # M1.e, beside Metal1 wider than 0.3 um
+    "Metal1_Cont_enc":       0.05,   # M1.c1, on two opposite sides
+    "Metal2_width":          0.20,   # M2.a
+    "Metal2_space":          0.21,
+    "Metal3_space":          0.21,
+    "Metal4_space":          0.21,
+    "Metal5_space":          0.21,
+    "TopMetal1_width":       1.64,   # TM1.a
+    "TopMetal1_space":       1.64,
+    "TopMetal2_width":       2.0,    # TM2.a
+    "TopMetal2_space":       2.0,
 }
 
 # cut layers: size, space, and the enclosure by the metal below and the
 # metal above, on two opposite sides (enclosure) and on the other two
 # (enclosure_min), um
 VIAS = {
-    "Via1": {"below": "Metal1", "above": "Metal2", "size": 0.19, "space": 0.22,
-             "enclosure": (0.05, 0.05), "enclosure_min": (0.01, 0.005)},
-    "Via2": {"below": "Metal2", "above": "Metal3", "size": 0.19, "space": 0.22,
-             "enclosure": (0.05, 0.05), "enclosure_min": (0.005, 0.005)},
+    "Via1":    {"below": "Metal1", "above": "Metal2", "size": 0.19, "space": 0.22,
+                "enclosure": (0.05, 0.05), "enclosure_min": (0.01, 0.005)},
+    "Via2":    {"below": "Metal2", "above": "Metal3", "size": 0.19, "space": 0.22,
+                "enclosure": (0.05, 0.05), "enclosure_min": (0.005, 0.005)},
+    "TopVia1": {"below": "Metal5", "above": "TopMetal1", "size": 0.42, "space": 0.42,
+                "enclosure": (0.1, 0.42), "enclosure_min": (0.1, 0.42)},
+    "TopVia2": {"below": "TopMetal1", "above": "TopMetal2", "size": 0.9, "space": 1.06,
+                "enclosure": (0.5, 0.5), "enclosure_min": (0.5, 0.5)},
 }
 
 # routing metals of LEF pins and obstructions, lowest first; no local layer
@@ -112,9 +148,46 @@ DEVICES = {
     "pmos":     "sg13_lv_pmos",
 }
 
-# no drawn unit leaves yet
-UNITS = {}
-BUILT = False
+# w and l ranges (um) of the MOS units: (w_min, w_max, l_min, l_max)
+MOS_RANGES = {
+    "sg13_lv_nmos": (0.15, 10.0, 0.13, 10.0),
+    "sg13_lv_pmos": (0.15, 10.0, 0.13, 10.0),
+}
+
+# cap_cmim side (um): MIM.a width up to MIM.g area
+MIM_SIDE_RANGE = (1.14, 75.0)
+
+# unit leaves: leaf module, sizes (um), pin order, and one netlist line
+# per device of the unit as (model, its pins in model order, parameters)
+UNITS = {
+    "lvnmos_w2l1": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 2.0, "l": 1.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sg13_lv_nmos", ("d", "g", "s", "b"), "w=2u l=1u")],
+    },
+    "lvpmos_w2l2": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "w": 2.0, "l": 2.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sg13_lv_pmos", ("d", "g", "s", "b"), "w=2u l=2u")],
+    },
+    "rppd_w1l10": {
+        "leaf":    "res",
+        "params":  {"w": 1.0, "l": 10.0},
+        "pins":    ("r1", "r2", "b"),
+        "series":  ("r1", "r2"),
+        "devices": [("rppd", ("r1", "r2", "b"), "w=1u l=10u")],
+    },
+    # the top plate (c0) is the model's first pin
+    "cmim_w5": {
+        "leaf":    "mim",
+        "params":  {"w": 5.0, "l": 5.0},
+        "pins":    ("c0", "c1"),
+        "devices": [("cap_cmim", ("c0", "c1"), "w=5u l=5u")],
+    },
+}
+BUILT = True
 
 # ---------------------------------------------------------------- simulation
 MODEL_DIR = "ihp-sg13g2/libs.tech/ngspice/models"

@@ -99,3 +99,19 @@ def run(pcell, params):
             tail = (done.stderr or done.stdout).strip().splitlines()[-3:]
             raise PCellError(f"PCell {pcell} {params}: klayout failed: {' / '.join(tail)}")
         return target.read_bytes()
+
+
+def regions(pcell, params, layers):
+    """The PCell's drawing shapes as {name: merged Region} for the named
+    (layer, datatype) pairs; texts, pins and other layers are dropped."""
+    layout = draw(pcell, params)
+    top = layout.top_cell()
+    found = {}
+    for name, (layer, datatype) in layers.items():
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        region = db.Region(top.shapes(index))
+        if not region.is_empty():
+            found[name] = region.merged()
+    return found
