@@ -6,7 +6,7 @@ BASE_PYTHON ?= python3
 PYTHON_EXE  ?= /opt/eda/bin/python3
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
-KITS        := sky130A
+KITS        := sky130A ihp-sg13g2
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LVS_KIT     := ihp-sg13g2
 

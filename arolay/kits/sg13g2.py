@@ -181,6 +181,12 @@ UNITS = {
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sg13_lv_nmos", ("d", "g", "s", "b"), "w=2u l=1u")],
     },
+    "lvnmos_w4l1": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 4.0, "l": 1.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sg13_lv_nmos", ("d", "g", "s", "b"), "w=4u l=1u")],
+    },
     "lvpmos_w2l2": {
         "leaf":    "mos",
         "params":  {"device": "pmos", "w": 2.0, "l": 2.0},
