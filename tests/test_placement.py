@@ -7,6 +7,7 @@ from fractions import Fraction
 import pytest
 
 from arolay import kits
+from arolay.leaves import drawer
 from arolay.placement import (DUMMY, by_name, PlacementError, centroid_offsets, load_catalogue, off_grid,
                               parse_ratio, place, recipe_from_dict)
 
@@ -31,9 +32,11 @@ def test_kits_refuse_unknown_name():
         kits.load("nokit")
 
 
-def test_sg13g2_loads_without_leaves():
+def test_sg13g2_units_have_leaves():
     kit = kits.load("ihp-sg13g2")
-    assert kit.NAME == "ihp-sg13g2" and not kit.BUILT and kit.UNITS == {}
+    assert kit.NAME == "ihp-sg13g2" and kit.BUILT
+    for unit in kit.UNITS:
+        assert drawer(kit, unit).__name__ == f"arolay.leaves.sg13g2_{kit.UNITS[unit]['leaf']}"
 
 
 # ---------------------------------------------------------------- catalogue

@@ -75,12 +75,13 @@ def test_build_refuses_unknown_kit(tmp_path):
     assert not any(tmp_path.iterdir())
 
 
-def test_build_refuses_sg13g2_until_drawn(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "arolay", "build", "--kit", "ihp-sg13g2", "--out", str(tmp_path)],
-                          capture_output=True, text=True)
+def test_build_refuses_a_missing_catalogue(tmp_path):
+    missing = tmp_path / "none.toml"
+    done = subprocess.run([sys.executable, "-m", "arolay", "build", "--kit", "ihp-sg13g2", "--catalogue", str(missing),
+                           "--out", str(tmp_path / "out")], capture_output=True, text=True)
     assert done.returncode == 2
-    assert "no drawn primitives yet" in done.stderr
-    assert not any(tmp_path.iterdir())
+    assert "none.toml" in done.stderr
+    assert not (tmp_path / "out").exists()
 
 
 def test_build_writes_every_view(tmp_path):

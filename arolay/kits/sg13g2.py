@@ -32,6 +32,8 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "Via3":        (49, 0),
     "Metal4":      (50, 0),
+    "HeatTrans":   (51, 0),
+    "TEXT":        (63, 0),
     "Via4":        (66, 0),
     "Metal5":      (67, 0),
     "Recog":       (99, 0),
@@ -66,7 +68,12 @@ PINS = {
 
 # ---------------------------------------------------------------- rules (um)
 RULES = {
+    "Activ_space":     0.21,
+    "Cont_size":       0.16,
+    "Cont_space":      0.18,
     "Metal1_space":    0.18,
+    "Metal2_width":    0.20,
+    "Metal2_area":     0.144,
     "Metal2_space":    0.21,
     "Metal3_space":    0.21,
     "Metal4_space":    0.21,
@@ -112,9 +119,17 @@ DEVICES = {
     "pmos":     "sg13_lv_pmos",
 }
 
-# no drawn unit leaves yet
-UNITS = {}
-BUILT = False
+# unit leaves: leaf module, sizes (um), pin order, and one netlist line
+# per device of the unit as (model, its pins in model order, parameters)
+UNITS = {
+    "npn13g2_1": {
+        "leaf":    "npn",
+        "params":  {"le": 0.9, "we": 0.07, "nx": 1},
+        "pins":    ("c", "b", "e", "s"),
+        "devices": [("npn13G2", ("c", "b", "e", "s"), "Nx=1")],
+    },
+}
+BUILT = True
 
 # ---------------------------------------------------------------- simulation
 MODEL_DIR = "ihp-sg13g2/libs.tech/ngspice/models"

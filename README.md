@@ -93,7 +93,7 @@ The project needs the `signoff` command. It is the project's sign-off, and only 
 
 ## 3 Command line
 
-The library is run as `python -m arolay` (or `arolay` inside `.venv`). The kit is one of `sky130A` and `ihp-sg13g2`; any other name is refused with a message that lists both. No SG13G2 leaf is drawn yet, so `arolay build --kit ihp-sg13g2` is refused with a message that says so; `arolay size` serves both kits.
+The library is run as `python -m arolay` (or `arolay` inside `.venv`). The kit is one of `sky130A` and `ihp-sg13g2`; any other name is refused with a message that lists both. On SG13G2 the npn13G2 unit (`npn13g2_1`) is drawn, from the kit's PCell with the KLayout application on PATH, and `arolay build --kit ihp-sg13g2` needs a catalogue; `arolay size` serves both kits.
 
 | Command | Does |
 |---|---|
