@@ -36,6 +36,8 @@ def views_of(kit_name, catalogue):
                   ("spice", f"{unit}.spice", netlister.leaf_subcircuit(kit_name, unit)),
                   ("lef", f"{unit}.lef", lef.write(layout, cell, pins, ports, kit, kit.ROUTING, kit.LOCAL)),
                   ("sym", f"{unit}.sym", symbol.write(unit, ports))]
+        if hasattr(kit, "CDL_LETTERS"):
+            views.append(("cdl", f"{unit}.cdl", netlister.leaf_subcircuit(kit_name, unit, cdl=True)))
 
     # arrays
     for recipe in recipes:
@@ -48,6 +50,8 @@ def views_of(kit_name, catalogue):
                   ("spice", f"{recipe.name}.spice", netlister.subcircuit(placed, catalogue)),
                   ("lef", f"{recipe.name}.lef", lef.write(layout, cell, pins, recipe.ports, kit, kit.ROUTING, kit.LOCAL)),
                   ("sym", f"{recipe.name}.sym", symbol.write(recipe.name, recipe.ports))]
+        if hasattr(kit, "CDL_LETTERS"):
+            views.append(("cdl", f"{recipe.name}.cdl", netlister.subcircuit(placed, catalogue, cdl=True)))
         print(f"placed {kit_name} {recipe.name} {placed.rows}x{placed.cols} {placed.pattern_text()}")
     return views
 

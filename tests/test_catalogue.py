@@ -120,16 +120,18 @@ def test_good_catalogue_builds(tmp_path):
 
 
 # ---------------------------------------------------------------- sign-off list
-def unsigned(config):
-    """Units of the kit and arrays of the catalogue that the configuration does not list."""
+def unsigned(config, kit="sky130A"):
+    """Units of the kit and arrays of its catalogue that the configuration does not list."""
     with open(config, "rb") as handle:
         cells = tomllib.load(handle)["library"]["cells"]
-    recipes = placement.load_catalogue(CATALOGUE, "sky130A")
-    return ({recipe.name for recipe in recipes} | set(kits.load("sky130A").UNITS)) - set(cells)
+    recipes = placement.load_catalogue(f"designs/primitives/{kit}.toml", kit)
+    return ({recipe.name for recipe in recipes} | set(kits.load(kit).UNITS)) - set(cells)
 
 
-def test_every_recipe_and_unit_is_signed_off():
-    assert unsigned("signoff/prims_sky130.toml") == set()
+@pytest.mark.parametrize("kit, config", [("sky130A", "signoff/prims_sky130.toml"),
+                                         ("ihp-sg13g2", "signoff/prims_sg13g2.toml")])
+def test_every_recipe_and_unit_is_signed_off(kit, config):
+    assert unsigned(config, kit) == set()
 
 
 def test_unlisted_recipe_is_found(tmp_path):

@@ -76,16 +76,20 @@ def test_built_array_passes(built):
     assert edge_dummies.check_placement(placed).passed
 
 
-# Every array of the catalogue, from its placement and from its GDS.
-@pytest.mark.parametrize("name", [recipe.name for recipe in load_catalogue(CATALOGUE, "sky130A")])
-def test_catalogue_array_passes(name, tmp_path):
-    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), name)
-    placed = place(recipe, leaves.pitch_nm(kits.load("sky130A"), recipe.unit))
+# Every array of both catalogues, from its placement and from its GDS.
+ARRAYS = [(kit, recipe.name) for kit in ("sky130A", "ihp-sg13g2")
+          for recipe in load_catalogue(f"designs/primitives/{kit}.toml", kit)]
+
+
+@pytest.mark.parametrize("kit, name", ARRAYS)
+def test_catalogue_array_passes(kit, name, tmp_path):
+    recipe = by_name(load_catalogue(f"designs/primitives/{kit}.toml", kit), name)
+    placed = place(recipe, leaves.pitch_nm(kits.load(kit), recipe.unit))
     layout, _, _ = tile(placed)
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     for check in CHECKS:
-        assert command(check, path, name) == (0, [f"{check}: PASS"])
+        assert command(check, path, name, "--kit", kit) == (0, [f"{check}: PASS"])
     assert centroid.check_placement(placed).passed
     assert edge_dummies.check_placement(placed).passed
 

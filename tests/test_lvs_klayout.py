@@ -47,3 +47,80 @@ def test_missing_python_cannot_be_judged(tmp_path, monkeypatch):
 
 def test_usage_error_exits_2(capsys):
     assert lvs_klayout.main(["only.gds"]) == 2
+
+
+# A stand-in for the kit deck: writes the log line given in its environment.
+FAKE_DECK = """#!/bin/sh
+for arg in "$@"; do
+    case "$arg" in
+        --run_dir=*) run="${arg#--run_dir=}" ;;
+        --topcell=*) top="${arg#--topcell=}" ;;
+    esac
+done
+echo "$FAKE_LINE" >> "$run/$top.log"
+"""
+
+
+@pytest.fixture
+def fake_kit(tmp_path):
+    deck = tmp_path / "pdk" / lvs_klayout.DECK
+    deck.parent.mkdir(parents=True)
+    deck.write_text("")
+    runner = tmp_path / "runner"
+    runner.write_text(FAKE_DECK.replace("$@", '$@'))
+    runner.chmod(0o755)
+    (tmp_path / "cell.gds").write_text("x")
+    (tmp_path / "cell.cdl").write_text(".subckt cell A B\nMA A B A B sg13_lv_nmos w=1u l=1u\n"
+                                       "MD_0 B B B B sg13_lv_nmos w=1u l=1u\n.ends cell\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("line, code", [(MATCH_LOG.strip(), 0), (MISMATCH_LOG.strip(), 1), ("", 2)])
+def test_verdict_of_a_run(fake_kit, monkeypatch, line, code):
+    # a stand-in deck that gives the same line for both runs
+    monkeypatch.setenv("FAKE_LINE", line)
+    result = lvs_klayout.check(fake_kit / "cell.gds", fake_kit / "cell.cdl", "cell", fake_kit / "run",
+                               python=str(fake_kit / "runner"), pdk_root=fake_kit / "pdk")
+    assert result.code == code
+
+
+def test_an_old_mismatch_is_cleared(fake_kit, monkeypatch):
+    run = fake_kit / "run"
+    run.mkdir()
+    (run / "cell.log").write_text(MISMATCH_LOG)
+    monkeypatch.setenv("FAKE_LINE", MATCH_LOG.strip())
+    result = lvs_klayout.check(fake_kit / "cell.gds", fake_kit / "cell.cdl", "cell", run,
+                               python=str(fake_kit / "runner"), pdk_root=fake_kit / "pdk")
+    assert result.code == 0
+
+
+# A stand-in deck that matches only a schematic without the dummy line.
+DUMMY_DECK = """#!/bin/sh
+for arg in "$@"; do
+    case "$arg" in
+        --run_dir=*) run="${arg#--run_dir=}" ;;
+        --topcell=*) top="${arg#--topcell=}" ;;
+        --netlist=*) netlist="${arg#--netlist=}" ;;
+    esac
+done
+if grep -q "^MD_0" "$netlist"; then
+    echo "ERROR : Netlists don't match" >> "$run/$top.log"
+else
+    echo "Congratulations! Netlists match." >> "$run/$top.log"
+fi
+"""
+
+
+def test_match_without_dummies_reported_apart(fake_kit, capsys):
+    runner = fake_kit / "runner"
+    runner.write_text(DUMMY_DECK)
+    result = lvs_klayout.check(fake_kit / "cell.gds", fake_kit / "cell.cdl", "cell", fake_kit / "run",
+                               python=str(runner), pdk_root=fake_kit / "pdk")
+    assert result.code == 1 and result.dummies
+    assert "matches once the shorted devices" in result.findings[-1]
+
+
+def test_shorted_lines_dropped_only():
+    text = ".subckt c A B\nMA A B A B sg13_lv_nmos w=1u\nMD_0 B B B B sg13_lv_nmos w=1u\nRD_1 B B B rppd w=1u\n.ends c\n"
+    kept = lvs_klayout.without_shorted(text, {"sg13_lv_nmos", "rppd"})
+    assert kept == ".subckt c A B\nMA A B A B sg13_lv_nmos w=1u\n.ends c\n"

@@ -7,6 +7,7 @@ from fractions import Fraction
 import pytest
 
 from arolay import kits
+from arolay.leaves import drawer
 from arolay.placement import (DUMMY, by_name, PlacementError, centroid_offsets, load_catalogue, off_grid,
                               parse_ratio, place, recipe_from_dict)
 
@@ -31,10 +32,11 @@ def test_kits_refuse_unknown_name():
         kits.load("nokit")
 
 
-def test_sg13g2_loads_with_its_units():
+def test_sg13g2_units_have_leaves():
     kit = kits.load("ihp-sg13g2")
     assert kit.NAME == "ihp-sg13g2" and kit.BUILT
-    assert {entry["leaf"] for entry in kit.UNITS.values()} == {"mos", "res", "mim"}
+    for unit in kit.UNITS:
+        assert drawer(kit, unit).__name__ == f"arolay.leaves.sg13g2_{kit.UNITS[unit]['leaf']}"
 
 
 # ---------------------------------------------------------------- catalogue
@@ -183,13 +185,21 @@ def test_sheet_on_two_nets_refused(first, second):
         place(recipe_from_dict("sky130A", entry), (5840, 6400))
 
 
-def test_bandgap_array_counts_follow_the_sizing():
+@pytest.mark.parametrize("kit, name, model", [("sky130A", "pnp_bandgap", "sky130_fd_pr__pnp_05v5_W3p40L3p40"),
+                                              ("ihp-sg13g2", "npn_bandgap", "npn13G2")])
+def test_bandgap_array_counts_follow_the_sizing(kit, name, model):
     import tomllib
-    with open("designs/bandgap/sky130A/sizing.toml", "rb") as handle:
+    with open(f"designs/bandgap/{kit}/sizing.toml", "rb") as handle:
         bjt = tomllib.load(handle)["bjt"]
-    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), "pnp_bandgap")
-    counts = place(recipe, 7420).counts()
+    recipe = by_name(load_catalogue(f"designs/primitives/{kit}.toml", kit), name)
+    counts = place(recipe, leaves_pitch(kit, recipe.unit)).counts()
     names = {device.name: label for label, device in recipe.devices.items()}
     assert (counts[names["Q1"]], counts[names["Q8"]], counts[names["Q2"]]) == (
         bjt["q1_units"], bjt["q8_units"], bjt["q2_units"])
-    assert recipe.unit == "pnp_w3p40" and bjt["unit"] == "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+    assert bjt["unit"] == model
+    assert kits.load(kit).UNITS[recipe.unit]["devices"][0][0] == model
+
+
+def leaves_pitch(kit, unit):
+    from arolay import leaves
+    return leaves.pitch_nm(kits.load(kit), unit)

@@ -5,22 +5,32 @@
 # The kit's run_lvs.py exits 0 whether or not the netlists match, so the
 # verdict is read from the deck's own log of the cell: its match line
 # passes, its mismatch line fails, and a log with neither cannot be judged.
+#
+# The deck drops shorted devices from the layout but keeps them in the
+# schematic, so an array with dummies never matches. A failed cell is
+# therefore run once more against its schematic without shorted devices;
+# where that matches, the cell is reported apart (exit 3), so a wiring or
+# device error still fails as such.
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from arolay.checks import ERROR, Result
+from arolay import kits
+from arolay.checks import ERROR, FAIL, Result
 
 CHECK     = "lvs_klayout"
 DECK      = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 MATCH     = "Congratulations! Netlists match."
 MISMATCH  = "ERROR : Netlists don't match"
 TIMEOUT_S = 900
+DUMMIES   = 3       # matches only without the schematic's shorted devices
 
 
+# ---------------------------------------------------------------- verdicts
 def judge_log(text, top):
     """The verdict from the text of the deck's log of one cell."""
     if MISMATCH in text:
@@ -31,17 +41,24 @@ def judge_log(text, top):
     return Result(CHECK, error=f"{top}: the deck's log holds neither its match nor its mismatch line")
 
 
-def check(gds, spice, top, run_dir, python=None, pdk_root=None):
-    gds, spice, run_dir = Path(gds), Path(spice), Path(run_dir)
-    python = python or os.environ.get("PYTHON_EXE")
-    deck = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), DECK)
-    for path, what in ((gds, "layout"), (spice, "schematic"), (deck, "kit LVS deck")):
-        if not path.is_file():
-            return Result(CHECK, error=f"no {what} {path}")
-    if not python:
-        return Result(CHECK, error="PYTHON_EXE is not set; the kit deck needs a Python with klayout")
-    run_dir.mkdir(parents=True, exist_ok=True)
-    command = [python, str(deck), f"--layout={gds.resolve()}", f"--netlist={spice.resolve()}",
+def without_shorted(text, models):
+    """The CDL text without element lines whose nodes are all one net."""
+    kept = []
+    for line in text.splitlines():
+        fields = line.split()
+        at = next((k for k, field in enumerate(fields) if field in models), None)
+        if line[:1].upper() in "MRCQ" and at and at > 2 and len(set(fields[1:at])) == 1:
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+# ---------------------------------------------------------------- runs
+def run_deck(gds, schematic, top, run_dir, python, deck):
+    # the deck appends to its log, so an old verdict must not stay behind
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    command = [python, str(deck), f"--layout={gds.resolve()}", f"--netlist={schematic.resolve()}",
                f"--run_dir={run_dir.resolve()}", f"--topcell={top}"]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S, cwd=deck.parent)
@@ -54,24 +71,52 @@ def check(gds, spice, top, run_dir, python=None, pdk_root=None):
     return judge_log(log.read_text(errors="replace"), top)
 
 
+def check(gds, schematic, top, run_dir, python=None, pdk_root=None, kit="ihp-sg13g2"):
+    """The deck's verdict; a result with .dummies set matched only without shorted devices."""
+    gds, schematic, run_dir = Path(gds), Path(schematic), Path(run_dir)
+    python = python or os.environ.get("PYTHON_EXE")
+    deck = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), DECK)
+    for path, what in ((gds, "layout"), (schematic, "schematic"), (deck, "kit LVS deck")):
+        if not path.is_file():
+            return Result(CHECK, error=f"no {what} {path}")
+    if not python:
+        return Result(CHECK, error="PYTHON_EXE is not set; the kit deck needs a Python with klayout")
+    result = run_deck(gds, schematic, top, run_dir, python, deck)
+    result.dummies = False
+    if result.code != FAIL:
+        return result
+
+    # the same cell against its schematic without shorted devices
+    bare = run_dir / "without_shorted"
+    bare.mkdir()
+    stripped = bare / schematic.name
+    stripped.write_text(without_shorted(schematic.read_text(), set(kits.load(kit).CDL_LETTERS)))
+    if run_deck(gds, stripped, top, bare / "run", python, deck).code == 0:
+        result.findings.append(f"{top}: it matches once the shorted devices (dummies) are left out of the schematic")
+        result.summary = f"{top} matches only without its shorted dummies, which the deck keeps in the schematic"
+        result.dummies = True
+    return result
+
+
+# ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m arolay.checks.{CHECK}", add_help=False)
     parser.add_argument("gds")
-    parser.add_argument("spice")
+    parser.add_argument("schematic")
     parser.add_argument("top")
     parser.add_argument("--run", required=True)
     try:
         args = parser.parse_args(argv)
     except SystemExit:
-        print(f"{CHECK}: ERROR usage: {parser.prog} GDS SPICE TOP --run DIR")
+        print(f"{CHECK}: ERROR usage: {parser.prog} GDS CDL TOP --run DIR")
         return ERROR
     try:
-        result = check(args.gds, args.spice, args.top, args.run)
+        result = check(args.gds, args.schematic, args.top, args.run)
     except Exception as error:
         result = Result(CHECK, error=f"{type(error).__name__}: {error}")
     for line in result.lines():
         print(line)
-    return result.code
+    return DUMMIES if getattr(result, "dummies", False) else result.code
 
 
 if __name__ == "__main__":

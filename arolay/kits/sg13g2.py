@@ -34,6 +34,8 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "Via3":        (49, 0),
     "Metal4":      (50, 0),
+    "HeatTrans":   (51, 0),
+    "TEXT":        (63, 0),
     "Via4":        (66, 0),
     "Metal5":      (67, 0),
     "Recog":       (99, 0),
@@ -56,6 +58,8 @@ LABELS = {
     "TopMetal1": (126, 25),
     "TopMetal2": (134, 25),
 }
+# pin texts go on the text purpose, which the kit's KLayout LVS deck reads
+PIN_TEXTS = LABELS
 PINS = {
     "Metal1":    (8, 2),
     "Metal2":    (10, 2),
@@ -100,6 +104,7 @@ RULES = {
     "Metal1_wide_space":     0.22,   # M1.e, beside Metal1 wider than 0.3 um
     "Metal1_Cont_enc":       0.05,   # M1.c1, on two opposite sides
     "Metal2_width":          0.20,   # M2.a
+    "Metal2_area":           0.144,  # M2.d
     "Metal2_space":          0.21,
     "Metal3_space":          0.21,
     "Metal4_space":          0.21,
@@ -172,9 +177,28 @@ MOS_RANGES = {
 # cap_cmim side (um): MIM.a width up to MIM.g area
 MIM_SIDE_RANGE = (1.14, 75.0)
 
+# CDL element letter of each model, for the kit's KLayout LVS deck, which
+# reads devices by letter; a unit's "cdl" list replaces the parameters of
+# its netlist lines there (the npn13G2 model scales by Nx alone, while the
+# deck compares the emitter's drawn we and le too)
+CDL_LETTERS = {
+    "sg13_lv_nmos": "M",
+    "sg13_lv_pmos": "M",
+    "rppd":         "R",
+    "cap_cmim":     "C",
+    "npn13G2":      "Q",
+}
+
 # unit leaves: leaf module, sizes (um), pin order, and one netlist line
 # per device of the unit as (model, its pins in model order, parameters)
 UNITS = {
+    "npn13g2_1": {
+        "leaf":    "npn",
+        "params":  {"le": 0.9, "we": 0.07, "nx": 1},
+        "pins":    ("c", "b", "e", "s"),
+        "devices": [("npn13G2", ("c", "b", "e", "s"), "Nx=1")],
+        "cdl":     ["we=0.07u le=0.9u Nx=1"],
+    },
     "lvnmos_w2l1": {
         "leaf":    "mos",
         "params":  {"device": "nmos", "w": 2.0, "l": 1.0},

@@ -36,12 +36,16 @@ def pitch_nm(kit, unit):
 
 
 def pin_shapes(layout, cell, kit, pins):
-    """A pin box and its text on the pin purpose of each pin's metal."""
+    """A pin box on the pin purpose of each pin's metal, and its text on the
+    purpose the kit labels with (the pin purpose, or the text purpose that
+    the SG13G2 KLayout LVS deck reads)."""
+    texts = getattr(kit, "PIN_TEXTS", kit.PINS)
     for pin in pins:
         index = layout.layer(*kit.PINS[pin["layer"]])
         x1, y1, x2, y2 = (round(v / layout.dbu) for v in pin["box"])
         cell.shapes(index).insert(db.Box(x1, y1, x2, y2))
-        cell.shapes(index).insert(db.Text(pin["name"], db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
+        text = layout.layer(*texts[pin["layer"]])
+        cell.shapes(text).insert(db.Text(pin["name"], db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
 
 
 def alone(kit, unit):
