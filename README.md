@@ -69,6 +69,48 @@ Each array carries a ratio row of its own in `signoff/prims_sky130.toml` beside 
 
 The extraction holds no wire resistance and the runs hold no mismatch, so a ratio row shows a miscounted, miswired or missing unit, not a gradient. The resistor chain RA measures 28.70 kOhm at tt, which agrees with the 14.36 kOhm that a lone `rxhigh_w2p85_l20` gives in ngspice at tt (two strips in series). The MIM capacitor CA measures 246.9 fF at tt. By hand, four 5 um plates give 4 x (2.0 fF/um2 x 25 um2 + 0.19 fF/um x 20 um) = 215.2 fF with the typical camimc and cpmimc of the kit, and the extracted netlist of the same run holds 34.7 fF of wiring from CA to BOT, CB and VSS, which makes 249.9 fF, 1.2% above the simulated figure.
 
+The SG13G2 cells are built the same way from `designs/primitives/ihp-sg13g2.toml` and signed off in `prims_sg13g2`. Their devices are drawn by the kit's own SG13_dev PCells, which `arolay/leaves/sg13g2_pcell.py` runs under `klayout -zz` with string parameters, and each leaf adds the metal, contacts, implant and well that let the unit tile. The figures below come from `signoff run signoff/prims_sg13g2.toml` (SIGNOFF PASS, both faults caught) at commit 2c0c88a.
+
+| Unit | Device | Size W x L (um) | Cell (um) | Wiring (fF) |
+|---|---|---|---|---|
+| `npn13g2_1` | npn13G2, Nx = 1 | emitter 0.07 x 0.90 | 6.72 x 7.13 | 1.02 |
+| `lvnmos_w2l1` | sg13_lv_nmos | 2 x 1 | 1.95 x 3.11 | 0.98 |
+| `lvnmos_w4l1` | sg13_lv_nmos | 4 x 1 | 1.95 x 5.11 | 1.65 |
+| `lvpmos_w2l2` | sg13_lv_pmos | 2 x 2 | 3.52 x 3.44 | 1.38 |
+| `rppd_w1l10` | rppd | 1 x 10 | 2.07 x 11.22 | 3.91 |
+| `cmim_w5` | cap_cmim | 5 x 5 | 8.10 x 8.00 | 3.06 |
+
+The SG13G2 arrays are listed below, with their ports in subcircuit order and the tie net last.
+
+| Array | Unit | Devices | Core pattern | Cell (um) | Wiring (fF) | Ports |
+|---|---|---|---|---|---|---|
+| `npn_1x8` | `npn13g2_1` | Q1 (1), Q8 (8) | `BBB/BAB/BBB` | 36.15 x 33.03 | 42.1 | E1 E8 B C S |
+| `npn_bandgap` | `npn13g2_1` | Q1 (16), Q8 (128), Q2 (256) | generated 20 x 20, concentric | 136.05 x 138.60 | 1714 | E1 E8 E2 B C S |
+| `res_ratio` | `rppd_w1l10` | RA (2 in series), RB (4 in series) | `BABBAB` | 14.21 x 35.40 | 79.4 | RA1 RA2 RB1 RB2 VSS |
+| `mirror` | `lvpmos_w2l2` | MA (2), MB (8) | `BBABB/BBABB` | 26.56 x 12.66 | 37.5 | DA DB G VDD |
+| `pair` | `lvnmos_w4l1` | MA (4), MB (4) | `ABBA/BAAB` | 19.09 x 20.32 | 47.6 | DA DB INP INN S VSS |
+| `mim_array` | `cmim_w5` | CA (4), CB (4) on one bottom plate | `ABBA/BAAB` | 57.91 x 34.26 | 55.0 | CA CB BOT VSS |
+
+The npn13G2 has a collector of its own, so C is strapped like the emitter and base, and the substrate pin S is the tie net with the ptap guard ring. The Q1, Q8 and Q2 counts of `npn_bandgap` are those of `designs/bandgap/ihp-sg13g2/sizing.toml` (multiple 16). The NMOS pair sits on the substrate, so its bulk is VSS and its common source S is a net of its own, and its unit is 4 um wide to hold the six nets of a row.
+
+The ratio rows of `prims_sg13g2` are listed below, with the locked `npn_ratio` row first. The figures are the spec table of the run above.
+
+| Row | Bench | Array | Limit | Hand value | tt | ss_cold_low | ff_hot_high |
+|---|---|---|---|---|---|---|---|
+| `npn_ratio` (locked) | `npn_ratio.sp` | `npn_1x8` | 7.92 to 8.08 | 8 | 8 | 8 | 8 |
+| `npn_bandgap_q8` | `sg13g2/npn_bandgap_ratio.sp` | `npn_bandgap` | 7.98 to 8.02 | 8 | 8 | 8 | 8 |
+| `npn_bandgap_q2` | `sg13g2/npn_bandgap_ratio.sp` | `npn_bandgap` | 15.96 to 16.04 | 16 | 16 | 16 | 16 |
+| `res_ratio` | `res_ratio.sp` | `res_ratio` | 1.98 to 2.02 | 2 | 1.99999 | 1.99999 | 1.99999 |
+| `mirror_ratio` | `sg13g2/mirror_ratio.sp` | `mirror` | 3.96 to 4.04 | 4 | 4 | 4 | 4 |
+| `pair_ratio` | `sg13g2/pair_balance.sp` | `pair` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `mim_array_ratio` | `mim_ratio.sp` | `mim_array` | 0.99 to 1.01 | 1 | 1.00098 | 1.00091 | 1.00107 |
+
+The capacitor CA of the SG13G2 MIM array measures 175.67 fF at tt. By hand, four 5 um cap_cmim plates give 4 x (1.5 fF/um2 x 25 um2 + 0.04 fF/um x 20 um) = 153.2 fF with the kit's typical cap_carea and its sidewall term, and the extracted netlist of the same run holds 22.45 fF of wiring from CA to BOT, CB and VSS, which makes 175.65 fF.
+
+The BJT ratio rows of both kits hold 0.25% rather than 1%, because LVS compares merged device sizes to 1%. One dummy of `npn_bandgap` drawn as a Q8 unit (129 units against 128) passed `signoff`'s LVS in a run of the dummy_active patch moved to that array, while `npn_bandgap_q8` read 8.0625 at all three corners and failed. The dummy_active fault is therefore planted on `npn_1x8` in SG13G2, where one unit is 12% of Q8, and on `pnp_bandgap` in SKY130.
+
+The kit's KLayout LVS deck (`make lvs-klayout`) matches all six SG13G2 units against the netlister's CDL view (the deck reads devices by element letter, so the build writes `build/ihp-sg13g2/cdl/` beside the SPICE view). It fails all six arrays, because it drops the shorted dummies from the layout but keeps them in the schematic. Each array matches once its dummies are left out of the schematic, which the check runs again by itself to tell this case from a wiring error. The arrays are not changed to suit the deck, and the item stays in `signoff/pending` as `arolay:lvs_klayout:sg13g2`. `make lvs-klayout` fails on any other mismatch.
+
 ## 2 Set-up
 
 Two commands do all the work on a fresh clone:
@@ -76,7 +118,7 @@ Two commands do all the work on a fresh clone:
     make all     # makes .venv, builds every view into build/, then signoff run on every configuration
     make test    # makes .venv, then pytest
 
-Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all` and `make check-rings`, and prints `signoff/pending`. On this machine the whole `.ci/run` took 2 min 33 s on a clean clone at commit 1fcc9a8 with an empty HOME, of which pytest took 1 min 58 s (the sizing of both kits is run again there and compared with the committed files).
+Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. CITIME
 
 The packages come from these places:
 
@@ -86,19 +128,20 @@ The packages come from these places:
 | pytest, scipy (the numeric solve that the closed form is tested against) | PyPI, the test extra, into `.venv` |
 | make, util-linux (unshare), mount | Debian packages (apt) |
 | venv | the Python 3.11 on PATH, which carries it |
-| `signoff`, ngspice 45, Magic, Netgen, KLayout | installed on the machine, not by the project |
+| `signoff`, ngspice 45, Magic, Netgen, KLayout (the application, for the SG13G2 PCells) | installed on the machine, not by the project |
+| the Python with klayout that the kit's `run_lvs.py` needs (`PYTHON_EXE`, default `/opt/eda/bin/python3`) | installed on the machine, not by the project |
 | sky130A and ihp-sg13g2 | `$PDK_ROOT` on the machine |
 
 The project needs the `signoff` command. It is the project's sign-off, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## 3 Command line
 
-The library is run as `python -m arolay` (or `arolay` inside `.venv`). The kit is one of `sky130A` and `ihp-sg13g2`; any other name is refused with a message that lists both. On SG13G2 the npn13G2 unit (`npn13g2_1`) is drawn, from the kit's PCell with the KLayout application on PATH, and `arolay build --kit ihp-sg13g2` needs a catalogue; `arolay size` serves both kits.
+The library is run as `python -m arolay` (or `arolay` inside `.venv`). The kit is one of `sky130A` and `ihp-sg13g2`; any other name is refused with a message that lists both. Both kits build and size. The SG13G2 leaves need the KLayout application on PATH, which draws the kit's PCells.
 
 | Command | Does |
 |---|---|
 | `arolay build --kit KIT [--catalogue FILE] [--out DIR]` | builds GDS, SPICE, LEF and symbol of every unit and array into `DIR/KIT/{gds,spice,lef,sym}/` (default `build`) |
-| `arolay list --kit KIT [--catalogue FILE]` | prints the array names of the catalogue |
+| `arolay list --kit KIT [--catalogue FILE] [--cells]` | prints the array names of the catalogue, with `--cells` the kit's units first |
 | `arolay size --kit KIT [--vref 0.4] [--current 1u] [--out DIR] [--run DIR]` | sum-of-VBE sizing of the bandgap into `DIR/KIT/sizing.toml` (default `designs/bandgap`), with its ngspice runs in `build/sizing/KIT/` |
 
 `arolay size` takes about 12 s on sky130A and 2 minutes on ihp-sg13g2, one ngspice process at a time on one thread. Its method, results and checks are in `doc/sizing.rst`.
