@@ -2,7 +2,6 @@
 # test_leaf_sg13g2.py: MOS, rppd and cmim leaves of ihp-sg13g2
 # ------------------------------------------------------------------
 
-import shutil
 
 import klayout.db as db
 import pytest
@@ -13,10 +12,8 @@ from arolay.leaves import sg13g2_mim as mim
 from arolay.leaves import sg13g2_mos as mos
 from arolay.leaves import sg13g2_res as res
 
-pytestmark = pytest.mark.skipif(shutil.which("klayout") is None, reason="the SG13_dev PCells need klayout")
-
 MODULES = {"mos": mos, "res": res, "mim": mim}
-UNITS = sorted(kit.UNITS)
+UNITS = sorted(name for name, entry in kit.UNITS.items() if entry["leaf"] in MODULES)
 
 
 def module_of(name):
@@ -30,7 +27,7 @@ def new_layout():
 
 
 def test_units_listed():
-    assert UNITS == ["cmim_w5", "lvnmos_w2l1", "lvpmos_w2l2", "rppd_w1l10"]
+    assert UNITS == ["cmim_w5", "lvnmos_w2l1", "lvnmos_w4l1", "lvpmos_w2l2", "rppd_w1l10"]
     assert kit.BUILT
 
 
