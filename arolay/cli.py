@@ -83,6 +83,18 @@ def build(kit_name, catalogue, out):
     write_views(views_of(kit_name, catalogue), Path(out) / kit_name)
 
 
+def block_views(args):
+    from arolay import block
+    from arolay.views import symbol
+
+    described = block.read(args.file)
+    catalogue = args.catalogue or f"designs/primitives/{described.kit}.toml"
+    text = block.spice(described, catalogue)
+    write_views([("spice", f"{described.name}.spice", text),
+                 ("sym", f"{described.name}.sym", symbol.write(described.name, described.ports))],
+                Path(args.out) / described.kit)
+
+
 def size(args):
     from arolay import sizing
 
@@ -108,6 +120,10 @@ def main(argv=None):
     cmd.add_argument("--current", default="1u")
     cmd.add_argument("--out", default="designs/bandgap")
     cmd.add_argument("--run", default="build/sizing")
+    cmd = sub.add_parser("block", help="write a block's SPICE file and symbol from its description")
+    cmd.add_argument("file")
+    cmd.add_argument("--catalogue", default=None)
+    cmd.add_argument("--out", default="build")
     cmd = sub.add_parser("list", help="print the array names of a kit's primitive catalogue")
     cmd.add_argument("--kit", required=True)
     cmd.add_argument("--catalogue", default=None)
@@ -115,6 +131,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "block":
+            block_views(args)
+            return 0
         kits.load(args.kit)
         catalogue = getattr(args, "catalogue", None) or f"designs/primitives/{args.kit}.toml"
         if args.command == "size":
