@@ -194,6 +194,27 @@ UNITS = {
         "series":  ("r1", "r2"),
         "devices": [("sky130_fd_pr__res_xhigh_po_0p69", ("r1", "r2", "b"), "l=20")],
     },
+    "rxhigh_w5p73_l26p94": {
+        "leaf":    "res",
+        "params":  {"w": 5.73, "l": 26.94},
+        "pins":    ("r1", "r2", "b"),
+        "series":  ("r1", "r2"),
+        "devices": [("sky130_fd_pr__res_xhigh_po_5p73", ("r1", "r2", "b"), "l=26.94")],
+    },
+    "rxhigh_w0p35_l32": {
+        "leaf":    "res",
+        "params":  {"w": 0.35, "l": 32.0},
+        "pins":    ("r1", "r2", "b"),
+        "series":  ("r1", "r2"),
+        "devices": [("sky130_fd_pr__res_xhigh_po_0p35", ("r1", "r2", "b"), "l=32")],
+    },
+    "rhigh_w0p35_l28p14": {
+        "leaf":    "res",
+        "params":  {"w": 0.35, "l": 28.14, "kind": "high"},
+        "pins":    ("r1", "r2", "b"),
+        "series":  ("r1", "r2"),
+        "devices": [("sky130_fd_pr__res_high_po_0p35", ("r1", "r2", "b"), "l=28.14")],
+    },
     "rhigh_w0p35_l20": {
         "leaf":    "res",
         "params":  {"w": 0.35, "l": 20.0, "kind": "high"},
@@ -227,6 +248,18 @@ UNITS = {
         "pins":    ("d", "gc", "m", "g", "s", "b"),
         "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=2 l=2"),
                     ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=2 l=1")],
+    },
+    "pfet_w1p14_l20": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "w": 1.14, "l": 20.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8", ("d", "g", "s", "b"), "w=1.14 l=20")],
+    },
+    "nfet_w4l0p6": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 4.0, "l": 0.6},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=4 l=0.6")],
     },
     "pfetcasc_w4l2": {
         "leaf":    "mos",
