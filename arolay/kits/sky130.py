@@ -180,6 +180,12 @@ UNITS = {
         "pins":    ("c0", "c1"),
         "devices": [("sky130_fd_pr__cap_mim_m3_1", ("c0", "c1"), "w=5 l=5")],
     },
+    "mim_w22": {
+        "leaf":    "mim",
+        "params":  {"w": 22.0, "l": 22.0},
+        "pins":    ("c0", "c1"),
+        "devices": [("sky130_fd_pr__cap_mim_m3_1", ("c0", "c1"), "w=22 l=22")],
+    },
     "rxhigh_w2p85_l20": {
         "leaf":    "res",
         "params":  {"w": 2.85, "l": 20.0},
@@ -201,6 +207,13 @@ UNITS = {
         "series":  ("r1", "r2"),
         "devices": [("sky130_fd_pr__res_high_po_0p35", ("r1", "r2", "b"), "l=20")],
     },
+    "rhigh_w0p35_l2": {
+        "leaf":    "res",
+        "params":  {"w": 0.35, "l": 2.0, "kind": "high"},
+        "pins":    ("r1", "r2", "b"),
+        "series":  ("r1", "r2"),
+        "devices": [("sky130_fd_pr__res_high_po_0p35", ("r1", "r2", "b"), "l=2")],
+    },
 
     # MOS leaves: sizes in um, pins in subcircuit order, one netlist line per device
     "nfet_w2l2": {
@@ -220,6 +233,18 @@ UNITS = {
         "params":  {"device": "pmos_lvt", "w": 2.0, "l": 1.0},
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "s", "b"), "w=2 l=1")],
+    },
+    "pfetlvt_w4l8": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos_lvt", "w": 4.0, "l": 8.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "s", "b"), "w=4 l=8")],
+    },
+    "nfet_w2l8": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 2.0, "l": 8.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=2 l=8")],
     },
     "pfetcasc_w2l2": {
         "leaf":    "mos",
