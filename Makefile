@@ -23,9 +23,14 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # ---------------------------------------------------------------- views
+BLOCKS      := designs/bandgap/sky130A/bandgap.toml
+
 views: $(VENV)/installed
 	@for kit in $(KITS); do \
 	    $(PYTHON) -m arolay build --kit $$kit --out build || exit 1; \
+	done
+	@for block in $(BLOCKS); do \
+	    $(PYTHON) -m arolay block $$block --out build || exit 1; \
 	done
 
 # Refresh the committed LEF and symbols after a deliberate change.

@@ -152,6 +152,7 @@ MOS_RANGES = {
     "sky130_fd_pr__nfet_01v8":     (0.42, 1010.0, 0.15, 20.2),
     "sky130_fd_pr__pfet_01v8":     (0.42, 1010.0, 0.15, 20.2),
     "sky130_fd_pr__pfet_01v8_lvt": (0.42, 1010.0, 0.35, 20.2),
+    "sky130_fd_pr__nfet_01v8_lvt": (0.42, 1010.0, 0.15, 20.2),
 }
 
 # ---------------------------------------------------------------- devices
@@ -161,6 +162,7 @@ DEVICES = {
     "nmos":     "sky130_fd_pr__nfet_01v8",
     "pmos":     "sky130_fd_pr__pfet_01v8",
     "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+    "nmos_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "mim":      "sky130_fd_pr__cap_mim_m3_1",
 }
 
@@ -200,12 +202,12 @@ UNITS = {
         "series":  ("r1", "r2"),
         "devices": [("sky130_fd_pr__res_xhigh_po_0p69", ("r1", "r2", "b"), "l=20")],
     },
-    "rxhigh_w5p73_l26p94": {
+    "rxhigh_w5p73_l30p68": {
         "leaf":    "res",
-        "params":  {"w": 5.73, "l": 26.94},
+        "params":  {"w": 5.73, "l": 30.68},
         "pins":    ("r1", "r2", "b"),
         "series":  ("r1", "r2"),
-        "devices": [("sky130_fd_pr__res_xhigh_po_5p73", ("r1", "r2", "b"), "l=26.94")],
+        "devices": [("sky130_fd_pr__res_xhigh_po_5p73", ("r1", "r2", "b"), "l=30.68")],
     },
     "rxhigh_w0p35_l32": {
         "leaf":    "res",
@@ -280,11 +282,11 @@ UNITS = {
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sky130_fd_pr__pfet_01v8", ("d", "g", "s", "b"), "w=1.14 l=20")],
     },
-    "nfet_w4l0p6": {
+    "nfetlvt_w4l1": {
         "leaf":    "mos",
-        "params":  {"device": "nmos", "w": 4.0, "l": 0.6},
+        "params":  {"device": "nmos_lvt", "w": 4.0, "l": 1.0},
         "pins":    ("d", "g", "s", "b"),
-        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=4 l=0.6")],
+        "devices": [("sky130_fd_pr__nfet_01v8_lvt", ("d", "g", "s", "b"), "w=4 l=1")],
     },
     "pfetcasc_w4l2": {
         "leaf":    "mos",

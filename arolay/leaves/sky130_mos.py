@@ -108,8 +108,8 @@ class Unit:
             devices.append((params["cascode"], self.size(params, "lc")))
         self.models, self.lengths = [], []
         for device, length in devices:
-            if device not in ("nmos", "pmos", "pmos_lvt"):
-                raise ValueError(f"MOS unit: device '{device}' is none of nmos, pmos, pmos_lvt")
+            if device not in ("nmos", "nmos_lvt", "pmos", "pmos_lvt"):
+                raise ValueError(f"MOS unit: device '{device}' is none of nmos, nmos_lvt, pmos, pmos_lvt")
             model = KIT.DEVICES[device]
             w_min, w_max, l_min, l_max = (round(v * 1000) for v in KIT.MOS_RANGES[model])
             if not w_min <= self.w <= w_max or not l_min <= length <= l_max:
