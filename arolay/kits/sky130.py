@@ -288,6 +288,20 @@ UNITS = {
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sky130_fd_pr__nfet_01v8_lvt", ("d", "g", "s", "b"), "w=4 l=1")],
     },
+    "pfetcasc_w20l20": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 20.0, "l": 20.0, "lc": 1.0},
+        "pins":    ("d", "gc", "m", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=20 l=20"),
+                    ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=20 l=1")],
+    },
+    "pfetcasc_w8l8": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 8.0, "l": 8.0, "lc": 1.0},
+        "pins":    ("d", "gc", "m", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=8 l=8"),
+                    ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=8 l=1")],
+    },
     "pfetcasc_w4l2": {
         "leaf":    "mos",
         "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 4.0, "l": 2.0, "lc": 1.0},

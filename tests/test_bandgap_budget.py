@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------
+# test_bandgap_budget.py: recorded supply current against the budget
+# ------------------------------------------------------------------
+
+import tomllib
+
+import pytest
+
+from arolay import sizing
+
+# idd_ua of `signoff sim signoff/bandgap_sky130.toml tc --schematic` at
+# ff_hot_high, the largest of the 0 to 100 C sweep (doc/bandgap_sky130.rst)
+RECORDED_FF_HOT_HIGH_UA = 20.745
+
+# branches of the schematic that the budget books differently: three OTAs
+# of 1.8 uA against 4.5 uA, and the cascode bias branch, which the budget
+# does not hold (1.17 uA: gc over five 200.4 kOhm units in an operating
+# point of the schematic at ff, 0 C, 1.98 V)
+OTAS_UA          = 3 * 1.8
+CASCODE_BIAS_UA  = 1.17
+
+
+def budget():
+    with open("designs/bandgap/sky130A/sizing.toml", "rb") as handle:
+        return tomllib.load(handle)["supply"]["corner_0"]
+
+
+def test_budget_total_is_its_branches():
+    table = budget()
+    parts = [v for k, v in table.items() if k.endswith("_ua") and k != "total_ua"]
+    assert sum(parts) == pytest.approx(table["total_ua"], rel=1e-9)
+
+
+def test_recorded_current_against_the_budget():
+    table = budget()
+    expected = table["total_ua"] - table["otas_ua"] + OTAS_UA + CASCODE_BIAS_UA
+    assert RECORDED_FF_HOT_HIGH_UA == pytest.approx(expected, rel=0.05)
+    assert RECORDED_FF_HOT_HIGH_UA < 25
+
+
+def test_budget_function_by_hand():
+    # M4 = a1 VBE1 / (k ROUT) - |a2| VBE2 / (k ROUT) with round numbers
+    branches = sizing.supply_current(ib=1e-6, iq2=0.5e-6, vbe1=0.6, vbe2=0.5, vref=0.4, a1=2.0, a2=-1.5,
+                                     rout=400e3, k=1, n=4, ota=4.5e-6, startup=0.2e-6)
+    assert branches["m4"] == pytest.approx(0.6 * 2 / 400e3 - 0.5 * 1.5 / 400e3)
+    assert branches["total"] == pytest.approx(2e-6 + 0.5e-6 + 1.875e-6 / 4 + 1.875e-6 + 2 * 1.125e-6 + 4.7e-6)
