@@ -34,10 +34,13 @@ let sink_ua   = -1e6 * i(vok)
 echo "source_ua = $&source_ua"
 echo "sink_ua = $&sink_ua"
 tran 20n 200u
-meas tran t_r1 when v(fo)=0.56 rise=1
-meas tran t_r2 when v(fo)=0.74 rise=1
-meas tran t_f1 when v(fo)=0.74 fall=1
-meas tran t_f2 when v(fo)=0.56 fall=1
+* The input edge couples through the pair's gate capacitance and kicks
+* the output across the thresholds for a few ns before it slews, so the
+* last crossing of each edge is measured.
+meas tran t_r1 when v(fo)=0.56 rise=last
+meas tran t_r2 when v(fo)=0.74 rise=last
+meas tran t_f1 when v(fo)=0.74 fall=last
+meas tran t_f2 when v(fo)=0.56 fall=last
 let rise_v_us = 0.18 / (t_r2 - t_r1) / 1e6
 let fall_v_us = 0.18 / (t_f2 - t_f1) / 1e6
 echo "rise_v_us = $&rise_v_us"

@@ -27,17 +27,18 @@ The instances are listed below.
      - Role
    * - pair
      - ota_pair
-     - input pair, 12 units of pfet_01v8_lvt W=4 L=8 a side (384 um2)
+     - input pair, 48 units of pfet_01v8_lvt W=4 L=16 a side (3072 um2)
    * - nload
      - ota_nload
-     - mirror load MA and MB (4 units of nfet_01v8 W=2 L=8 each) and
-       the second-stage device MC (16 units) in one array
+     - mirror load MA and MB (8 units of nfet_01v8 W=4 L=20 each,
+       640 um2 a side) and the second-stage device MC (32 units) in one
+       array
    * - bias
      - ota_bias
      - tail (1 unit of pfet_01v8 W=2 L=2) and second-stage load (2 units)
-   * - cc1 to cc4
+   * - cc1 to cc14
      - mim_w22
-     - Miller capacitor, 4 x 0.98 pF, bottom plates on the second-stage
+     - Miller capacitor, 14 x 0.98 pF, bottom plates on the second-stage
        output
    * - rz1 to rz7
      - rhigh_w0p35_l20
@@ -54,10 +55,21 @@ offset stays in the microvolt range at every corner. The nulling
 resistor is several times 1/gm of MC, so the compensation zero lies in
 the left half plane and adds phase near the unity-gain frequency.
 
-The three arrays and the four new units are in
-``signoff/prims_sky130.toml``. The run
-``signoff run signoff/prims_sky130.toml --only drc,lvs`` passed DRC and
-LVS on all 25 cells of the catalogue.
+The array sizes are set by the input offset. The pair runs in weak
+inversion, so its share of the offset depends only on its gate area. The
+load mirror has the longest unit the leaf draws (L=20), which keeps it in
+moderate inversion and lowers its transconductance against the pair's,
+so its threshold mismatch is divided down at the input. Both arrays have
+four rows of units, because a fifth row would put the middle units more
+than 15 um from the guard ring (LU.2 and LU.3). The pair array is
+13588 um2 and the load array 8960 um2 (signoff figures).
+
+The arrays and units are in ``signoff/prims_sky130.toml``. The run
+``signoff run signoff/prims_sky130.toml --only drc,lvs`` passed LVS on
+all 38 cells and DRC on every cell of the OTA (ota_pair, ota_nload,
+ota_bias, pfetlvt_w4l16, nfet_w4l20, mim_w22, rhigh_w0p35_l20,
+rhigh_w0p35_l2). Its DRC failures are in bg_rout, bg_rratio and
+rxhigh_w5p73_l30p68 (met1.3b), which the OTA does not use.
 
 2 Benches
 =========
@@ -106,7 +118,9 @@ The loop bench closes a unity-gain follower for DC through 1 GH and opens
 it for AC through 1 F, with the load on out. The range bench sweeps the
 input difference open loop, and the output range is where the DC gain
 stays above 60 dB. The slew bench steps a follower from 0.5 V to 0.8 V
-and back into 10 pF and measures from 0.56 V to 0.74 V. Its static part
+and back into 10 pF and measures from 0.56 V to 0.74 V. The input edge
+couples through the pair's gate capacitance and kicks the output by
+about 70 mV, so the last crossing of each threshold is taken. Its static part
 holds out at 0.8 V with 50 mV of input difference either way.
 
 3 Results
@@ -131,51 +145,51 @@ and ``ota_range.sp`` (output range).
      - Supply current (uA)
    * - tt
      - 0.50
-     - 92.3
-     - 2.3
-     - 0.080 to 1.681
+     - 90.3
+     - 1.6
+     - 0.075 to 1.678
      - 1.802
    * - tt
      - 0.80
-     - 93.9
-     - -2.7
-     - 0.076 to 1.687
+     - 91.6
+     - -5.0
+     - 0.072 to 1.684
      - 1.795
    * - ss_cold_low
      - 0.50
-     - 92.9
-     - 4.2
-     - 0.069 to 1.515
-     - 1.794
+     - 90.6
+     - 4.0
+     - 0.065 to 1.512
+     - 1.795
    * - ss_cold_low
      - 0.80
-     - 93.3
-     - 1.3
-     - 0.068 to 1.517
-     - 1.782
+     - 90.9
+     - -1.3
+     - 0.065 to 1.513
+     - 1.784
    * - ff_hot_high
      - 0.50
-     - 87.0
-     - 0.9
-     - 0.104 to 1.829
+     - 85.8
+     - -1.0
+     - 0.096 to 1.830
      - 1.808
    * - ff_hot_high
      - 0.80
-     - 94.0
-     - -1.9
-     - 0.085 to 1.857
-     - 1.802
+     - 91.7
+     - -7.0
+     - 0.080 to 1.853
+     - 1.803
    * - ff_hot_1v62
      - 0.50
-     - 86.7
-     - 1.8
-     - 0.104 to 1.468
-     - 1.801
+     - 85.6
+     - -0.7
+     - 0.096 to 1.469
+     - 1.802
    * - ff_hot_1v62
      - 0.80
-     - 93.3
-     - -4.1
-     - 0.085 to 1.497
+     - 91.2
+     - -6.8
+     - 0.080 to 1.493
      - 1.794
 
 The input difference that holds the output at the ends of the mirror gate
@@ -191,36 +205,36 @@ range (0.50 V and 1.10 V) is given below, from ``ota_range.sp``.
      - At out = 1.10 V (uV)
    * - tt
      - 0.50
-     - -2.3
-     - 12.4
+     - -1.6
+     - 16.8
    * - tt
      - 0.80
-     - -3.4
-     - 8.9
+     - -2.9
+     - 13.1
    * - ss_cold_low
      - 0.50
-     - -4.2
-     - 9.7
+     - -4.0
+     - 13.9
    * - ss_cold_low
      - 0.80
-     - -7.7
-     - 5.5
+     - -7.1
+     - 10.1
    * - ff_hot_high
      - 0.50
-     - -0.9
-     - 25.4
+     - 1.0
+     - 31.3
    * - ff_hot_high
      - 0.80
-     - -1.5
-     - 10.6
+     - -0.6
+     - 15.0
    * - ff_hot_1v62
      - 0.50
+     - 0.7
+     - 33.2
+   * - ff_hot_1v62
+     - 0.80
      - -1.3
-     - 27.2
-   * - ff_hot_1v62
-     - 0.80
-     - -2.3
-     - 11.0
+     - 15.5
 
 3.2 Loop
 --------
@@ -239,25 +253,25 @@ below for four loads, at an input common mode of 0.65 V, from
      - 15 pF (kHz, deg)
      - 24 pF (kHz, deg)
    * - tt
-     - 224.3, 85.5
-     - 192.6, 69.5
-     - 168.1, 59.8
-     - 139.6, 49.4
+     - 72.1, 84.4
+     - 71.3, 73.7
+     - 67.9, 65.1
+     - 60.7, 54.7
    * - ss_cold_low
-     - 251.3, 95.6
-     - 211.4, 78.9
-     - 182.3, 68.8
-     - 149.7, 57.5
+     - 81.5, 95.2
+     - 82.9, 83.4
+     - 78.9, 74.0
+     - 69.0, 63.3
    * - ff_hot_high
-     - 213.7, 74.9
-     - 183.1, 59.6
-     - 160.0, 50.7
-     - 133.1, 41.4
+     - 68.2, 72.3
+     - 66.1, 61.8
+     - 62.6, 53.8
+     - 55.9, 44.3
    * - ff_hot_1v62
-     - 202.3, 83.5
-     - 173.9, 67.7
-     - 152.0, 58.2
-     - 126.4, 48.0
+     - 65.3, 81.5
+     - 64.3, 71.0
+     - 61.2, 62.5
+     - 54.7, 52.3
 
 3.3 Slew
 --------
@@ -277,25 +291,25 @@ second-stage load current.
      - Source (uA)
      - Sink (uA)
    * - tt
-     - 0.0737
-     - 0.1118
+     - 0.0456
+     - 0.0266
      - 1.199
-     - 92.4
+     - 136.5
    * - ss_cold_low
-     - 0.0725
-     - 0.1030
+     - 0.0449
+     - 0.0257
      - 1.195
-     - 149.1
+     - 183.6
    * - ff_hot_high
-     - 0.0753
-     - 0.1226
+     - 0.0464
+     - 0.0274
      - 1.202
-     - 44.15
+     - 62.2
    * - ff_hot_1v62
-     - 0.0735
-     - 0.1095
+     - 0.0436
+     - 0.0253
      - 1.197
-     - 44.08
+     - 62.0
 
 3.4 Input offset
 ----------------
@@ -313,12 +327,16 @@ samples. The results are given below.
      - Sigma (mV)
      - Least (mV)
      - Largest (mV)
-   * - 0.162
-     - 1.129
-     - -2.234
-     - 3.035
+   * - 0.043
+     - 0.316
+     - -0.781
+     - 0.832
 
-The start-up bench applies 3 sigma (3.39 mV) through the rin probe.
+The start-up bench applies 3 sigma (0.95 mV) through the rin probe. The
+bandgap multiplies the offset of OA2 by 2.63 and that of OA3 by 2.27, so
+this sigma adds 0.83 mV and 0.72 mV to the VREF sigma, within its 4 mV
+limit. Note that 40 samples estimate sigma to about 11 % (one standard
+error).
 
 4 Open items
 ============
@@ -328,10 +346,13 @@ The following figures miss their budget.
 1. The supply current is 1.80 uA, 0.3 uA above the 1.5 uA share of each
    OTA, because the second stage carries two pbias units. One unit would
    need about twice the Miller capacitor for the same phase margin.
-2. The offset sigma of 1.13 mV is above the 0.5 mV allowed for OA2 and
-   OA3 in the mismatch budget. The pair alone would give about 0.55 mV
-   with 384 um2 a side, so the load mirror's 64 um2 a side carries most
-   of the spread. Both arrays must grow to meet the budget.
-3. The falling slew at ss_cold_low (0.103 V/us) moves the gate line by
-   1.4 V in about 14 us, above the 10 us of the start-up budget.
-4. At 24 pF the phase margin falls to 41.4 deg at ff_hot_high.
+2. The 32 MC units (2560 um2 of gate) load the first-stage output, so
+   the Miller capacitor grew to 13.7 pF for the
+   phase margin and the unity-gain frequency fell to 64 to 84 kHz into
+   10 pF. The falling slew at ff_hot_1v62 (0.0253 V/us) moves the gate
+   line by 1.4 V in about 55 us, well above the 10 us of the start-up
+   budget.
+3. At 15 pF the phase margin falls to 53.8 deg at ff_hot_high, and at
+   24 pF to 44.3 deg.
+4. Each input carries the gate area of 48 pair units (3072 um2), which
+   loads the bandgap nodes that drive inp and inn.

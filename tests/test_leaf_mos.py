@@ -31,7 +31,8 @@ def new_layout():
 
 
 def test_units_listed():
-    assert UNITS == ["nfet_w2l2", "pfet_w2l2", "pfetlvt_w2l1", "pfetlvt_w4l8", "nfet_w2l8", "pfetcasc_w2l2", "pfetcasc_w4l2"]
+    assert UNITS == ["nfet_w2l2", "pfet_w2l2", "pfetlvt_w2l1", "pfetlvt_w4l8", "nfet_w2l8", "pfetlvt_w4l16", "nfet_w4l20",
+                     "pfetcasc_w2l2", "pfet_w1p14_l20", "nfetlvt_w4l1", "pfetcasc_w4l2"]
 
 
 # ---------------------------------------------------------------- drawing

@@ -269,6 +269,18 @@ UNITS = {
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=2 l=8")],
     },
+    "pfetlvt_w4l16": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos_lvt", "w": 4.0, "l": 16.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "s", "b"), "w=4 l=16")],
+    },
+    "nfet_w4l20": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 4.0, "l": 20.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=4 l=20")],
+    },
     "pfetcasc_w2l2": {
         "leaf":    "mos",
         "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 2.0, "l": 2.0, "lc": 1.0},
