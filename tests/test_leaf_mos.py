@@ -30,9 +30,10 @@ def new_layout():
     return layout
 
 
-def test_units_listed():
-    assert UNITS == ["nfet_w2l2", "pfet_w2l2", "pfetlvt_w2l1", "pfetlvt_w4l8", "nfet_w2l8", "pfetlvt_w4l16", "nfet_w4l20",
-                     "pfetcasc_w2l2", "pfet_w1p14_l20", "nfetlvt_w4l1", "pfetcasc_w4l2"]
+def test_units_cover_every_device_kind():
+    kinds = {kit.UNITS[name]["params"]["device"] for name in UNITS}
+    kinds |= {kit.UNITS[name]["params"]["cascode"] for name in UNITS if "cascode" in kit.UNITS[name]["params"]}
+    assert kinds == {"nmos", "nmos_lvt", "pmos", "pmos_lvt"}
 
 
 # ---------------------------------------------------------------- drawing

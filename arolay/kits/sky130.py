@@ -77,6 +77,7 @@ RULES = {
     "met1_width":        0.14,
     "met1_space":        0.14,
     "met1_wide_width":   3.0,
+    "met1_wide_space":   0.28,      # met1.3b, beside met1 wider than 3 um
     "via_size":          0.15,
     "via_space":         0.17,
     "met1_via_enc":      0.085,
@@ -300,19 +301,12 @@ UNITS = {
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sky130_fd_pr__nfet_01v8_lvt", ("d", "g", "s", "b"), "w=4 l=1")],
     },
-    "pfetcasc_w20l20": {
+    "pfetcasc_w4l20": {
         "leaf":    "mos",
-        "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 20.0, "l": 20.0, "lc": 1.0},
+        "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 4.0, "l": 20.0, "lc": 1.0},
         "pins":    ("d", "gc", "m", "g", "s", "b"),
-        "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=20 l=20"),
-                    ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=20 l=1")],
-    },
-    "pfetcasc_w8l8": {
-        "leaf":    "mos",
-        "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 8.0, "l": 8.0, "lc": 1.0},
-        "pins":    ("d", "gc", "m", "g", "s", "b"),
-        "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=8 l=8"),
-                    ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=8 l=1")],
+        "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=4 l=20"),
+                    ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=4 l=1")],
     },
     "pfetcasc_w4l2": {
         "leaf":    "mos",

@@ -105,6 +105,12 @@ def metal_half(params):
     return max(half_w, up5(nm("via_size") // 2 + nm("met1_via_enc")))
 
 
+def middle_gap(params):
+    """Half the space between the two heads' met1, the wide-metal space above 3 um."""
+    wide = 2 * metal_half(params) > nm("met1_wide_width")
+    return nm("met1_wide_space" if wide else "met1_space") // 2
+
+
 def spread(lo, hi, size, space):
     """Lower edges of the most cuts of one size that fit in [lo, hi], centred, on the 5 nm grid."""
     pitch = size + space
@@ -190,7 +196,7 @@ def terminals(params):
     """Each head's met1 runs from its strip end back to the middle of the body."""
     end = frame(params)[2]
     half = metal_half(params)
-    gap = nm("met1_space") // 2
+    gap = middle_gap(params)
     return {"r1": ("top",    (-half, gap, half, end)),
             "r2": ("bottom", (-half, -end, half, -gap))}
 
