@@ -175,6 +175,7 @@ def used_cells(block, cells, order):
 def spice(block, catalogue):
     """The block's SPICE file: every subcircuit it uses, then the block."""
     cells = Cells(block, catalogue)
+    check_pins(block, cells)
     parts = [cells.text(cell) for cell in used_cells(block, cells, [])]
     parts.append(subcircuit(block, cells))
     return "\n".join(parts)

@@ -32,8 +32,11 @@ that adds it is named. Sections refer to the architecture.
        5.4).
      - The tc bench at tt, at ff_hot_high and at ff with 100 C and 1.62 V
        prints the output and the input difference of every OTA at 0, 50
-       and 100 C. Not built. It comes with a later step (the bandgap
-       benches).
+       and 100 C. Built: benches/tc.sp prints them, and
+       doc/bandgap_sky130.rst section 2 gives them at tt, ss_cold_low,
+       ff_hot_high and ff at 1.62 V (commit eec9168). Every output stays
+       within the OTA's 0.08 to 1.68 V, every input difference within
+       66 uV.
    * - R2
      - Channel-length modulation makes the output mirror ratio k drift,
        because M4's drain follows VBE1 (about -1.7 mV/K) while M7's stays
@@ -47,8 +50,9 @@ that adds it is named. Sections refer to the architecture.
        extends the regulated drain to M5 on SG13G2.
      - The schematic tc bench runs once with M6 and M7 as ideal copies and
        once with the real devices, and tc_ppm must agree to within 3 ppm/C
-       at every corner. Not built. It comes with a later step (the bandgap
-       schematic and benches).
+       at every corner. Built: ``benches/studies/bandgap_sky130.py r2``.
+       The difference is 1.93, 0.69 and 1.23 ppm/C at tt, ss_cold_low and
+       ff_hot_high (doc/bandgap_sky130.rst section 4, commit eec9168).
    * - R3
      - The current budget carried I2 and its copy at 2.0 uA. In fact
        I2 = abs(a2) VBE2 / ROUT = 3.4 uA, so M5 and M6 draw 6.8 uA and
@@ -66,8 +70,9 @@ that adds it is named. Sections refer to the architecture.
        at 0 C of the ff_hot_high corner (17.8 uA on sky130A, 16.7 uA on
        ihp-sg13g2, doc/sizing.rst section 5), and tests/test_sizing.py
        checks the function by hand and the committed sky130A total against
-       its branches. The comparison with idd_ua comes with a later step
-       (the bandgap benches).
+       its branches. tests/test_bandgap_budget.py compares the budget
+       (17.81 uA) with the schematic's idd_ua at ff_hot_high (16.92 uA,
+       commit eec9168) to 10%.
    * - R4
      - The start-up figure could not fail. Under uic the core gate line
        starts at 0 V, which is the fully-on state, so a core without its
@@ -123,8 +128,10 @@ that adds it is named. Sections refer to the architecture.
        kits, and RP and RB are res_high_po on sky130A. Each sizing.toml
        gives m1 and m2 from the currents of its own run (0.828 and -0.001
        on sky130A, 0.996 and -0.000 on ihp-sg13g2), and
-       tests/test_sizing_runs.py holds both sky130A exponents. The tc bench
-       comes with a later step (the bandgap benches).
+       tests/test_sizing_runs.py holds both sky130A exponents. On the
+       sky130A schematic ``benches/studies/bandgap_sky130.py r6`` gives
+       m1 = 0.831 and m2 = 0.007, and the tc bench runs at the three
+       corners (doc/bandgap_sky130.rst, commit eec9168).
    * - R7
      - The mismatch allocation did not fit the area, and two gains were
        wrong. The allocation needed about 35,600 um2 of devices. Sized by
@@ -147,9 +154,12 @@ that adds it is named. Sections refer to the architecture.
        29,413 um2 on sky130A and 4,432 um2 on ihp-sg13g2 for the 3 mV
        target, with each resistor's width and length (doc/sizing.rst
        section 4). tests/test_sizing_runs.py checks the OA1 gain against a
-       hand calculation to 5%. The sensitivity run on the schematic and
-       the Monte Carlo come with a later step (the bandgap schematic and
-       Monte Carlo).
+       hand calculation to 5%. On the sky130A schematic the sensitivity
+       run (``benches/studies/bandgap_sky130.py r7``) agrees with the
+       sizing's gains to 6%, and the 40-sample Monte Carlo gives a sigma
+       of 24.5 mV against the 4 mV limit, because the mirrors are far
+       below the allocated area (doc/bandgap_sky130.rst section 3). The
+       mc_sigma row is listed in signoff/pending.
    * - R8
      - OA3 must slew the M5/M6 gate line (14 to 24 pF at the mismatch
        allocation) with a tail of about 1 uA, and it has no bias until the
@@ -177,8 +187,10 @@ that adds it is named. Sections refer to the architecture.
        not a build error. Partly covered. tests/test_placement.py checks
        that pattern counts which do not match the ratio are refused (1:7
        against 1:8) and that a generated 1:4 placement keeps both
-       centroids at the array centre. The ptat_ratio fault itself is not
-       built and comes with a later step (the bandgap faults).
+       centroids at the array centre. ptat_ratio changes the ratio of
+       pnp_bandgap to 1:4:16, whose generated pattern the placer accepts,
+       and is listed in signoff/bandgap_sky130.toml against
+       spec:tc/schematic.
        dummy_active is built on the BJT array pnp_bandgap. In
        ``signoff run signoff/prims_sky130.toml`` at commit f6a091a it was
        caught by lvs (Q8 has 8 units in the schematic and 9 in the
@@ -291,14 +303,18 @@ amplifiers and mirrors, after the first step. They replace the fix of R6.
      - Built in step 2 for the sizing. The sizing's resistor run gives
        res_xhigh_po below 1.4e-6/K at every width, res_high_po +5.5e-4/K
        and rppd +1.85e-4/K, and tests/test_sizing_runs.py holds the three.
-       The tc bench with the model's coefficients comes with a later step.
+       ``benches/studies/bandgap_sky130.py t1`` reruns the sky130A tc
+       bench with the model's tc1 and tc2 on res_xhigh_po: tc_ppm moves by
+       0.4 ppm/C or less at each corner (doc/bandgap_sky130.rst section 4,
+       commit eec9168).
    * - T2
      - Q2 biased by a copy of VBE2/R2' has m of about -1.1 in ngspice,
        which asks for a density ratio above 2,000.
      - Q2 takes a copy of the Banba branch current on both kits.
      - Built in the sizing. The fitted m2 is -0.001 on sky130A and -0.000
-       on ihp-sg13g2. The restart case of the sky130A VBE2 loop (S2)
-       waits for the schematic.
+       on ihp-sg13g2, and 0.007 for the Q2 current of the sky130A
+       schematic (doc/bandgap_sky130.rst section 4). The restart case of
+       the sky130A VBE2 loop (S2) comes with the start-up bench.
    * - T3
      - eta-hat depends on the current, and the three-point fit is
        ill-conditioned, so the closed form alone leaves a large residue.

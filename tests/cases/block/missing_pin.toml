@@ -1,0 +1,16 @@
+# missing_pin.toml: the mirror without its VDD pin
+name   = "top"
+kit    = "sky130A"
+ports  = ["vdd", "vss", "out"]
+blocks = ["sub.toml"]
+
+[[instance]]
+name = "m1"
+cell = "mirror"
+pins = { DA = "out", DB = "n1", G = "out" }
+
+[[instance]]
+name = "s1"
+cell = "sub"
+pins = { a = "n1", b = "vss" }
+note = "load"

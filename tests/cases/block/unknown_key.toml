@@ -1,0 +1,17 @@
+# unknown_key.toml: an m= key on an instance
+name   = "top"
+kit    = "sky130A"
+ports  = ["vdd", "vss", "out"]
+blocks = ["sub.toml"]
+
+[[instance]]
+name = "m1"
+cell = "mirror"
+pins = { DA = "out", DB = "n1", G = "out", VDD = "vdd" }
+
+[[instance]]
+name = "s1"
+cell = "sub"
+pins = { a = "n1", b = "vss" }
+note = "load"
+m    = 2

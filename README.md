@@ -2,7 +2,7 @@
 
 arolay is a Python library of matched layout primitives and an array compiler for SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). A primitive is written once as a placement, a grid of unit devices with a label in every slot. The tiler draws it into GDS and the netlister writes its SPICE subcircuit from the same object, so the layout and the schematic that LVS compares are never typed apart. LEF and an xschem symbol are written from the tiler's pin list.
 
-The first block built from the library is a low-voltage curvature-corrected bandgap, VREF = a1 VBE1 + a2 VBE2 summed in current mode, specified on both kits. Its design rules stand in `designs/bandgap/README.rst`, and its sizing on both kits in `doc/sizing.rst`. It is not drawn yet.
+The first block built from the library is a low-voltage curvature-corrected bandgap, VREF = a1 VBE1 + a2 VBE2 summed in current mode, specified on both kits. Its design rules stand in `designs/bandgap/README.rst`, and its sizing on both kits in `doc/sizing.rst`. The sky130A schematic is built from library primitives and characterised in `doc/bandgap_sky130.rst`; it has no layout yet, and the SG13G2 bandgap is not built.
 
 ## 1 Cells
 
@@ -141,6 +141,7 @@ The library is run as `python -m arolay` (or `arolay` inside `.venv`). The kit i
 | Command | Does |
 |---|---|
 | `arolay build --kit KIT [--catalogue FILE] [--out DIR]` | builds GDS, SPICE, LEF and symbol of every unit and array into `DIR/KIT/{gds,spice,lef,sym}/` (default `build`) |
+| `arolay block FILE [--catalogue FILE] [--out DIR]` | writes a block's SPICE file (every subcircuit it uses, then the block) and its symbol into `DIR/KIT/{spice,sym}/` |
 | `arolay list --kit KIT [--catalogue FILE] [--cells]` | prints the array names of the catalogue, with `--cells` the kit's units first |
 | `arolay size --kit KIT [--vref 0.4] [--current 1u] [--out DIR] [--run DIR]` | sum-of-VBE sizing of the bandgap into `DIR/KIT/sizing.toml` (default `designs/bandgap`), with its ngspice runs in `build/sizing/KIT/` |
 
@@ -200,8 +201,8 @@ The test `test_kit_deck_agrees` in `tests/test_ihp_rules.py` runs one planted fa
 |---|---|
 | `arolay/` | kits, leaves, placement, tiler, netlister, views, own checks, command line |
 | `designs/primitives/` | the catalogue of recipes that each `prims_<kit>` signs off |
-| `designs/bandgap/` | the bandgap's design description, and `KIT/sizing.toml` written by `arolay size` |
-| `benches/` | ngspice decks |
+| `designs/bandgap/` | the bandgap's design rules, `KIT/sizing.toml` written by `arolay size`, and the block descriptions (`sky130A/bandgap.toml`, `sky130A/ota.toml`) |
+| `benches/` | ngspice decks; `benches/studies/` holds the design-review studies of the bandgap |
 | `views/` | committed LEF and symbols, compared with the built ones by `signoff` |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `doc/` | the design review table and the sizing |
