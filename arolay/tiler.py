@@ -14,6 +14,7 @@
 import klayout.db as db
 
 from arolay import kits, leaves
+from arolay.geometry import array_1d, box, cut
 from arolay.placement import DUMMY
 
 
@@ -27,27 +28,6 @@ COLUMN_W    = 600           # narrowest collection column
 COLUMN_GAP  = 700           # guard ring to first column, column to column
 PIN_LEN     = 600
 CUT_CORNER  = 400           # ring contacts stay this far from each corner
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def cut(x, y, size):
-    """A square cut of one size centred on (x, y)."""
-    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-
-def array_1d(lo, hi, size, space):
-    """Centres of the most cuts of one size that fit in [lo, hi], centred, on the 5 nm grid."""
-    pitch = size + space
-    n = (hi - lo + space) // pitch
-    if n < 1:
-        return []
-    span = n * pitch - space
-    start = lo + (hi - lo - span) // 2 + size // 2
-    start -= start % 5
-    return [start + i * pitch for i in range(n)]
 
 
 def rect_ring(inner, width):

@@ -13,6 +13,7 @@
 import klayout.db as db
 
 from arolay.kits import sg13g2 as KIT
+from arolay.geometry import array_1d, box, cut
 from arolay.leaves import sg13g2_pcell
 
 # ---------------------------------------------------------------- leaf interface
@@ -69,26 +70,6 @@ PIN_TEXTS = ("C", "B", "E")
 
 def nm(rule):
     return round(KIT.RULES[rule] * 1000)
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def cut(x, y, size):
-    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-
-def array_1d(lo, hi, size, space):
-    """Centres of the most cuts of one size that fit in [lo, hi], centred, on the 5 nm grid."""
-    pitch = size + space
-    n = (hi - lo + space) // pitch
-    if n < 1:
-        return []
-    span = n * pitch - space
-    start = lo + (hi - lo - span) // 2 + size // 2
-    start -= start % 5
-    return [start + i * pitch for i in range(n)]
 
 
 # ---------------------------------------------------------------- sizes

@@ -10,7 +10,7 @@
 
 import klayout.db as db
 
-from arolay.leaves.sky130_pnp import array_1d, box, cut
+from arolay.geometry import array_1d, box, cut
 
 STRAPS = {"terminal": "met4", "track": "met5", "via": "via4",
           "column": "met4", "column_via": "via4"}

@@ -12,6 +12,8 @@
 
 import klayout.db as db
 
+from arolay.geometry import array_1d, box, cut
+
 # ---------------------------------------------------------------- geometry (nm)
 EMITTER_HALF  = 1700        # 3.40 um emitter
 BASE_IN       = 2300        # base tap ring, inner half width
@@ -44,31 +46,10 @@ VIA2, VIA2_SP     = 200, 200
 IMPLANT_ENC       = 125
 
 
-def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def cut(x, y, size):
-    """A square cut of one size centred on (x, y)."""
-    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-
 def ring(inner, outer):
     """Closed square ring between two half widths, as one polygon."""
     region = db.Region(box(-outer, -outer, outer, outer)) - db.Region(box(-inner, -inner, inner, inner))
     return region
-
-
-def array_1d(lo, hi, size, space):
-    """Centres of the most cuts of one size that fit in [lo, hi], centred."""
-    pitch = size + space
-    n = (hi - lo + space) // pitch
-    if n < 1:
-        return []
-    span = n * pitch - space
-    start = lo + (hi - lo - span) // 2 + size // 2
-    start -= start % 5
-    return [start + i * pitch for i in range(n)]
 
 
 def cut_grid(x1, y1, x2, y2, size, space):
