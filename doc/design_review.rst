@@ -190,7 +190,9 @@ that adds it is named. Sections refer to the architecture.
        centroids at the array centre. ptat_ratio changes the ratio of
        pnp_bandgap to 1:4:16, whose generated pattern the placer accepts,
        and is listed in signoff/bandgap_sky130.toml against
-       spec:tc/schematic.
+       spec:tc/schematic. ``signoff run signoff/bandgap_sky130.toml`` at
+       commit 0119bc9 caught it, and the build of the faulted copy did not
+       fail.
        dummy_active is built on the BJT array pnp_bandgap. In
        ``signoff run signoff/prims_sky130.toml`` at commit f6a091a it was
        caught by lvs (Q8 has 8 units in the schematic and 9 in the
