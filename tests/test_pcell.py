@@ -2,6 +2,8 @@
 # test_pcell.py: SG13_dev PCells drawn by klayout -zz
 # ------------------------------------------------------------------
 
+import tempfile
+
 import pytest
 
 from arolay.leaves import sg13g2_pcell as pcell
@@ -35,3 +37,20 @@ def test_missing_kit_refused(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(pcell.PCellError, match="no KLayout set-up"):
         pcell.run("nmos", {})
+
+
+def test_each_run_has_its_own_temporary_folder(monkeypatch):
+    # The kit's PCell library writes its preprocessed modules under fixed
+    # names in the temporary folder; two runs at once must not share one.
+    seen = []
+    real = pcell.subprocess.run
+
+    def spy(command, **options):
+        seen.append(options["env"]["TMPDIR"])
+        return real(command, **options)
+
+    monkeypatch.setattr(pcell.subprocess, "run", spy)
+    for side in ("6u", "7u"):
+        pcell.run("cmim", {"w": side, "l": side})
+    assert len(set(seen)) == 2
+    assert all(folder.startswith(tempfile.gettempdir()) and folder.endswith("/tmp") for folder in seen)

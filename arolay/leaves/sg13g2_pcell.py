@@ -89,7 +89,12 @@ def run(pcell, params):
         Path(str(target) + ".json").write_text(json.dumps({"pcell": pcell, "params": params}))
         script = folder / "draw.py"
         script.write_text(SCRIPT)
-        env = dict(os.environ, KLAYOUT_PATH=str(tech), KLAYOUT_HOME=str(folder / "home"))
+        # The kit's PCell library writes preprocessed modules to fixed names
+        # in the temporary folder, so runs at the same time clash unless each
+        # has a temporary folder of its own.
+        private = folder / "tmp"
+        private.mkdir()
+        env = dict(os.environ, KLAYOUT_PATH=str(tech), KLAYOUT_HOME=str(folder / "home"), TMPDIR=str(private))
         try:
             done = subprocess.run([klayout, "-zz", "-n", "sg13g2", "-rd", f"target={target}", "-r", str(script)],
                                   capture_output=True, text=True, timeout=TIMEOUT_S, env=env, cwd=folder)
