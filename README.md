@@ -118,7 +118,7 @@ Two commands do all the work on a fresh clone:
     make all     # makes .venv, builds every view into build/, then signoff run on every configuration
     make test    # makes .venv, then pytest
 
-Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. CITIME
+Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine the whole `.ci/run` took 15 min 24 s on a clean clone at commit ec83dc9 with an empty HOME. pytest took 2 min 37 s, and most of the rest is the 40-sample Monte Carlo of `bandgap_sky130`. That run ended SIGNOFF OPEN, and `prims_sky130` and `prims_sg13g2` ended SIGNOFF PASS.
 
 The packages come from these places:
 
@@ -172,7 +172,7 @@ Some pins of a unit are joined by abutment across the whole array (the pnp colle
 
 The units of a resistor are chained in series, in slot order, from the device's `r1` net to its `r2` net. Every other unit is turned over, so each link joins the same ends of two neighbours, and the inner nodes are named after the device (`RA_n1`). A link that stays in one row shares a track with other links where they do not overlap. A row that needs more tracks than the unit holds is refused by name.
 
-The build time was measured on this machine at commit f6a091a. `make all` from an empty `build/` took 17.4 s (the views and the whole `prims_sky130` sign-off, its two faults included). `arolay build` of the single 16 x 16 array in `tests/cases/timing/sixteen.toml` (a 14 x 14 core and one ring of dummies) took 0.37 s. A `signoff run --only drc,lvs,pex` of that array, from a configuration under `build/` that is not committed, passed all three checks in 10.6 s.
+The build time was measured on this machine at commit f6a091a, before the SG13G2 cells and the bandgap existed. `make all` from an empty `build/` took 17.4 s (the views and the whole `prims_sky130` sign-off, its two faults included). `arolay build` of the single 16 x 16 array in `tests/cases/timing/sixteen.toml` (a 14 x 14 core and one ring of dummies) took 0.37 s. A `signoff run --only drc,lvs,pex` of that array, from a configuration under `build/` that is not committed, passed all three checks in 10.6 s.
 
 ## 5 Open items
 
