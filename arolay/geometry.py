@@ -24,3 +24,18 @@ def array_1d(lo, hi, size, space):
     start = lo + (hi - lo - span) // 2 + size // 2
     start -= start % 5
     return [start + i * pitch for i in range(n)]
+
+
+def round_up(value, step=10):
+    """The next multiple of step at or above value."""
+    return -(-value // step) * step
+
+
+def edges_1d(lo, hi, size, space):
+    """Lower edges of the most cuts of one size that fit in [lo, hi], centred, on the 5 nm grid."""
+    pitch = size + space
+    count = (hi - lo + space) // pitch
+    span = count * pitch - space
+    start = lo + (hi - lo - span) // 2
+    start -= start % 5
+    return [start + i * pitch for i in range(count)]

@@ -14,7 +14,7 @@
 import klayout.db as db
 
 from arolay import kits, leaves
-from arolay.geometry import array_1d, box, cut
+from arolay.geometry import array_1d, box, cut, round_up as grid_up
 from arolay.placement import DUMMY
 
 
@@ -50,10 +50,6 @@ def rect_ring_cuts(inner, width, size, space, corner):
 
 def nm(kit, value_um):
     return round(value_um * 1000)
-
-
-def grid_up(value, step=10):
-    return -(-value // step) * step
 
 
 class Via:

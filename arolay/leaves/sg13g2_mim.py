@@ -14,6 +14,7 @@ import klayout.db as db
 
 from arolay.kits import sg13g2 as KIT
 from arolay.leaves import sg13g2_pcell as pcell
+from arolay.geometry import box, round_up as up
 
 STRAPS      = {"terminal": "TopMetal1", "track": "TopMetal2", "via": "TopVia2",
                "column": "TopMetal1", "column_via": "TopVia2"}
@@ -30,14 +31,6 @@ DRAWN       = ("MIM", "Vmim", "TopMetal1")
 
 def rule(key):
     return round(KIT.RULES[key] * 1000)
-
-
-def up(value, step=10):
-    return -(-value // step) * step
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 def via(name):

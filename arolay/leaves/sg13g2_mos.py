@@ -14,6 +14,7 @@ import klayout.db as db
 
 from arolay.kits import sg13g2 as KIT
 from arolay.leaves import sg13g2_pcell as pcell
+from arolay.geometry import box, edges_1d as cut_row, round_up as up
 
 STRAPS      = {"terminal": "Metal1", "track": "Metal2", "via": "Via1",
                "column": "Metal3", "column_via": "Via2"}
@@ -33,24 +34,6 @@ DRAWN       = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
 def rule(key):
     """A kit rule in nm."""
     return round(KIT.RULES[key] * 1000)
-
-
-def up(value, step=10):
-    return -(-value // step) * step
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def cut_row(lo, hi, size, space):
-    """Left edges of the most cuts of one size that fit in [lo, hi], centred, on the 5 nm grid."""
-    pitch = size + space
-    n = (hi - lo + space) // pitch
-    span = n * pitch - space
-    start = lo + (hi - lo - span) // 2
-    start -= start % 5
-    return [start + i * pitch for i in range(n)]
 
 
 # ---------------------------------------------------------------- rules (nm)

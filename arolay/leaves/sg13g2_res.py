@@ -16,6 +16,7 @@ import klayout.db as db
 
 from arolay.kits import sg13g2 as KIT
 from arolay.leaves import sg13g2_pcell as pcell
+from arolay.geometry import box, round_up as up
 
 STRAPS      = {"terminal": "Metal1", "track": "Metal2", "via": "Via1",
                "column": "Metal3", "column_via": "Via2"}
@@ -34,14 +35,6 @@ TAP_H       = 2000          # lone unit's substrate tap
 
 def rule(key):
     return round(KIT.RULES[key] * 1000)
-
-
-def up(value, step=10):
-    return -(-value // step) * step
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 VIA          = round(KIT.VIAS["Via1"]["size"] * 1000)

@@ -14,6 +14,7 @@
 import klayout.db as db
 
 from arolay.kits import sky130 as KIT
+from arolay.geometry import box, round_up as up
 
 STRAPS      = {"terminal": "met1", "track": "met2", "via": "via",
                "column": "met3", "column_via": "via2"}
@@ -32,14 +33,6 @@ BAND        = "main"
 def rule(key):
     """A kit rule in nm."""
     return round(KIT.RULES[key] * 1000)
-
-
-def up(value, step):
-    return -(-value // step) * step
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 def array_1d(lo, hi, size, space):

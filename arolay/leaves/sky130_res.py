@@ -17,6 +17,7 @@
 import klayout.db as db
 
 from arolay.kits import sky130
+from arolay.geometry import edges_1d as spread
 
 # ---------------------------------------------------------------- interface
 STRAPS      = {"terminal": "met1", "track": "met2", "via": "via",
@@ -109,16 +110,6 @@ def middle_gap(params):
     """Half the space between the two heads' met1, the wide-metal space above 3 um."""
     wide = 2 * metal_half(params) > nm("met1_wide_width")
     return nm("met1_wide_space" if wide else "met1_space") // 2
-
-
-def spread(lo, hi, size, space):
-    """Lower edges of the most cuts of one size that fit in [lo, hi], centred, on the 5 nm grid."""
-    pitch = size + space
-    count = (hi - lo + space) // pitch
-    span = count * pitch - space
-    start = lo + (hi - lo - span) // 2
-    start -= start % 5
-    return [start + i * pitch for i in range(count)]
 
 
 def head_slots(half_w, base):
