@@ -16,7 +16,7 @@ from pathlib import Path
 from arolay import kits, leaves, netlister, placement
 
 KEYS          = ("name", "kit", "ports", "blocks", "instance")
-INSTANCE_KEYS = ("name", "cell", "pins", "note")
+INSTANCE_KEYS = ("name", "cell", "pins", "note", "count")
 NAME          = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -94,7 +94,13 @@ def read(path, seen=()):
             raise BlockError(f"{where}: name is not an instance name")
         if not isinstance(entry["pins"], dict) or not all(isinstance(v, str) and NAME.fullmatch(v) for v in entry["pins"].values()):
             raise BlockError(f"{where}: pins must map each pin to a net name")
-        instances.append(Instance(entry["name"], entry["cell"], dict(entry["pins"]), entry.get("note", "")))
+        # count = N repeats the instance as NAME_1 to NAME_N, all on the same nets
+        count = entry.get("count", 1)
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise BlockError(f"{where}: count must be a whole number of 1 or more")
+        copies = [entry["name"]] if "count" not in entry else [f"{entry['name']}_{k}" for k in range(1, count + 1)]
+        for copy in copies:
+            instances.append(Instance(copy, entry["cell"], dict(entry["pins"]), entry.get("note", "")))
     names = [i.name for i in instances]
     for n in names:
         if names.count(n) > 1:

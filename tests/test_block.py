@@ -18,6 +18,7 @@ REFUSED = {
     "twice":        "instance m1 is given twice",
     "loop":         "names itself",
     "garbled":      "garbled.toml",
+    "bad_count":    "count must be a whole number",
 }
 
 
@@ -28,6 +29,13 @@ def test_good_block_holds_every_cell_once():
     assert "Xm1 out n1 out vdd mirror" in text
     assert "Xs1 n1 vss sub" in text
     assert "* s1: load" in text
+    assert " m=" not in text
+
+
+def test_count_repeats_the_instance():
+    text = block.spice(block.read(f"{CASES}/count.toml"), CATALOGUE)
+    lines = [line for line in text.splitlines() if line.startswith("Xr_")]
+    assert lines == [f"Xr_{k} out vss vss rhigh_w0p35_l20" for k in (1, 2, 3)]
     assert " m=" not in text
 
 

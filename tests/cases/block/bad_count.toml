@@ -1,0 +1,15 @@
+# bad_count.toml: a count of none
+name   = "top"
+kit    = "sky130A"
+ports  = ["vdd", "vss", "out"]
+
+[[instance]]
+name  = "r"
+cell  = "rhigh_w0p35_l20"
+pins  = { R1 = "out", R2 = "vss", B = "vss" }
+count = 0
+
+[[instance]]
+name = "m1"
+cell = "mirror"
+pins = { DA = "out", DB = "out", G = "out", VDD = "vdd" }
