@@ -1,0 +1,37 @@
+* noise.sp: VREF output noise, 0.1 to 10 Hz and at 1 kHz
+
+* ---------------------------------------------------------------- circuit
+xdut vdd vss vref bandgap
+* .noise needs an input source with an AC value
+vdd  vdd 0 dc {vdd} ac 1
+vss  vss 0 dc 0
+cl   vref 0 1p
+
+* running state of every loop, as in the tc bench
+.nodeset v(xdut.e1)=0.727 v(xdut.b)=0.727 v(xdut.e8)=0.67 v(xdut.e2)=0.668
+.nodeset v(xdut.v)=0.668 v(xdut.w)=0.727 v(vref)=0.4 v(xdut.su)=0.001
+.nodeset v(xdut.g1)={vdd-1.08} v(xdut.g4)={vdd-1.07} v(xdut.g5)={vdd-1.11} v(xdut.gc)={vdd-0.82}
+
+* ---------------------------------------------------------------- figures
+.control
+* operating point in the running state
+op
+let vref_op_mv = 1000 * v(vref)
+echo "vref_op_mv = $&vref_op_mv"
+if (vref_op_mv lt 384) or (vref_op_mv gt 416)
+  echo "VREF at the operating point is outside 384 to 416 mV, so the loops are not running"
+  quit 1
+end
+
+* density at 1 kHz; a run at one frequency makes the spectrum plot only
+noise v(vref) vdd lin 1 1k 1k
+let noise_nv_rthz = 1e9 * onoise_spectrum
+echo "noise_nv_rthz = $&noise_nv_rthz"
+
+* RMS from 0.1 to 10 Hz, ngspice's own integral over the sweep
+noise v(vref) vdd dec 50 0.1 10
+let noise_uv = 1e6 * onoise_total
+echo "noise_uv = $&noise_uv"
+.endc
+
+.end
