@@ -1,4 +1,4 @@
-* noise.sp: VREF output noise, 0.1 to 10 Hz and at 1 kHz
+* noise.sp: VREF output noise, 0.1 to 10 Hz and 1 kHz
 
 * ---------------------------------------------------------------- circuit
 xdut vdd vss vref bandgap

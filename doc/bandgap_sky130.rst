@@ -299,9 +299,153 @@ These items of the schematic are not met or not built, and each stands in
 - mc_sigma misses (6.1% against 1%), section 3.
 - tc_stretch misses (10.6 to 12.6 ppm/C against 10 ppm/C). The R2 study
   shows up to 1.9 ppm/C from the M6 and M7 copies.
-- The loop, start-up, PSRR and noise benches are not written.
+- The loop and start-up benches are not written.
+- psrr misses (25.0 to 28.8 dB against 45 dB at 1 kHz), section 6.
 - The OTA tail is a pfet_01v8 2/2 unit on the core gate line, whose core
   units (4/2) carry IB/6, about 0.29 uA. By the W/L ratio the tail carries
   about 0.14 uA, a quarter of the 0.6 uA at which doc/ota_sky130.rst
   measured the OTA, so its bandwidth and slew in the block are lower than
   there. This was found by reading the two descriptions, not by a run.
+
+6 PSRR and noise
+================
+
+The supply rejection and the output noise of VREF are measured on the
+schematic by ``benches/psrr.sp`` (``.ac`` with 1 V of AC on VDD, rejection
+= -20 log10 of VREF over VDD) and ``benches/noise.sp`` (``.noise`` at VREF
+with VDD as the input source). Both start from the nodesets of the tc
+bench and stop with an error unless VREF at the operating point lies in
+384 to 416 mV, so a zero-current state never gives a figure.
+
+The figures below come from
+``signoff sim -j 2 signoff/bandgap_sky130.toml psrr --schematic`` and
+``signoff sim -j 2 signoff/bandgap_sky130.toml noise --schematic`` at
+commit b1f0cee.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+   * - VREF at the operating point (mV)
+     - 401.54
+     - 402.40
+     - 400.88
+   * - psrr_dc_db (at 0.01 Hz)
+     - 80.40
+     - 68.14
+     - 79.29
+   * - psrr_1k_db
+     - 26.72
+     - 25.03
+     - 28.85
+   * - psrr_100k_db
+     - -23.46
+     - -30.90
+     - -19.04
+   * - noise_uv (RMS, 0.1 to 10 Hz)
+     - 146.16
+     - 177.19
+     - 116.98
+   * - noise_nv_rthz (at 1 kHz)
+     - 2383.6
+     - 2822.7
+     - 1980.6
+
+The stretch row psrr (at least 45 dB at 1 kHz) misses at every corner by
+16 to 20 dB. At 100 kHz the rejection is negative, so VREF moves by 9 to
+35 times the supply ripple there. The rows noise_lf and noise_density
+carry no limit.
+
+The density at 1 kHz is computed a second time by
+``benches/studies/noise_check.py``. Every kit device of the flattened
+block is copied alone and held at its own operating point by ideal
+sources, and ngspice gives the noise current into its drain (into its
+emitter for a BJT). An AC current between the same two nets of the block
+gives the transfer to VREF. The devices that hold 99% of the noise power
+in ngspice's own summary of the block are added in power. Both
+computations use the kit's noise models, so the check does not test
+those. tests/test_noise_check.py runs it at tt and requires agreement
+within 10%. The results of
+``python benches/studies/noise_check.py --corner CORNER`` at commit
+b1f0cee are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Second computation (nV/rtHz)
+     - noise_nv_rthz (nV/rtHz)
+     - Ratio
+   * - tt
+     - 2374.4
+     - 2383.6
+     - 0.996
+   * - ss_cold_low
+     - 2811.0
+     - 2822.7
+     - 0.996
+   * - ff_hot_high
+     - 1970.8
+     - 1980.6
+     - 0.995
+
+The largest contributions of that run at tt are listed below. Each is the
+square root of the unit count times the noise of one unit times its
+transfer. The cascode devices above the pfet_01v8 units add little. For M5 that is 2 x 592.1 fA/rtHz x 1.601 MOhm = 1896 nV/rtHz.
+Every row equals ngspice's summary figure for the same devices to within
+0.1 nV/rtHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 18 16 16 12
+
+   * - Devices
+     - Units
+     - Noise of one unit (fA/rtHz)
+     - Transfer (MOhm)
+     - At VREF (nV/rtHz)
+     - Share of power
+   * - M5, its pfet_01v8 4/2 devices
+     - 4
+     - 592.1
+     - 1.601
+     - 1896.2
+     - 63.3%
+   * - M6, its pfet_01v8 4/2 devices
+     - 16
+     - 592.1
+     - 0.400
+     - 947.9
+     - 15.8%
+   * - M4, its pfet_01v8 4/2 devices
+     - 8
+     - 407.4
+     - 0.400
+     - 461.3
+     - 3.7%
+   * - M7, its pfet_01v8 4/2 devices
+     - 8
+     - 407.5
+     - 0.400
+     - 461.3
+     - 3.7%
+   * - Q1 (emitter)
+     - 1
+     - 4344.9
+     - 0.091
+     - 394.5
+     - 2.7%
+   * - OA2 load, each side
+     - 8
+     - 89.2
+     - 1.33
+     - 336.3 and 333.9
+     - 4.0%
+
+The M5/M6 mirror of the VBE2 loop carries 79% of the noise power at
+1 kHz.
