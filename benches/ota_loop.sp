@@ -1,13 +1,14 @@
 * ota_loop.sp: loop gain of the bandgap OTA as a unity-gain follower
 
 * ---------------------------------------------------------------- setup
-* corner.spi holds the models, .temp and the parameters vdd, vcm and cl
+* corner.spi holds the models, .temp and the parameters vdd, ibias, vcm
+* and cl
 .include corner.spi
 .include ota.spice
 
-* pbias from one pfet_01v8 W=2 L=2 unit at 0.6 uA, on its own supply
+* pbias from one pfet_01v8 W=2 L=2 unit at ibias, on its own supply
 vbias vb   0 dc {vdd}
-ipb   pbias 0 dc 0.6u
+ipb   pbias 0 dc {ibias}
 xpb   pbias pbias vb vb sky130_fd_pr__pfet_01v8 w=2 l=2
 
 * ---------------------------------------------------------------- loop

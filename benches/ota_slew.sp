@@ -1,12 +1,12 @@
 * ota_slew.sp: slew of the bandgap OTA and its static output currents
 
 * ---------------------------------------------------------------- setup
-* corner.spi holds the models, .temp and the parameters vdd and cl
+* corner.spi holds the models, .temp and the parameters vdd, ibias and cl
 .include corner.spi
 .include ota.spice
 
 vbias vb   0 dc {vdd}
-ipb   pbias 0 dc 0.6u
+ipb   pbias 0 dc {ibias}
 xpb   pbias pbias vb vb sky130_fd_pr__pfet_01v8 w=2 l=2
 vdd   vdd  0 dc {vdd}
 
