@@ -7,7 +7,7 @@
 # `make views`) for the bench only, runs the tc deck's sweep or an
 # operating point through ngspice on one thread, and prints one table.
 #
-#   python benches/studies/bandgap_sky130.py t1|r2|r6|r7 [--run build/studies]
+#   python benches/studies/bandgap_sky130.py t1|r2|r6|r7|r8 [--run build/studies]
 
 import argparse
 import re
@@ -98,6 +98,15 @@ def with_offsets(netlist):
     return edited
 
 
+def bias_probed(netlist):
+    """0 V sources in the drains of each OTA's tail and second-stage load."""
+    edited = re.sub(r"^Xbias tail o2 pbias vdd ota_bias$",
+                    "Xbias tail_i o2_i pbias vdd ota_bias\nvtail tail_i tail 0\nvstage o2_i o2 0", netlist, flags=re.M)
+    if "vtail tail_i" not in edited:
+        raise SystemExit("r8: the OTA bias instance line was not found")
+    return edited
+
+
 def scaled(netlist, prefix, factor):
     """Every unit of one resistor chain made longer by a factor."""
     return re.sub(rf"^(X{prefix}_\d+ .* l=)(\S+)$", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}",
@@ -146,15 +155,30 @@ def r7(base, root):
         print(f"{ota.upper()} input offset          +1 mV      {1000 * (moved - reference):10.3f}")
 
 
+def r8(base, root):
+    otas = ("oa1", "oa2", "oa3")
+    names = [f"i(v.xdut.x{ota}.{source})" for ota in otas for source in ("vtail", "vstage")] + ["v(vref)"]
+    print("corner        temp (C)   vref (mV)   " + "   ".join(f"{ota.upper()} tail, stage (uA)" for ota in otas))
+    for corner in CORNERS:
+        for temp in (0, 50, 100):
+            values = op_values(bias_probed(base), corner, temp, names, root / f"r8_{corner}_{temp}")
+            if set(values) != set(names):
+                raise SystemExit(f"r8: {corner} at {temp} C printed {sorted(values)}")
+            cells = [f"{abs(values[names[2 * k]]) * 1e6:7.4f}, {abs(values[names[2 * k + 1]]) * 1e6:7.4f}"
+                     for k in range(len(otas))]
+            print(f"{corner:13s} {temp:8d}   {values['v(vref)'] * 1e3:9.2f}   " +
+                  "   ".join(f"{cell:20s}" for cell in cells))
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=("t1", "r2", "r6", "r7"))
+    parser.add_argument("study", choices=("t1", "r2", "r6", "r7", "r8"))
     parser.add_argument("--run", default="build/studies")
     args = parser.parse_args()
     if not NETLIST.is_file():
         raise SystemExit(f"no {NETLIST}: run make views first")
     base = NETLIST.read_text()
-    {"t1": t1, "r2": r2, "r6": r6, "r7": r7}[args.study](base, Path(args.run))
+    {"t1": t1, "r2": r2, "r6": r6, "r7": r7, "r8": r8}[args.study](base, Path(args.run))
 
 
 if __name__ == "__main__":
