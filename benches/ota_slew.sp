@@ -11,8 +11,9 @@ xpb   pbias pbias vb vb sky130_fd_pr__pfet_01v8 w=2 l=2
 vdd   vdd  0 dc {vdd}
 
 * ---------------------------------------------------------------- follower
-* input steps over the input CM range, 0.5 V to 0.8 V and back
-vstep in 0 pulse(0.5 0.8 20u 10n 10n 80u 200u)
+* input steps over the input CM range, 0.5 V to 0.8 V and back; each
+* level is held 230 us, so the output settles at the block's bias
+vstep in 0 pulse(0.5 0.8 20u 10n 10n 230u 500u)
 xf    vdd 0 in fo fo pbias ota
 clf   fo 0 {cl}
 
@@ -33,14 +34,15 @@ let source_ua = 1e6 * i(vos)
 let sink_ua   = -1e6 * i(vok)
 echo "source_ua = $&source_ua"
 echo "sink_ua = $&sink_ua"
-tran 20n 200u
+tran 20n 500u
 * The input edge couples through the pair's gate capacitance and kicks
 * the output across the thresholds for a few ns before it slews, so the
-* last crossing of each edge is measured.
-meas tran t_r1 when v(fo)=0.56 rise=last
-meas tran t_r2 when v(fo)=0.74 rise=last
-meas tran t_f1 when v(fo)=0.74 fall=last
-meas tran t_f2 when v(fo)=0.56 fall=last
+* last crossing of each edge is measured. Each edge is searched only up
+* to the next input edge, whose kick would otherwise give a crossing.
+meas tran t_r1 when v(fo)=0.56 rise=last from=20u to=250u
+meas tran t_r2 when v(fo)=0.74 rise=last from=20u to=250u
+meas tran t_f1 when v(fo)=0.74 fall=last from=250u to=500u
+meas tran t_f2 when v(fo)=0.56 fall=last from=250u to=500u
 let rise_v_us = 0.18 / (t_r2 - t_r1) / 1e6
 let fall_v_us = 0.18 / (t_f2 - t_f1) / 1e6
 echo "rise_v_us = $&rise_v_us"
