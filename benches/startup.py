@@ -1,0 +1,437 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# startup.py: bandgap settling from each zero-current state
+# ------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from arolay import flat, measure, probes  # noqa: E402
+
+# OTA input offset sigma of the 40-sample Monte Carlo of the OTA alone
+# (PYTHONPATH=. python benches/ota_run.py at commit 2b7bb1f: tt_mm,
+# 50 C, 1.8 V, seed 1). Rerun it after every change to the OTA.
+OTA_SIGMA_MV = 0.316
+OFFSET_MV    = 3 * OTA_SIGMA_MV
+
+WINDOW_US = 100
+VREF_LOW  = 0.384
+VREF_HIGH = 0.416
+BAND      = 0.01
+BELOW_VBE = 0.3
+MINUTES   = 10
+
+# The step limit sets the resolution of the settling time (0.1 us against
+# the 50 us limit) and keeps at least 20 points on each 2 us edge of the
+# OTA outputs. On the slow ramp VDD moves by 0.9 mV per step.
+FAST_STEP = "100n"
+SLOW_STEP = "500n"
+
+# nets of the block description
+CORE_GATE   = "g1"
+VBE2_GATE   = "g5"
+CORE_INPUTS = ("e1", "b", "e8")
+CORE_PROBE  = "b"
+VBE2_PROBE  = "v"
+IB_NET      = "e1"
+SAVED       = ("vref", "g1", "g4", "g5", "e1", "v")
+
+# running state of every loop, as in the tc bench
+RUNNING = {"e1": "0.727", "b": "0.727", "e8": "0.67", "e2": "0.668", "v": "0.668", "w": "0.727",
+           "vref": "0.4", "su": "0.001", "g1": "{vdd-1.08}", "g4": "{vdd-1.07}", "g5": "{vdd-1.11}",
+           "gc": "{vdd-0.82}"}
+
+# gate line of the core's RB state, found per run by the gate servo
+RB_GATE = "rb_gate"
+
+# ngspice lines that void a run; singular-matrix warnings during gmin
+# stepping are not among them
+FAILED = re.compile(r"^\s*error|\berror:|timestep too small|aborted|iteration limit", re.IGNORECASE)
+
+KITS = {
+    "sky130A": {"nmos": re.compile(r"sky130_fd_pr__nfet_"), "pmos": re.compile(r"sky130_fd_pr__pfet_")},
+}
+
+
+class StartupError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- cases
+@dataclass
+class Case:
+    name:     str
+    ramp_us:  float = 0                            # 0: full supply from t = 0
+    max_step: str = FAST_STEP
+    uic:      bool = False
+    hold:     dict = field(default_factory=dict)   # .ic, held through the operating point
+    guess:    dict = field(default_factory=dict)   # .nodeset
+    offset:   tuple = None                         # (input probe's top net, volts on inp's gate)
+
+
+def cases():
+    """The transient cases, in the order they run and print."""
+    volts = OFFSET_MV / 1000
+    rb = {**{net: f"{BELOW_VBE:g}" for net in CORE_INPUTS}, CORE_GATE: RB_GATE}
+    vbe2 = {net: value for net, value in RUNNING.items() if net != VBE2_GATE}
+    return [
+        Case("ramp_1us", ramp_us=1, uic=True),
+        Case("ramp_1ms", ramp_us=1000, max_step=SLOW_STEP, uic=True),
+        Case("core_zero", hold={CORE_GATE: "{vdd}"}),
+        Case("core_rb_plus", hold=rb, offset=(CORE_PROBE, volts)),
+        Case("core_rb_minus", hold=rb, offset=(CORE_PROBE, -volts)),
+        Case("vbe2_zero_plus", hold={VBE2_GATE: "{vdd}"}, guess=vbe2, offset=(VBE2_PROBE, volts)),
+        Case("vbe2_zero_minus", hold={VBE2_GATE: "{vdd}"}, guess=vbe2, offset=(VBE2_PROBE, -volts)),
+    ]
+
+
+def dc_states():
+    """The zero-current states, as nodesets, for the operating points
+    without the start-up device."""
+    volts = OFFSET_MV / 1000
+    rb = {**{net: f"{BELOW_VBE:g}" for net in CORE_INPUTS}, CORE_GATE: RB_GATE}
+    vbe2 = {**{net: value for net, value in RUNNING.items() if net != VBE2_GATE}, VBE2_GATE: "{vdd}"}
+    return [
+        Case("zero_core", guess={CORE_GATE: "{vdd}"}),
+        Case("zero_rb_plus", guess=rb, offset=(CORE_PROBE, volts)),
+        Case("zero_rb_minus", guess=rb, offset=(CORE_PROBE, -volts)),
+        Case("zero_vbe2_plus", guess=vbe2, offset=(VBE2_PROBE, volts)),
+        Case("zero_vbe2_minus", guess=vbe2, offset=(VBE2_PROBE, -volts)),
+    ]
+
+
+# ---------------------------------------------------------------- netlist
+def kit_rules(kit):
+    if kit not in KITS:
+        raise StartupError(f"no start-up rules for kit {kit}")
+    return KITS[kit]
+
+
+def startup_device(devices, kit):
+    """The start-up device: the NMOS whose drain is the core gate line and
+    whose gate is no mirror's gate line."""
+    rules = kit_rules(kit)
+    mos = [device for device in devices if rules["nmos"].match(device.ref) or rules["pmos"].match(device.ref)]
+
+    # mirror gate lines: a diode's gate, or a gate over drains on two nets
+    drains, mirrors = {}, set()
+    for device in mos:
+        drain, gate = device.nets[0], device.nets[1]
+        drains.setdefault(gate, set()).add(drain)
+        if drain == gate:
+            mirrors.add(gate)
+    mirrors.update(gate for gate, nets in drains.items() if len(nets) > 1)
+
+    found = [device for device in mos if rules["nmos"].match(device.ref)
+             and device.nets[0] == CORE_GATE and device.nets[1] not in mirrors]
+    if len(found) != 1:
+        names = " ".join(device.name for device in found) or "none"
+        raise StartupError(f"{len(found)} start-up devices found (NMOS, drain on {CORE_GATE}, gate on no mirror): "
+                           f"{names}; exactly one is needed")
+    return found[0]
+
+
+def offset_source(inputs, top, volts):
+    """The input probe on net top, and the source line that replaces it.
+
+    The source's plus side is the amplifier's gate, so a positive offset
+    raises inp's gate above the net.
+    """
+    found = [(device, inner) for device, net, inner in inputs if net == top]
+    if len(found) != 1:
+        raise StartupError(f"{len(found)} input probes on net {top}; exactly one is needed")
+    device, inner = found[0]
+    return device, f"voffset_{top} {inner} {top} dc {volts:.6g}"
+
+
+def device_lines(devices, inputs, case, kit, removed=None, ib_net=None):
+    """The flat device lines of one case: the offset source in place of
+    its probe, the removed device left out, and a 0 V source into ib_net
+    from every PMOS drain on it.
+
+    Devices with every terminal on one net (array dummies) carry no
+    current and are left out, which halves the run time.
+    """
+    replace = {}
+    if case.offset:
+        device, line = offset_source(inputs, *case.offset)
+        replace[id(device)] = line
+    pmos = kit_rules(kit)["pmos"]
+    lines = []
+    for device in devices:
+        if device is removed or len(set(device.nets)) == 1:
+            continue
+        if id(device) in replace:
+            lines.append(replace[id(device)])
+        elif ib_net and pmos.match(device.ref) and device.nets[0] == ib_net:
+            lines.append(flat.Device(device.name, [f"{ib_net}_ib", *device.nets[1:]], device.ref,
+                                     device.params).line())
+        else:
+            lines.append(device.line())
+    if ib_net:
+        lines.append(f"vib {ib_net}_ib {ib_net} dc 0")
+    return lines
+
+
+def supplies(ports, ramp_us=0):
+    if ramp_us:
+        vdd = f"vtop_vdd vdd 0 pwl(0 0 {ramp_us:g}u {{vdd}})"
+    else:
+        vdd = "vtop_vdd vdd 0 dc {vdd}"
+    known = {"vdd": vdd, "vss": "vtop_vss vss 0 dc 0"}
+    missing = [port for port in ports if port not in known and port != "vref"]
+    if missing:
+        raise StartupError(f"the start-up bench knows no source for ports {missing}")
+    return [known[port] for port in ports if port in known]
+
+
+def states(case, outputs, rb_gate=None):
+    """.ic and .nodeset lines. A gate line set at its top net is set at
+    its amplifier's side of the output probe too, because the probe would
+    otherwise pull the line to the amplifier's output within nanoseconds."""
+    lines = []
+    for command, values in ((".ic", case.hold), (".nodeset", case.guess)):
+        if not values:
+            continue
+        values = dict(values)
+        if RB_GATE in values.values():
+            if rb_gate is None:
+                raise StartupError(f"{case.name}: the RB state's gate line is not known")
+            values = {net: (f"{{vdd-{rb_gate:.4f}}}" if value == RB_GATE else value) for net, value in values.items()}
+        for _, top, inner in outputs:
+            if top in values:
+                values[inner] = values[top]
+        lines.append(command + " " + " ".join(f"v({net})={value}" for net, value in values.items()))
+    return lines
+
+
+# ---------------------------------------------------------------- decks
+CONTROL = ["set wr_singlescale", "set wr_vecnames"]
+
+
+def tran_deck(header, ports, devices, probes_found, case, kit, cell, rb_gate=None):
+    outputs, inputs = probes_found
+    stop = f"{case.ramp_us + WINDOW_US:g}u"
+    run = f"tran {case.max_step} {stop} 0 {case.max_step}" + (" uic" if case.uic else "")
+    return "\n".join([
+        f"* start-up case {case.name} of {cell}",
+        f".include {header}",
+        ".options klu",
+        *device_lines(devices, inputs, case, kit),
+        *supplies(ports, case.ramp_us),
+        "cload vref 0 1p",
+        *states(case, outputs, rb_gate),
+        ".control", *CONTROL,
+        "save " + " ".join(SAVED),
+        run,
+        f"wrdata {case.name}.dat " + " ".join(f"v({net})" for net in SAVED),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def op_deck(header, ports, devices, probes_found, state, removed, kit, cell, rb_gate):
+    outputs, inputs = probes_found
+    return "\n".join([
+        f"* zero state {state.name} of {cell} without its start-up device",
+        f".include {header}",
+        ".options klu",
+        *device_lines(devices, inputs, state, kit, removed=removed, ib_net=IB_NET),
+        *supplies(ports),
+        "cload vref 0 1p",
+        *states(state, outputs, rb_gate),
+        ".control", *CONTROL,
+        "op",
+        f"wrdata {state.name}.dat " + " ".join([f"v({net})" for net in SAVED] + ["i(vib)"]),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def gate_deck(header, ports, devices, kit, cell):
+    """The core inputs held below VBE and the gate line servoed until the
+    current into e1 is nil, so IB flows only in RB."""
+    holds = [f"vhold_{net} {net} 0 dc {BELOW_VBE:g}" for net in CORE_INPUTS]
+    return "\n".join([
+        f"* gate line of the RB state of {cell}",
+        f".include {header}",
+        ".options klu",
+        *device_lines(devices, [], Case("rb_gate"), kit),
+        *supplies(ports),
+        *holds,
+        "vservo_top vdd servo dc 0.9",
+        f"hservo servo {CORE_GATE} vhold_{IB_NET} -1e8",
+        ".control", *CONTROL,
+        "op",
+        f"let vsg = v(vdd) - v({CORE_GATE})",
+        f"wrdata rb_gate.dat vsg i(vhold_{IB_NET})",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# ---------------------------------------------------------------- results
+def read_data(path, columns):
+    """wrdata rows of a scale and the given number of vectors, as floats."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error.strerror}") from None
+    if len(lines) < 2:
+        raise measure.MeasureError(f"{path}: no data")
+    if len(lines[0].split()) != columns + 1:
+        raise measure.MeasureError(f"{path}: header {lines[0]!r} does not name {columns + 1} columns")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise measure.MeasureError(f"{path}: unparsed line {line!r}") from None
+        if len(row) != columns + 1 or not all(math.isfinite(value) for value in row):
+            raise measure.MeasureError(f"{path}: unparsed line {line!r}")
+        rows.append(row)
+    return rows
+
+
+def settling(rows, case):
+    """settle_us and the final VREF of one case from its wrdata rows."""
+    times = [row[0] * 1e6 for row in rows]
+    vref = [row[1] for row in rows]
+    return measure.settle(times, vref, case.ramp_us, WINDOW_US, VREF_LOW, VREF_HIGH, BAND), vref[-1]
+
+
+def gate_voltage(rows):
+    """Source-gate voltage of the core mirror in the RB state."""
+    if len(rows) != 1:
+        raise measure.MeasureError(f"the gate servo gives {len(rows)} operating points, not one")
+    vsg = rows[0][1]
+    if not 0 < vsg < 1.4:
+        raise measure.MeasureError(f"the gate servo settles at a source-gate voltage of {vsg:.3f} V")
+    return vsg
+
+
+def holds(vref):
+    """A zero state holds where the operating point is not the running one."""
+    return 0 if VREF_LOW <= vref <= VREF_HIGH else 1
+
+
+def ngspice(folder, name):
+    """One batch run; raises with the reason when it fails."""
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise StartupError(f"ngspice ran past {MINUTES} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(log)
+    if done.returncode != 0:
+        raise StartupError(f"ngspice failed (exit {done.returncode}), see {folder / (name + '.out')}")
+    for line in log.splitlines():
+        if FAILED.search(line):
+            raise StartupError(f"ngspice says {line.strip()!r}, see {folder / (name + '.out')}")
+    return log
+
+
+# ---------------------------------------------------------------- runs
+def transients(header, ports, devices, found, kit, cell, folder, rb_gate, only):
+    """Each case's settle_us; 2 when a run failed."""
+    status = 0
+    for case in cases():
+        if only and case.name not in only:
+            continue
+        start = time.monotonic()
+        try:
+            deck = tran_deck(header, ports, devices, found, case, kit, cell, rb_gate)
+            (folder / f"{case.name}.sp").write_text(deck)
+            ngspice(folder, case.name)
+            settle, final = settling(read_data(folder / f"{case.name}.dat", len(SAVED)), case)
+        except (StartupError, measure.MeasureError) as error:
+            print(f"startup {case.name}: {error}", file=sys.stderr, flush=True)
+            status = 2
+            continue
+        print(f"startup {case.name}: final vref {1000 * final:.2f} mV, settled {settle:.2f} us after the ramp, "
+              f"run {time.monotonic() - start:.0f} s")
+        print(f"settle_us = {settle:.3f}", flush=True)
+    return status
+
+
+def zero_states(header, ports, devices, found, removed, kit, cell, folder, rb_gate, only):
+    """Whether each zero state is an operating point without the start-up
+    device; 2 when a run failed."""
+    status = 0
+    for state in dc_states():
+        if only and state.name not in only:
+            continue
+        try:
+            deck = op_deck(header, ports, devices, found, state, removed, kit, cell, rb_gate)
+            (folder / f"{state.name}.sp").write_text(deck)
+            log = ngspice(folder, state.name)
+            rows = read_data(folder / f"{state.name}.dat", len(SAVED) + 1)
+        except (StartupError, measure.MeasureError) as error:
+            print(f"startup {state.name}: {error}", file=sys.stderr, flush=True)
+            status = 2
+            continue
+        point = dict(zip(SAVED, rows[0][1:]))
+        route = "by gmin stepping" if "gmin stepping completed" in log else "from the nodeset"
+        print(f"startup {state.name} without {removed.name}: vref {1000 * point['vref']:.2f} mV, "
+              f"core current {1e6 * rows[0][-1]:.4f} uA, g1 {point['g1']:.3f} V, g5 {point['g5']:.3f} V, "
+              f"reached {route}")
+        print(f"{state.name}_holds = {holds(point['vref'])}", flush=True)
+    return status
+
+
+# ---------------------------------------------------------------- main
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="start-up bench")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--dc", action="store_true", help="the zero-state operating points in place of the cases")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--only", help="these cases or zero states alone, with commas between them")
+    args = parser.parse_args(argv)
+    for name in ("netlist", "header", "dir"):
+        if not getattr(args, name):
+            parser.error(f"--{name} (or SIGNOFF_{name.upper()}) is needed")
+    header = Path(args.header).resolve()
+    folder = Path(args.dir)
+    only = set(args.only.split(",")) if args.only else None
+
+    try:
+        kit_rules(args.kit)
+        ports, devices = flat.flatten(flat.read(Path(args.netlist).read_text()), args.cell)
+        found = probes.find(devices, args.kit)
+        removed = startup_device(devices, args.kit) if args.dc else None
+    except (OSError, flat.NetlistError, probes.ProbeError, StartupError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 2
+
+    # gate line of the RB state
+    try:
+        (folder / "rb_gate.sp").write_text(gate_deck(header, ports, devices, args.kit, args.cell))
+        ngspice(folder, "rb_gate")
+        rb_gate = gate_voltage(read_data(folder / "rb_gate.dat", 2))
+    except (StartupError, measure.MeasureError) as error:
+        print(f"startup rb_gate: {error}", file=sys.stderr)
+        return 2
+    print(f"startup rb_gate: the core mirror carries {BELOW_VBE} V / RB at a source-gate voltage of "
+          f"{rb_gate:.4f} V", flush=True)
+
+    if args.dc:
+        return zero_states(header, ports, devices, found, removed, args.kit, args.cell, folder, rb_gate, only)
+    return transients(header, ports, devices, found, args.kit, args.cell, folder, rb_gate, only)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,307 @@
+# ------------------------------------------------------------------
+# test_startup_bench.py: start-up bench cases, settling and finders
+# ------------------------------------------------------------------
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from arolay import flat, measure, probes
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("startup_bench", ROOT / "benches" / "startup.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+# A stand-in bandgap with the nets of the block description: two OTAs
+# with their probes, core and M5 mirror units, the start-up path and
+# one dummy.
+STAND_IN = """
+.subckt ota vdd vss inp inn out pbias
+xrin inp inp_g vss sky130_fd_pr__res_high_po_0p35 l=2
+xpa x1 inp_g tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=16
+xpb x2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=16
+xma x1 x2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=20
+xmb x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=20
+xmc o2 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=20
+xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2
+xload o2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2
+xdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=20
+xrout o2 out vss sky130_fd_pr__res_high_po_0p35 l=2
+.ends ota
+.subckt bandgap vdd vss vref
+xoa1 vdd vss b e1 g1 g1 ota
+xoa3 vdd vss v e2 g5 g1 ota
+xma e1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+xmb b g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+xm5 v g5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+xrout vref vss vss sky130_fd_pr__res_xhigh_po_5p73 l=30
+xmup su vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=20
+xmsense su e1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xmkick g1 su vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
+.ends bandgap
+"""
+
+
+def stand_in(text=STAND_IN):
+    ports, devices = flat.flatten(flat.read(text), "bandgap")
+    return ports, devices, probes.find(devices, "sky130A")
+
+
+def by_name(name):
+    return next(case for case in bench.cases() + bench.dc_states() if case.name == name)
+
+
+# ---------------------------------------------------------------- cases
+def test_cases_in_order_with_their_ramps():
+    names = [case.name for case in bench.cases()]
+    assert names == ["ramp_1us", "ramp_1ms", "core_zero", "core_rb_plus", "core_rb_minus",
+                     "vbe2_zero_plus", "vbe2_zero_minus"]
+    assert [case.ramp_us for case in bench.cases()] == [1, 1000, 0, 0, 0, 0, 0]
+    assert [case.uic for case in bench.cases()] == [True, True, False, False, False, False, False]
+
+
+def test_offset_is_three_sigma_of_both_signs():
+    assert bench.OFFSET_MV == pytest.approx(0.948)
+    assert by_name("core_rb_plus").offset == ("b", pytest.approx(0.000948))
+    assert by_name("core_rb_minus").offset == ("b", pytest.approx(-0.000948))
+    assert by_name("vbe2_zero_plus").offset == ("v", pytest.approx(0.000948))
+    assert by_name("vbe2_zero_minus").offset == ("v", pytest.approx(-0.000948))
+
+
+def test_zero_states_are_held_without_uic():
+    assert by_name("core_zero").hold == {"g1": "{vdd}"}
+    assert by_name("core_rb_plus").hold == {"e1": "0.3", "b": "0.3", "e8": "0.3", "g1": bench.RB_GATE}
+    vbe2 = by_name("vbe2_zero_plus")
+    assert vbe2.hold == {"g5": "{vdd}"}
+    assert "g5" not in vbe2.guess and vbe2.guess["g1"] == "{vdd-1.08}"
+
+
+def test_ramp_deck():
+    ports, devices, found = stand_in()
+    deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("ramp_1us"), "sky130A", "bandgap")
+    assert "vtop_vdd vdd 0 pwl(0 0 1u {vdd})" in deck
+    assert "\ntran 100n 101u 0 100n uic\n" in deck
+    assert ".ic" not in deck and "voffset" not in deck
+    deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("ramp_1ms"), "sky130A", "bandgap")
+    assert "pwl(0 0 1000u {vdd})" in deck and "\ntran 500n 1100u 0 500n uic\n" in deck
+
+
+def test_held_gate_line_covers_both_probe_ends():
+    ports, devices, found = stand_in()
+    deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("core_zero"), "sky130A", "bandgap")
+    assert "vtop_vdd vdd 0 dc {vdd}" in deck
+    assert "\ntran 100n 100u 0 100n\n" in deck
+    assert ".ic v(g1)={vdd} v(xoa1.o2)={vdd}\n" in deck
+
+
+def test_rb_state_takes_the_servoed_gate_line():
+    ports, devices, found = stand_in()
+    deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("core_rb_plus"), "sky130A", "bandgap",
+                           rb_gate=0.8934)
+    assert ".ic v(e1)=0.3 v(b)=0.3 v(e8)=0.3 v(g1)={vdd-0.8934} v(xoa1.o2)={vdd-0.8934}\n" in deck
+    with pytest.raises(bench.StartupError):
+        bench.tran_deck("/h.spice", ports, devices, found, by_name("core_rb_plus"), "sky130A", "bandgap")
+
+
+def test_dummies_are_left_out():
+    ports, devices, found = stand_in()
+    lines = bench.device_lines(devices, found[1], by_name("ramp_1us"), "sky130A")
+    assert not any(line.startswith("xoa1.xdummy") for line in lines)
+    assert len(lines) == len(devices) - 2
+
+
+def test_unknown_port_fails():
+    with pytest.raises(bench.StartupError):
+        bench.supplies(["vdd", "vss", "vref", "ibias"])
+
+
+# ---------------------------------------------------------------- offset source
+def test_offset_source_replaces_the_probe_on_b():
+    ports, devices, found = stand_in()
+    deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("core_rb_plus"), "sky130A", "bandgap",
+                           rb_gate=0.9)
+    assert "\nvoffset_b xoa1.inp_g b dc 0.000948\n" in deck
+    assert "\nxoa1.xrin " not in deck and "\nxoa3.xrin " in deck
+
+
+def test_offset_source_replaces_the_probe_on_v():
+    ports, devices, found = stand_in()
+    deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("vbe2_zero_minus"), "sky130A", "bandgap")
+    assert "\nvoffset_v xoa3.inp_g v dc -0.000948\n" in deck
+    assert "\nxoa3.xrin " not in deck and "\nxoa1.xrin " in deck
+
+
+def test_offset_on_a_net_without_probe_fails():
+    _, _, (_, inputs) = stand_in()
+    with pytest.raises(bench.StartupError):
+        bench.offset_source(inputs, "w", 1e-3)
+
+
+# ---------------------------------------------------------------- start-up device
+def test_finder_takes_the_kick_device():
+    _, devices, _ = stand_in()
+    assert bench.startup_device(devices, "sky130A").name == "xmkick"
+
+
+def test_finder_skips_an_nmos_on_a_mirror_gate():
+    text = STAND_IN.replace(".ends bandgap", "xmbias g1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2\n"
+                                             "xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2\n.ends bandgap")
+    _, devices, _ = stand_in(text)
+    assert bench.startup_device(devices, "sky130A").name == "xmkick"
+
+
+def test_finder_fails_on_none():
+    _, devices, _ = stand_in(STAND_IN.replace("xmkick g1 su vss vss sky130_fd_pr__nfet_01v8 w=2 l=2\n", ""))
+    with pytest.raises(bench.StartupError, match="0 start-up devices"):
+        bench.startup_device(devices, "sky130A")
+
+
+def test_finder_fails_on_two():
+    text = STAND_IN.replace(".ends bandgap", "xmkick2 g1 su2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2\n.ends bandgap")
+    _, devices, _ = stand_in(text)
+    with pytest.raises(bench.StartupError, match="2 start-up devices"):
+        bench.startup_device(devices, "sky130A")
+
+
+def test_dc_deck_leaves_the_kick_out_and_probes_ib():
+    ports, devices, found = stand_in()
+    removed = bench.startup_device(devices, "sky130A")
+    deck = bench.op_deck("/h.spice", ports, devices, found, by_name("zero_core"), removed, "sky130A", "bandgap",
+                         0.9)
+    assert "\nxmkick " not in deck
+    assert "\nxma e1_ib g1 vdd vdd " in deck and "\nvib e1_ib e1 dc 0\n" in deck
+    assert ".nodeset v(g1)={vdd} v(xoa1.o2)={vdd}\n" in deck
+
+
+# ---------------------------------------------------------------- settling
+def step(t_entry, final=0.400, ramp=1.0, window=100.0, dt=0.1):
+    """VREF at 0 V until t_entry, then at final; times in us."""
+    times = [k * dt for k in range(int(round((ramp + window) / dt)) + 1)]
+    return times, [final if t >= t_entry else 0.0 for t in times]
+
+
+def settle(times, values, ramp=1.0):
+    return measure.settle(times, values, ramp, bench.WINDOW_US, bench.VREF_LOW, bench.VREF_HIGH, bench.BAND)
+
+
+def test_settle_just_inside_and_just_past_50_us():
+    inside = settle(*step(1.0 + 49.9))
+    past = settle(*step(1.0 + 50.1))
+    assert 49.8 < inside < 50 < past < 50.2
+
+
+def test_settle_before_the_ramp_ends_is_zero():
+    times, values = step(0.5, ramp=1000.0)
+    assert settle(times, values, ramp=1000.0) == 0
+
+
+def test_final_vref_just_inside_and_outside_the_limits():
+    assert settle(*step(10.0, final=0.3841)) < 10
+    assert settle(*step(10.0, final=0.4159)) < 10
+    assert settle(*step(10.0, final=0.3839)) == bench.WINDOW_US
+    assert settle(*step(10.0, final=0.4161)) == bench.WINDOW_US
+
+
+def test_dead_and_still_moving_vref_fail():
+    times, _ = step(0)
+    assert settle(times, [0.0] * len(times)) == bench.WINDOW_US
+    rising = [0.400 * t / times[-1] for t in times]
+    assert settle(times, rising) == pytest.approx(0.99 * times[-1] - 1)
+
+
+def test_ringing_takes_the_last_exit():
+    # decaying ring around 400 mV; the last time outside +-4 mV is at
+    # a zero of the cosine where the envelope still exceeds the band
+    times = [k * 0.01 for k in range(10101)]
+    values = [0.4 + (0.05 * math.exp(-(t - 1) / 25) * math.cos(2 * math.pi * (t - 1) / 8) if t > 1 else -0.4)
+              for t in times]
+    outside = [t for t, v in zip(times, values) if abs(v - values[-1]) > 0.01 * values[-1]]
+    figure = settle(times, values)
+    assert figure == pytest.approx(outside[-1] - 1, abs=0.02)
+    assert 50 < figure < 70
+
+
+def test_ringing_in_both_orders_of_its_exits():
+    early = [0.4 if t < 20 or t > 30 else 0.45 for t in [k * 0.1 for k in range(1011)]]
+    late = [0.4 if t < 70 or t > 80 else 0.45 for t in [k * 0.1 for k in range(1011)]]
+    times = [k * 0.1 for k in range(1011)]
+    assert settle(times, early) == pytest.approx(29.0, abs=0.11)
+    assert settle(times, late) == pytest.approx(79.0, abs=0.11)
+
+
+def test_run_ending_before_the_window_fails():
+    times, values = step(10.0, window=60.0)
+    with pytest.raises(measure.MeasureError):
+        settle(times, values)
+
+
+# ---------------------------------------------------------------- data files
+def write(tmp_path, text):
+    path = tmp_path / "case.dat"
+    path.write_text(text)
+    return path
+
+
+def test_data_file_reads(tmp_path):
+    path = write(tmp_path, " time v(vref) v(g1)\n 0.0 0.0 1.8\n 1e-6 0.4 0.8\n")
+    assert bench.read_data(path, 2) == [[0.0, 0.0, 1.8], [1e-6, 0.4, 0.8]]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(vref) v(g1)\n",
+    " time v(vref)\n 0.0 0.0\n",
+    " time v(vref) v(g1)\n 0.0 0.0 1.8\n 1e-6 0.4\n",
+    " time v(vref) v(g1)\n 0.0 0.0 1.8\n 1e-6 0.4 x\n",
+    " time v(vref) v(g1)\n 0.0 0.0 1.8\n 1e-6 nan 0.8\n",
+])
+def test_garbled_data_file_fails(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        bench.read_data(write(tmp_path, text), 2)
+
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        bench.read_data(tmp_path / "none.dat", 2)
+
+
+def test_case_figure_from_rows():
+    rows = [[t * 1e-6, 0.4 if t >= 30 else 0.0] + [0.0] * 5 for t in [k * 0.5 for k in range(203)]]
+    figure, final = bench.settling(rows, by_name("ramp_1us"))
+    assert figure == pytest.approx(29.0, abs=0.5) and final == 0.4
+
+
+# ---------------------------------------------------------------- operating points
+def test_gate_servo_result():
+    assert bench.gate_voltage([[0.0, 0.8934, 6e-11]]) == 0.8934
+    with pytest.raises(measure.MeasureError):
+        bench.gate_voltage([[0.0, 1.6, 0.0]])
+    with pytest.raises(measure.MeasureError):
+        bench.gate_voltage([[0.0, 0.9, 0.0], [1.0, 0.9, 0.0]])
+
+
+def test_zero_state_holds_outside_the_vref_limits():
+    assert bench.holds(0.401) == 0
+    assert bench.holds(0.3839) == 1 and bench.holds(0.4161) == 1
+    assert bench.holds(0.0) == 1
+
+
+def test_ngspice_failures_are_recognised():
+    assert bench.FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 1e-06")
+    assert bench.FAILED.search("Error: no such vector v(x)")
+    assert bench.FAILED.search("tran simulation(s) aborted")
+    assert not bench.FAILED.search("Warning: singular matrix:  check nodes a and b")
+    assert not bench.FAILED.search("Note: True gmin stepping completed")
+
+
+def test_dc_check_fails_without_a_start_up_device(tmp_path, capsys):
+    netlist = tmp_path / "bandgap.spice"
+    netlist.write_text(STAND_IN.replace("xmkick g1 su vss vss sky130_fd_pr__nfet_01v8 w=2 l=2\n", ""))
+    code = bench.main(["--kit", "sky130A", "--cell", "bandgap", "--dc", "--netlist", str(netlist),
+                       "--header", str(tmp_path / "header.spice"), "--dir", str(tmp_path)])
+    assert code == 2
+    assert "0 start-up devices" in capsys.readouterr().err
+    assert not (tmp_path / "rb_gate.sp").exists()
