@@ -69,28 +69,36 @@ def phase_margin(freqs, gains):
 def settle(times, values, ramp_end, window, low, high, band=0.01):
     """Settling time after the ramp (us when times are us) into +-band of the final value.
 
-    Returns the window length when the final value lies outside low..high
-    or never enters the band, so a dead or false state fails a time limit.
+    The final value is the value at the end of the window, and points after
+    the window are not read. The window length is returned when the final
+    value lies outside low..high, so a dead or false state fails a time limit.
     """
     if len(times) != len(values) or len(times) < 2:
         raise MeasureError("settle: fewer than two points, or times and values of unequal length")
+    if any(math.isnan(x) or math.isinf(x) for x in (*times, *values)):
+        raise MeasureError("settle: a time or value is not a number")
     if any(b < a for a, b in zip(times, times[1:])):
         raise MeasureError("settle: times are not rising")
-    if times[-1] < ramp_end + window * (1 - 1e-6):
-        raise MeasureError(f"settle: the run ends at {times[-1]:g}, before the window ends at {ramp_end + window:g}")
-    final = values[-1]
+    end = ramp_end + window
+    if times[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"settle: the run ends at {times[-1]:g}, before the window ends at {end:g}")
+    points = [(t, v) for t, v in zip(times, values) if t <= end]
+    if points[-1][0] < end:
+        k = len(points)
+        t0, v0 = points[-1]
+        t1, v1 = times[k], values[k]
+        points.append((end, v0 + (v1 - v0) * (end - t0) / (t1 - t0)))
+    final = points[-1][1]
     if not low <= final <= high:
         return window
     lo, hi = final * (1 - band), final * (1 + band)
-    inside = [lo <= value <= hi for value in values]
-    if not any(inside):
-        return window
-    last_exit = times[0]
-    for k in range(1, len(values)):
+    inside = [lo <= v <= hi for _, v in points]
+    last_exit = points[0][0]
+    for k in range(1, len(points)):
         if inside[k] and not inside[k - 1]:
             # entry between k-1 and k, at the band edge
-            edge = hi if values[k - 1] > hi else lo
-            span = values[k] - values[k - 1]
-            t = (edge - values[k - 1]) / span if span else 1.0
-            last_exit = times[k - 1] + t * (times[k] - times[k - 1])
-    return max(0.0, last_exit - ramp_end)
+            (ta, va), (tb, vb) = points[k - 1], points[k]
+            edge = hi if va > hi else lo
+            t = (edge - va) / (vb - va) if vb != va else 1.0
+            last_exit = ta + t * (tb - ta)
+    return min(window, max(0.0, last_exit - ramp_end))

@@ -64,11 +64,11 @@ def test_cases_in_order_with_their_ramps():
 
 
 def test_offset_is_three_sigma_of_both_signs():
-    assert bench.OFFSET_MV == pytest.approx(0.948)
-    assert by_name("core_rb_plus").offset == ("b", pytest.approx(0.000948))
-    assert by_name("core_rb_minus").offset == ("b", pytest.approx(-0.000948))
-    assert by_name("vbe2_zero_plus").offset == ("v", pytest.approx(0.000948))
-    assert by_name("vbe2_zero_minus").offset == ("v", pytest.approx(-0.000948))
+    assert bench.OFFSET_MV == pytest.approx(1.932)
+    assert by_name("core_rb_plus").offset == ("b", pytest.approx(0.001932))
+    assert by_name("core_rb_minus").offset == ("b", pytest.approx(-0.001932))
+    assert by_name("vbe2_zero_plus").offset == ("v", pytest.approx(0.001932))
+    assert by_name("vbe2_zero_minus").offset == ("v", pytest.approx(-0.001932))
 
 
 def test_zero_states_are_held_without_uic():
@@ -123,14 +123,14 @@ def test_offset_source_replaces_the_probe_on_b():
     ports, devices, found = stand_in()
     deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("core_rb_plus"), "sky130A", "bandgap",
                            rb_gate=0.9)
-    assert "\nvoffset_b xoa1.inp_g b dc 0.000948\n" in deck
+    assert "\nvoffset_b xoa1.inp_g b dc 0.001932\n" in deck
     assert "\nxoa1.xrin " not in deck and "\nxoa3.xrin " in deck
 
 
 def test_offset_source_replaces_the_probe_on_v():
     ports, devices, found = stand_in()
     deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("vbe2_zero_minus"), "sky130A", "bandgap")
-    assert "\nvoffset_v xoa3.inp_g v dc -0.000948\n" in deck
+    assert "\nvoffset_v xoa3.inp_g v dc -0.001932\n" in deck
     assert "\nxoa3.xrin " not in deck and "\nxoa1.xrin " in deck
 
 
@@ -305,3 +305,27 @@ def test_dc_check_fails_without_a_start_up_device(tmp_path, capsys):
     assert code == 2
     assert "0 start-up devices" in capsys.readouterr().err
     assert not (tmp_path / "rb_gate.sp").exists()
+
+
+# ---------------------------------------------------------------- settle at the window's end
+def test_points_after_the_window_are_not_read():
+    times = [k * 0.5 for k in range(0, 241)]              # 0 to 120 us, ramp ends at 1 us
+    values = [0.4 if t < 110 else 0.0 for t in times]       # dies after the window
+    assert measure.settle(times, values, 1.0, 100.0, 0.384, 0.416) == 0
+
+
+def test_final_value_is_taken_at_the_window_end_between_points():
+    times = [0.0, 1.0, 50.0, 100.0, 102.0]
+    values = [0.0, 0.0, 0.4, 0.4, 0.0]
+    assert measure.settle(times, values, 1.0, 99.0, 0.384, 0.416) < 50
+
+
+def test_settle_never_exceeds_the_window():
+    times = [k * 1.0 for k in range(0, 102)]
+    values = [0.4 + (0.02 if k % 2 else -0.02) for k in range(102)]
+    assert measure.settle(times, values, 1.0, 100.0, 0.3, 0.5) <= 100.0
+
+
+def test_not_a_number_fails():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.settle([0.0, 1.0, 101.0], [0.0, float("nan"), 0.4], 1.0, 100.0, 0.384, 0.416)
