@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_ota_studies.py: OTA bias study and ota_run.py options
+# test_ota_studies.py: bandgap studies and ota_run.py options
 # ------------------------------------------------------------------
 
 import importlib.util
@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-CASE = Path("tests/cases/studies/ota_bias_lines.spice")
+CASE   = Path("tests/cases/studies/ota_bias_lines.spice")
+CHAINS = Path("tests/cases/studies/resistor_chains.spice")
 
 
 def load(path, name):
@@ -62,6 +63,35 @@ def test_unprinted_value_fails(monkeypatch, tmp_path, missing):
     monkeypatch.setattr(studies, "op_values", fake_values(missing))
     with pytest.raises(SystemExit):
         studies.r8(CASE.read_text(), tmp_path)
+
+
+# ---------------------------------------------------------------- study decks
+def test_deck_sets_the_signoff_reltol(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(studies.spice, "pdk_root", lambda: "/pdk")
+    monkeypatch.setattr(studies.kit, "models", lambda *args: ["* models"])
+    monkeypatch.setattr(studies.spice, "run", lambda kit, deck, folder: decks.append(deck) or "")
+    studies.run(CASE.read_text(), "tt", ["op"], tmp_path)
+    assert ".options reltol=1e-4" in decks[0].splitlines()
+
+
+# ---------------------------------------------------------------- r7 scaling
+def test_scaling_lengthens_only_its_chain():
+    edited = studies.scaled(CHAINS.read_text(), "ROUT", 1.01)
+    assert "XROUT_0 ROUT ROUT_n1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=30.9868" in edited
+    assert "XROUT_1 ROUT_n2 ROUT_n1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=30.9868" in edited
+    assert "XD_0 VSS VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=30.68" in edited
+    assert "XRBA_0 RBA RBA_n1 VSS sky130_fd_pr__res_high_po_0p35 l=28.14" in edited
+
+
+def test_scaling_both_rb_halves():
+    edited = studies.scaled(CHAINS.read_text(), "RB[AB]", 1.01)
+    assert edited.count("l=28.4214") == 2
+
+
+def test_missing_chain_fails():
+    with pytest.raises(SystemExit):
+        studies.scaled(CHAINS.read_text(), "R2P", 1.01)
 
 
 # ---------------------------------------------------------------- ota_run

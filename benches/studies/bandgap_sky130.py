@@ -30,7 +30,10 @@ NODESET = [".nodeset v(xdut.e1)=0.727 v(xdut.b)=0.727 v(xdut.e8)=0.67 v(xdut.e2)
 # ---------------------------------------------------------------- runs
 def run(netlist, corner, lines, folder):
     process, passive, vdd = CORNERS[corner]
+    # the sign-off's reltol, because at the default 1e-3 each operating point
+    # carries tenths of a mV of error in VREF
     deck = [f"* study {folder.name}", f".param vdd={vdd}", *kit.models(spice.pdk_root(), process, passive, passive),
+            ".options reltol=1e-4",
             netlist, "xdut vdd vss vref bandgap", "vdd vdd 0 dc {vdd}", "vss vss 0 0", "cl vref 0 1p",
             *NODESET, ".control", *lines, ".endc", ".end"]
     return spice.run(kit, "\n".join(deck), folder)
@@ -109,8 +112,11 @@ def bias_probed(netlist):
 
 def scaled(netlist, prefix, factor):
     """Every unit of one resistor chain made longer by a factor."""
-    return re.sub(rf"^(X{prefix}_\d+ .* l=)(\S+)$", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}",
-                  netlist, flags=re.M)
+    edited, count = re.subn(rf"^(X{prefix}_\d+ .* l=)(\S+)$", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}",
+                            netlist, flags=re.M)
+    if not count:
+        raise SystemExit(f"r7: no unit of {prefix} was found")
+    return edited
 
 
 # ---------------------------------------------------------------- studies
