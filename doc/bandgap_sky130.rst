@@ -146,8 +146,9 @@ and stays in ``signoff/pending`` with this figure.
 
 The sensitivity run below (design review R7) gives the gain of each source
 from an operating point at tt and 50 C, with +1% on each resistor and +1 mV
-on each OTA through its input probe. The sizing's gains are given beside
-it.
+on each OTA through its input probe. It comes from
+``python benches/studies/bandgap_sky130.py r7 --run build/studies3`` on the
+schematic of commit e262fb0. The sizing's gains are given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +164,7 @@ it.
      - -16.73
    * - R2'
      - +1%
-     - +12.61
+     - +12.60
      - +12.73
    * - ROUT
      - +1%
@@ -179,18 +180,19 @@ it.
      -
    * - OA1 offset
      - +1 mV
-     - -0.56
+     - -0.69
      - 0.61 (magnitude)
    * - OA2 offset
      - +1 mV
-     - -2.52
+     - -2.65
      - 2.63 (magnitude)
    * - OA3 offset
      - +1 mV
-     - +2.41
+     - +2.28
      - 2.27 (magnitude)
 
-The gains agree with the sizing to 6%. The spread comes from the current
+The gains agree with the sizing to 1.1%, except the OA1 offset gain, which
+is 13% above the sizing's. The Monte Carlo spread comes from the current
 mirrors, whose area is a small part of the sizing's 29,413 um2. The M5/M6
 copy moves VREF by 12.7 mV for 1% of error. The bandgap's M5 and M6 have
 4 and 16 units of 8 um2 of gate, and the sizing asks for 12,900 um2 of
@@ -202,12 +204,15 @@ tiler draws no taps inside an array, so every p+ diffusion must lie within
 =========
 
 Each study is one command of ``benches/studies/bandgap_sky130.py`` on
-``build/sky130A/spice/bandgap.spice`` of commit eec9168, with its runs in
-``build/studies2/``. It edits a copy of the netlist for the bench only.
+``build/sky130A/spice/bandgap.spice`` of commit e262fb0, with its runs in
+``build/studies3/``. It edits a copy of the netlist for the bench only, and
+every deck sets reltol to 1e-4 as the sign-off does.
 
 The study of design review T1 reruns the tc bench with the res_xhigh_po
 model's own tc1 and tc2 on a resistor body that ngspice keeps
-(``bandgap_sky130.py t1``).
+(``python benches/studies/bandgap_sky130.py t1 --run build/studies3``). The
+model's coefficients lower tc_ppm by 0.44 to 0.46 ppm/C and VREF by 0.05 mV
+at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -218,22 +223,22 @@ model's own tc1 and tc2 on a resistor body that ngspice keeps
      - tc_ppm with tc1, tc2
      - VREF change (mV)
    * - tt
-     - 12.13
-     - 11.74
+     - 3.32
+     - 2.88
      - -0.05
    * - ss_cold_low
-     - 10.57
-     - 10.39
+     - 2.69
+     - 2.23
      - -0.05
    * - ff_hot_high
-     - 12.57
-     - 12.21
+     - 4.51
+     - 4.06
      - -0.05
 
 The study of design review R2 replaces M6 by an ideal copy of four times
 the M5 current and M7 by an ideal copy of the M4 current
-(``bandgap_sky130.py r2``). The difference stays below the 3 ppm/C that R2
-allows at every corner.
+(``python benches/studies/bandgap_sky130.py r2 --run build/studies3``). The
+difference stays below the 3 ppm/C that R2 allows at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -244,22 +249,22 @@ allows at every corner.
      - tc_ppm ideal M6, M7
      - Difference
    * - tt
-     - 12.13
-     - 10.20
-     - 1.93
+     - 3.32
+     - 1.27
+     - 2.05
    * - ss_cold_low
-     - 10.57
-     - 9.88
-     - 0.69
+     - 2.69
+     - 1.34
+     - 1.35
    * - ff_hot_high
-     - 12.57
-     - 11.34
-     - 1.23
+     - 4.51
+     - 2.82
+     - 1.68
 
 The study of design review R6 and T2 measures each bias current through a
 0 V source at tt and fits its exponent m from 0 and 100 C
-(``bandgap_sky130.py r6``). The sizing fitted m1 = 0.828 and m2 = -0.001
-from its own ideal core.
+(``python benches/studies/bandgap_sky130.py r6 --run build/studies3``). The
+sizing fitted m1 = 0.828 and m2 = -0.001 from its own ideal core.
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +278,8 @@ from its own ideal core.
    * - IPTAT (Q1)
      - 0.8658
      - 1.0000
-     - 1.1220
-     - 0.8308
+     - 1.1219
+     - 0.8307
    * - IB (MA drain)
      - 1.7135
      - 1.7223
@@ -288,7 +293,10 @@ from its own ideal core.
 
 The supply current of design review R3 is compared in
 tests/test_bandgap_budget.py. The sizing's budget at 0 C of ff_hot_high is
-17.81 uA, and the schematic's largest idd_ua at ff_hot_high is 16.92 uA.
+17.81 uA. The schematic's largest idd_ua at ff_hot_high is 17.39 uA
+(``signoff sim signoff/bandgap_sky130.toml tc --schematic --samples 0
+--corner ff_hot_high`` at commit e262fb0), 2.4% below the budget. The test
+still records 16.92 uA, the figure of commit eec9168.
 
 5 Open items
 ============
