@@ -295,8 +295,8 @@ The supply current of design review R3 is compared in
 tests/test_bandgap_budget.py. The sizing's budget at 0 C of ff_hot_high is
 17.81 uA. The schematic's largest idd_ua at ff_hot_high is 17.39 uA
 (``signoff sim signoff/bandgap_sky130.toml tc --schematic --samples 0
---corner ff_hot_high`` at commit e262fb0), 2.4% below the budget. The test
-still records 16.92 uA, the figure of commit eec9168.
+--corner ff_hot_high`` at commit e262fb0), 2.4% below the budget, and the
+test records that figure.
 
 5 Open items
 ============

@@ -11,7 +11,7 @@ from arolay import sizing
 # idd_ua of `signoff sim signoff/bandgap_sky130.toml tc --schematic
 # --samples 0` at ff_hot_high, the largest of the 0 to 100 C sweep
 # (doc/bandgap_sky130.rst section 2)
-RECORDED_FF_HOT_HIGH_UA = 16.922
+RECORDED_FF_HOT_HIGH_UA = 17.391
 
 
 def budget():
