@@ -30,10 +30,11 @@ BAND      = 0.01
 BELOW_VBE = 0.3
 MINUTES   = 10
 
-# The step limit sets the resolution of the settling time (0.1 us against
-# the 50 us limit) and keeps at least 20 points on each 2 us edge of the
-# OTA outputs. On the slow ramp VDD moves by 0.9 mV per step.
-FAST_STEP = "100n"
+# The step limit sets the resolution of the settling time (0.2 us against
+# the 50 us limit) and keeps at least 10 points on each 2 us edge of the
+# OTA outputs. On the slow ramp VDD moves by 0.9 mV per step; at a 1 us
+# step the slow ramp diverged at tt (VREF at -8e9 mV, with no error).
+FAST_STEP = "200n"
 SLOW_STEP = "500n"
 
 # nets of the block description
@@ -303,10 +304,17 @@ def read_data(path, columns):
     return rows
 
 
+# a transient whose nets leave this range has diverged, although ngspice
+# may report no error
+DIVERGED_V = 10.0
+
+
 def settling(rows, case):
     """settle_us and the final VREF of one case from its wrdata rows."""
     times = [row[0] * 1e6 for row in rows]
     vref = [row[1] for row in rows]
+    if any(abs(value) > DIVERGED_V for row in rows for value in row[1:]):
+        raise measure.MeasureError(f"{case.name}: a saved net leaves +-{DIVERGED_V:g} V, so the transient diverged")
     return measure.settle(times, vref, case.ramp_us, WINDOW_US, VREF_LOW, VREF_HIGH, BAND), vref[-1]
 
 
@@ -320,8 +328,11 @@ def gate_voltage(rows):
     return vsg
 
 
-def holds(vref):
-    """A zero state holds where the operating point is not the running one."""
+def holds(vref, from_nodeset=True):
+    """A zero state holds (1) where the operating point is not the running
+    one, and is undecided (-1) where gmin stepping threw the nodeset away."""
+    if not from_nodeset:
+        return -1
     return 0 if VREF_LOW <= vref <= VREF_HIGH else 1
 
 
@@ -386,7 +397,7 @@ def zero_states(header, ports, devices, found, removed, kit, cell, folder, rb_ga
         print(f"startup {state.name} without {removed.name}: vref {1000 * point['vref']:.2f} mV, "
               f"core current {1e6 * rows[0][-1]:.4f} uA, g1 {point['g1']:.3f} V, g5 {point['g5']:.3f} V, "
               f"reached {route}")
-        print(f"{state.name}_holds = {holds(point['vref'])}", flush=True)
+        print(f"{state.name}_holds = {holds(point['vref'], route == 'from the nodeset')}", flush=True)
     return status
 
 

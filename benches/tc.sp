@@ -14,6 +14,11 @@ cl   vref 0 1p
 .nodeset v(xdut.v)=0.668 v(xdut.w)=0.727 v(vref)=0.4 v(xdut.su)=0.001
 .nodeset v(xdut.g1)={vdd-1.08} v(xdut.g4)={vdd-1.07} v(xdut.g5)={vdd-1.11} v(xdut.gc)={vdd-0.82}
 
+* VREF spans about 1 mV over the sweep, and the default reltol of 1e-3
+* leaves a few tenths of a mV of error in each operating point, which
+* moved tc_ppm by 2 ppm/C at ff_hot_high
+.options reltol=1e-4
+
 * ---------------------------------------------------------------- figures
 .control
 dc temp 0 100 2

@@ -43,16 +43,21 @@ The instances and their sizes are listed below.
        apart, of res_xhigh_po 5.73 x 30.68 um units of 10.84 kOhm
    * - oa1, oa2, oa3
      - ota
-     - two-stage OTA, pfet_01v8_lvt input pair, biased from the core gate
-       line g1
+     - two-stage OTA, pfet_01v8_lvt input pair of 24 units a side, nfet
+       2 x 8 um load, 42 x 0.98 pF Miller capacitor, biased from the core
+       gate line g1
    * - rgc, mgc
      - rxhigh_w0p35_l32, pfetlvt_w2l1
      - the cascode gate gc, one resistor drop and one pfet_01v8_lvt VSG
        below vdd
    * - mup, msense, mkick
+     - pfet_w1p14_l20, nfet_w2l2 (on e1), nfetlvt_w4l1 (on e8), nfet_w2l2
+     - core start-up: a weak pull-up holds su high until Q1 and Q8
+       conduct, and su pulls the core gate line g1 down through mkick
+   * - mup5, msense5, mkick5
      - pfet_w1p14_l20, nfetlvt_w4l1, nfet_w2l2
-     - start-up: a weak pull-up holds su high until Q1 and Q8 conduct,
-       and su pulls the core gate line down through the kick device
+     - VBE2 loop start-up: su5 stays high until v rises past the sensors
+       (M5 carries current), and su5 pulls g5 down through mkick5
 
 Two choices depart from ``designs/bandgap/sky130A/sizing.toml``. The sizing
 asks for R2' / R1 = 4.643, and 65 / 14 gives it to 0.01%, whereas a common
@@ -67,42 +72,40 @@ mirrors are far smaller than the sizing's mismatch allocation (section 3).
 
 The figures below come from
 ``signoff sim signoff/bandgap_sky130.toml tc --schematic --samples 0`` at
-commit eec9168 (``benches/tc.sp``: ``.dc temp 0 100 2``, VREF loaded by
-1 pF). The last column is the same run at the ff_hot_high corner with the
-supply at 1.62 V (``--corner ff_hot_high --at vdd=1.62``).
+commit e262fb0 (``benches/tc.sp``: ``.dc temp 0 100 2`` at reltol 1e-4,
+VREF loaded by 1 pF).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 18 18 24
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - ss_cold_low
      - ff_hot_high
-     - ff, 1.62 V
    * - vref_mv (50 C)
-     - 401.54
-     - 402.25
-     - 400.87
-     - 400.91
+     - 401.67
+     - 402.34
+     - 401.04
    * - tc_ppm (0 to 100 C)
-     - 12.13
-     - 10.57
-     - 12.57
-     - 13.10
+     - 3.32
+     - 2.69
+     - 4.51
    * - idd_ua (largest)
-     - 14.37
-     - 12.52
-     - 16.92
-     - 16.37
+     - 14.67
+     - 12.69
+     - 17.39
 
 The limits are 384 to 416 mV, 25 ppm/C and 25 uA, so each row holds with
-more than 20% margin at every corner. The stretch row tc_stretch (10 ppm/C)
-misses at every corner.
+more than 30% margin at every corner, and the stretch row tc_stretch
+(10 ppm/C) holds too. At the default reltol of 1e-3 the same sweeps gave
+6.3 ppm/C at ff_hot_high, and the runs of commit eec9168 gave 10.6 to
+12.6 ppm/C. Each operating point then carried a few tenths of a mV of
+error, which is why tc.sp sets reltol 1e-4.
 
-The OTA outputs and input differences (design review R1) are listed below
-for the same runs, at 0 and 100 C. The output range of the OTA is 0.08 to
-1.68 V (doc/ota_sky130.rst), so no OTA leaves its range.
+The OTA outputs of the same runs (design review R1) are listed below at
+0 and 100 C. The output range of the OTA is given in doc/ota_sky130.rst,
+and no OTA leaves it.
 
 .. list-table::
    :header-rows: 1
@@ -122,14 +125,10 @@ for the same runs, at 0 and 100 C. The output range of the OTA is 0.08 to
      - 0.547 / 0.751
    * - ff_hot_high
      - 0.906 / 1.076
-     - 0.948 / 1.132
-     - 0.913 / 1.115
-   * - ff, 1.62 V
-     - 0.546 / 0.716
-     - 0.589 / 0.771
-     - 0.554 / 0.755
+     - 0.949 / 1.132
+     - 0.914 / 1.115
 
-Every input difference of those runs lies within 66 uV (OA3 at
+Every input difference of those runs lies within 42 uV (OA3 at
 ff_hot_high and 100 C). The tc_ppm of the bench is compared with the sweep
 by hand in tests/test_tc_bench.py, on a stand-in cell whose VREF follows a
 resistor with a known tc1.
@@ -137,12 +136,17 @@ resistor with a known tc1.
 3 Mismatch
 ==========
 
-A 40-sample Monte Carlo at tt
-(``signoff sim signoff/bandgap_sky130.toml tc --schematic --samples 40
---corner tt --out build/signoff/mc40`` at commit eec9168) gave 39 samples
-within the run: VREF from 363.8 to 468.3 mV, mean 401.5 mV and sigma
-24.5 mV (6.1%). The limit is 1% (4 mV). The row misses by a factor of six
-and stays in ``signoff/pending`` with this figure.
+A 40-sample Monte Carlo at tt (the mc_sigma row of
+``signoff run signoff/bandgap_sky130.toml`` at commit e262fb0) gave 37
+samples: VREF from 324.0 to 472.1 mV, mean 403.0 mV and sigma 30.1 mV
+(7.5%). The limit is 1% (4 mV), so the row misses by a factor of 7.5 and
+stays in ``signoff/pending`` with this figure. Samples 21, 23 and 36 did
+not finish: their sweeps fall back to gmin stepping at every point and ran
+past 25 minutes, so the tc bench now stops a run after 12 minutes and the
+sample counts as failed. At commit eec9168, before the OTA was resized, the
+same run gave 24.5 mV over 39 samples. The OTA offset sigma doubled with
+the resize (0.644 mV, doc/ota_sky130.rst). With the gains below, the three
+OTAs account for about 2.3 mV, so the mirrors carry most of the spread.
 
 The sensitivity run below (design review R7) gives the gain of each source
 from an operating point at tt and 50 C, with +1% on each resistor and +1 mV
@@ -298,24 +302,211 @@ tests/test_bandgap_budget.py. The sizing's budget at 0 C of ff_hot_high is
 --corner ff_hot_high`` at commit e262fb0), 2.4% below the budget, and the
 test records that figure.
 
-5 Open items
-============
+5 Loops
+=======
 
-These items of the schematic are not met or not built, and each stands in
-``signoff/pending``:
+The block has three feedback loops, each closed by its own OTA: the core
+loop (OA1, gate line g1), the VBE1 loop (OA2, g4) and the VBE2 loop (OA3,
+g5). Each OTA output reaches its gate line through a probe resistor
+(res_high_po 0.35 x 2 um). The loop bench ``benches/loop.py`` flattens the
+netlist, finds the output probes (a probe-sized resistor between a net of
+the top cell and a MOS drain), and replaces each with a Tian probe (a 0 V
+source with its plus side on the gate line and a current source into the
+gate line). It runs two AC analyses per loop from 0.1 Hz to 1 GHz, 20
+points a decade, and prints pm_deg, the least margin over the unity-gain
+crossings, and ugf_khz for each loop. It exits with an error unless it
+finds exactly three probes, and tests/test_loop_bench.py removes one probe
+and sees it fail.
 
-- mc_sigma misses (6.1% against 1%), section 3.
-- tc_stretch misses (10.6 to 12.6 ppm/C against 10 ppm/C). The R2 study
-  shows up to 1.9 ppm/C from the M6 and M7 copies.
-- The loop and start-up benches are not written.
-- psrr misses (25.0 to 28.8 dB against 45 dB at 1 kHz), section 6.
-- The OTA tail is a pfet_01v8 2/2 unit on the core gate line, whose core
-  units (4/2) carry IB/6, about 0.29 uA. By the W/L ratio the tail carries
-  about 0.14 uA, a quarter of the 0.6 uA at which doc/ota_sky130.rst
-  measured the OTA, so its bandwidth and slew in the block are lower than
-  there. This was found by reading the two descriptions, not by a run.
+The figures below come from the loop bench of
+``signoff run signoff/bandgap_sky130.toml`` at commit e262fb0. The limit is
+55 deg on every loop.
 
-6 PSRR and noise
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Loop (deg, kHz)
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+   * - core (g1)
+     - 137.1, 14.7
+     - 143.5, 17.2
+     - 133.8, 14.4
+   * - VBE1 (g4)
+     - 93.0, 18.3
+     - 101.3, 19.9
+     - 87.2, 18.6
+   * - VBE2 (g5)
+     - 70.4, 66.4
+     - 73.1, 105.9
+     - 63.1, 51.3
+
+The VBE2 loop is the hardest. Beyond the OTA it has the gain of M5 into
+R2', which is VBE2 / (n VT), about 19 dB, because M5 runs in weak
+inversion, and node v has a pole of its own from R2' and the gate of
+OA3's input pair. With the first OTA (48 pair units a side, nfet 4 x 20 um
+load, 14 Miller units) this loop had -20.6 deg at tt and the VBE1 loop
+41.5 deg. The OTA was resized as doc/ota_sky130.rst describes. The load
+mirror and MC moved to the 2 x 8 um unit, whose smaller gate at the
+first-stage output raises the OTA's second pole. The pair was halved, which
+lowers the capacitance at v and w, and the Miller capacitor grew to
+42 units. Variants run on the way, each on a flattened copy at tt, are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 12 12 12
+
+   * - Variant
+     - g1 (deg)
+     - g4 (deg)
+     - g5 (deg)
+   * - first OTA
+     - 129.1
+     - 41.5
+     - -20.6
+   * - 28 Miller units
+     - 129.0
+     - 66.8
+     - 7.5
+   * - MC of 8 units at 8 times the mirror's density, 28 Miller units, 4
+       second-stage units (tc then reached 35 ppm/C from the OTAs'
+       systematic offset)
+     - 114.7
+     - 90.5
+     - 53.0
+   * - nfet 2 x 8 um load, 28 Miller units, pair of 24
+     - 135.6
+     - 89.5
+     - 54.6
+   * - nfet 2 x 8 um load, 42 Miller units, pair of 24 (built)
+     - 137.1
+     - 93.0
+     - 70.9
+
+One margin is computed a second way by
+``python benches/studies/loop_step.py --loop g5 --corner tt``. It breaks the
+same loop at the same probe with a 1 TH inductor, closed for DC, and drives
+the gate line through 1 F (the loss of the gate line's loading of the OTA
+is the only approximation), and it also fits a second-order loop to the
+overshoot of a 1 mV step applied through OA3's input probe. At commit
+459dad2 it gave 70.38 deg by the Tian probe, 72.21 deg by the inductor
+break and 74.37 deg from a 0.041% overshoot. tests/test_loop_bench.py
+requires the first two to agree within 5 deg on every run. The step is
+nearly free of overshoot, so its second-order fit is only a rough check.
+
+6 Start-up
+==========
+
+6.1 Start-up paths
+------------------
+
+The core loop has two zero-current states: the gate line g1 at VDD with no
+current, and the RB state, in which IB flows only in the two RB resistors,
+both OA1 inputs sit at IB RB below VBE, and Q1 and Q8 are off. A weak
+pull-up (four pfet_01v8 1.14 x 20 um in series, about 0.3 uA) holds su high
+until the series sensors on e1 and e8 conduct, and su turns on mkick, which
+pulls g1 down. The sensor on e1 is a regular-threshold nfet_01v8, and the
+one on e8 a low-threshold nfet_01v8_lvt, because e8 falls to about 0.47 V
+at 100 C. With two low-threshold sensors, sample 23 of the Monte Carlo held
+the RB state at 0 C (e1 at 0.44 V, su at 0.56 V, VREF at 0 V). With two
+regular-threshold sensors, su did not fall far enough at 100 C and tc_ppm
+rose to 730 ppm/C at ff_hot_high.
+
+The VBE2 loop has its own zero-current state: M5 off with v at 0 V, which an
+adverse OA3 offset holds even with the core running. A second pull-up holds
+su5 high until v rises past two low-threshold sensors, that is until M5
+carries current, and su5 turns on mkick5, which pulls g5 down.
+
+6.2 Figures
+-----------
+
+``benches/startup.py`` flattens the netlist and runs each case as its own
+transient, with a window of 100 us after the end of the supply ramp.
+settle_us is the last time VREF lies outside 1% of its value at the end of
+the window, less the end of the ramp, and is the window length (100 us)
+where that value lies outside 384 to 416 mV. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Case
+     - Start
+   * - ramp_1us, ramp_1ms
+     - VDD ramps from 0 V in 1 us or 1 ms, from zero state (uic)
+   * - core_zero
+     - g1 (both ends of its probe) held at VDD through the operating point
+       and released at t = 0
+   * - core_rb_plus, core_rb_minus
+     - e1, b and e8 held at 0.3 V and g1 where the core mirror carries
+       0.3 V / RB, OA1 at +3 and -3 sigma through its input probe
+   * - vbe2_zero_plus, vbe2_zero_minus
+     - g5 held at VDD with the other nets set to their running values,
+       OA3 at +3 and -3 sigma
+
+Sigma is the OTA's offset sigma of 0.644 mV (doc/ota_sky130.rst, 40
+samples), so 3 sigma is 1.93 mV. The offset raises the gate of inp above
+its net. The figures below come from
+``signoff sim signoff/bandgap_sky130.toml startup --schematic --corner C``
+at commit COMMIT_SU. The limit is 50 us.
+
+STARTUP_TABLE
+
+6.3 Why the cases miss
+----------------------
+
+Every case that misses is limited by the OTA's slew rate. The rate is the
+tail current over the Miller capacitor, 0.21 uA over 41 pF, and comes to
+3.3 to 5.2 mV/us at the block's own bias (doc/ota_sky130.rst), so a gate
+line that must move by 1 V takes 200 to 300 us. The fast ramp settles in
+63 to 72 us because the OA2 and OA3 outputs start at 0 V under uic and must
+rise to their running values, and VREF needs g4 within 0.3 mV of its final
+value. In core_zero the OTAs have no bias while g1 is held at VDD, so OA2
+and OA3 outputs start near 0 V and VREF sits at VDD. In the RB cases OA2's
+output starts at VDD and VREF stays near 0 V. In the VBE2 cases mkick5
+pulls g5 down within microseconds, v overshoots, and OA3 must pull g5 back.
+The design review R8 study (``python benches/studies/startup_r8.py``,
+commit 8cbe0cb) runs ramp_1us at ss_cold_low with M5 and M6 at the sizing's
+12,900 um2 of gate: settle_us is the window (100 us) and g5 needs 94 us,
+against 62.6 us and 14.7 us as drawn.
+
+These changes were run on flattened copies and did not meet the row. Each
+is recorded here with what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 52
+
+   * - Change
+     - Result at tt
+   * - mkick and mkick5 as source followers into the first-stage output of
+       OA1 and OA3, so the kick acts through the OTA's own second stage
+     - core_zero still held VREF at VDD for 100 us; the core crept in the
+       RB state after the kick let go
+   * - 14 Miller units in OA1 and OA2, 42 in OA3
+     - margins held (g4 72 deg), but in the fast ramp g4 ran to VDD while
+       g5 was slow and VREF was still 0 V at 70 us
+   * - g1, g4 and g5 switched to a diode replica of the core mirror while
+       su is high
+     - the OTAs' second stages overpower the switches; VREF never settled
+   * - the pair's n-well on VDD instead of its common source, to take its
+       well capacitance off the tail
+     - core_zero unchanged, ramp_1us 73.2 us
+
+The fault startup_removed deletes mkick. Because the design misses the
+startup row already, the fault's failure does not show that the start-up
+device is needed. The operating points of the bench startup_dc (the same
+script with ``--dc``) set each zero state by nodeset without mkick and
+print 1 where the state holds and 0 where it does not. At every corner
+each of them reached the running state only by gmin stepping, which
+discards the nodeset, so each prints -1 (undecided) and shows nothing
+(``signoff sim signoff/bandgap_sky130.toml startup_dc --schematic`` at
+commit 8cbe0cb, where the figure still read 0).
+
+7 PSRR and noise
 ================
 
 The supply rejection and the output noise of VREF are measured on the
@@ -325,10 +516,8 @@ with VDD as the input source). Both start from the nodesets of the tc
 bench and stop with an error unless VREF at the operating point lies in
 384 to 416 mV, so a zero-current state never gives a figure.
 
-The figures below come from
-``signoff sim -j 2 signoff/bandgap_sky130.toml psrr --schematic`` and
-``signoff sim -j 2 signoff/bandgap_sky130.toml noise --schematic`` at
-commit b1f0cee.
+The figures below come from the psrr and noise benches of
+``signoff run signoff/bandgap_sky130.toml`` at commit e262fb0.
 
 .. list-table::
    :header-rows: 1
@@ -339,33 +528,34 @@ commit b1f0cee.
      - ss_cold_low
      - ff_hot_high
    * - VREF at the operating point (mV)
-     - 401.54
+     - 401.67
      - 402.40
-     - 400.88
+     - 400.94
    * - psrr_dc_db (at 0.01 Hz)
-     - 80.40
-     - 68.14
-     - 79.29
+     - 80.16
+     - 68.11
+     - 84.28
    * - psrr_1k_db
-     - 26.72
-     - 25.03
-     - 28.85
+     - 16.97
+     - 15.29
+     - 19.01
    * - psrr_100k_db
-     - -23.46
-     - -30.90
-     - -19.04
+     - -7.57
+     - 3.92
+     - -11.41
    * - noise_uv (RMS, 0.1 to 10 Hz)
-     - 146.16
-     - 177.19
-     - 116.98
+     - 147.59
+     - 178.42
+     - 118.75
    * - noise_nv_rthz (at 1 kHz)
-     - 2383.6
-     - 2822.7
-     - 1980.6
+     - 2442.4
+     - 2871.0
+     - 2053.4
 
 The stretch row psrr (at least 45 dB at 1 kHz) misses at every corner by
-16 to 20 dB. At 100 kHz the rejection is negative, so VREF moves by 9 to
-35 times the supply ripple there. The rows noise_lf and noise_density
+26 to 30 dB. At commit b1f0cee, before the OTA was resized, it was 25.0 to
+28.9 dB. The slower OTAs lose loop gain at 1 kHz, and at 100 kHz VREF moves
+by up to 3.7 times the supply ripple at tt and ff_hot_high. The rows noise_lf and noise_density
 carry no limit.
 
 The density at 1 kHz is computed a second time by
@@ -379,7 +569,7 @@ computations use the kit's noise models, so the check does not test
 those. tests/test_noise_check.py runs it at tt and requires agreement
 within 10%. The results of
 ``python benches/studies/noise_check.py --corner CORNER`` at commit
-b1f0cee are listed below.
+e262fb0 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -390,21 +580,23 @@ b1f0cee are listed below.
      - noise_nv_rthz (nV/rtHz)
      - Ratio
    * - tt
-     - 2374.4
-     - 2383.6
-     - 0.996
+     - 2430.7
+     - 2442.5
+     - 0.995
    * - ss_cold_low
-     - 2811.0
-     - 2822.7
+     - 2859.5
+     - 2871.0
      - 0.996
    * - ff_hot_high
-     - 1970.8
-     - 1980.6
+     - 2043.9
+     - 2053.5
      - 0.995
 
 The largest contributions of that run at tt are listed below. Each is the
 square root of the unit count times the noise of one unit times its
-transfer. The cascode devices above the pfet_01v8 units add little. For M5 that is 2 x 592.1 fA/rtHz x 1.601 MOhm = 1896 nV/rtHz.
+transfer. The cascode devices above the pfet_01v8 units add little. The table is of commit b1f0cee, before the OTA was
+resized. At e262fb0 the M5, M6, M4 and M7 rows are within 0.3% of it, and
+the OA2 and OA3 loads come to 437 to 440 and 376 to 379 nV/rtHz. For M5 that is 2 x 592.1 fA/rtHz x 1.601 MOhm = 1896 nV/rtHz.
 Every row equals ngspice's summary figure for the same devices to within
 0.1 nV/rtHz.
 

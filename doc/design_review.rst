@@ -88,10 +88,13 @@ that adds it is named. Sections refer to the architecture.
        length is printed when the final VREF lies outside 384 to 416 mV.
        A DC operating point with a nodeset shows whether the zero state
        exists (section 6).
-     - The startup bench with and without the start-up device at all
-       three corners. Where the zero state does not exist, the fault is
-       listed as a miss. Not built. It comes with a later step (the
-       bandgap benches and the startup_removed fault).
+     - Built. ``benches/startup.py`` runs the cases of section 6 of the
+       plan at every corner (the startup row of signoff/bandgap_sky130.toml),
+       with settle_us as the last time VREF lies outside 1% of its value at
+       the end of the 100 us window, and the window length where that value
+       lies outside 384 to 416 mV. The startup_removed fault deletes mkick.
+       The schematic misses the row in most cases, so the fault is not a
+       test of the start-up device yet (doc/bandgap_sky130.rst section 6).
    * - R5
      - SG13G2 has no TC margin without trim. A PTAT shift common to VBE1
        and VBE2 reaches VREF with the gain a1 + a2 = VREF / VG0-hat
@@ -169,9 +172,12 @@ that adds it is named. Sections refer to the architecture.
      - M5 at I2/N makes the line smaller, the start-up slew current of
        each OTA is sized for under 10 us, and the start-up time budget is
        stated (section 5.7).
-     - The startup bench at ss_cold_low with the 1 us ramp on the
-       mismatch-sized schematic. Not built. It comes with a later step
-       (the bandgap benches).
+     - Run. ``benches/studies/startup_r8.py`` gives ramp_1us at
+       ss_cold_low 62.6 us as drawn and 100 us (the window) with M5 and M6
+       at the sizing's 12,900 um2 of gate, where the g5 line needs 94 us.
+       The OTA slews 3.3 to 5.2 mV/us at the block's own bias
+       (doc/ota_sky130.rst), so a 1 V swing of any gate line takes about
+       200 to 300 us. Missed (doc/bandgap_sky130.rst section 6).
    * - R9
      - Two planted faults could break the build instead of their check.
        The placer refuses a 1:7 or 1:9 ratio around a centred Q1, and a
@@ -238,8 +244,12 @@ pending list until its bench passes.
      - On SG13G2 the start-up is released only once Q1 and Q8 conduct,
        never on the total core current. The startup bench adds runs with
        the OA1 offset at +3 sigma and at -3 sigma.
-     - Not built, because the bandgap is not drawn. Pending row
-       bandgap_sg13g2:startup:oa1_offset_3sigma.
+     - Not built on SG13G2, because its bandgap is not drawn. Pending row
+       bandgap_sg13g2:startup:oa1_offset_3sigma. On sky130A, where the core
+       also carries RB, the cases core_rb_plus and core_rb_minus run at 3
+       sigma (1.93 mV) and miss (doc/bandgap_sky130.rst section 6). The
+       sensor on e1 is now a regular-threshold device, because with two
+       low-threshold sensors a Monte Carlo sample held the RB state.
    * - S2
      - On sky130A the VBE2 loop can stay dead after the core has released
        the shared start-up. Q2 is biased by a copy of M5, so the VBE2 loop
@@ -253,7 +263,11 @@ pending list until its bench passes.
        M5 current. The startup bench adds a case with the core running,
        the gate of M5 at VDD and the OA3 offset at +3 sigma and at
        -3 sigma.
-     - Not built. Pending row bandgap_sky130:startup:vbe2_loop_zero_state.
+     - Built on sky130A: su5 is held high by a weak pull-up until v rises
+       past two sensors, that is until M5 carries current, and mkick5 pulls
+       g5 down meanwhile. The cases vbe2_zero_plus and vbe2_zero_minus
+       still miss, because OA3 slews g5 back too slowly after the kick
+       (doc/bandgap_sky130.rst section 6).
    * - S3
      - SG13G2 has no room for a plain cascode on M5/M6. The drain of M5
        sits at VBE2 and that of M6 at VBE1, and their difference
@@ -276,7 +290,11 @@ pending list until its bench passes.
        is written in the kit table of the loop bench, and the bench fails
        unless it prints exactly that many figures. On SG13G2 the count
        holds the OTA loops and every regulated-drain amplifier.
-     - Not built. Pending row
+     - Built for sky130A: ``benches/loop.py`` finds the output probes of
+       the flat netlist, replaces each with a Tian probe and exits with 2
+       unless it finds the kit's loop count (3 on sky130A), and
+       tests/test_loop_bench.py removes one probe and sees it fail. The
+       SG13G2 count of 5 waits for its bandgap. Pending row
        bandgap_sg13g2:phase_margin:regulated_drain_loops.
 
 3 Cases found by simulation of the kit models
@@ -316,7 +334,7 @@ amplifiers and mirrors, after the first step. They replace the fix of R6.
      - Built in the sizing. The fitted m2 is -0.001 on sky130A and -0.000
        on ihp-sg13g2, and 0.007 for the Q2 current of the sky130A
        schematic (doc/bandgap_sky130.rst section 4). The restart case of
-       the sky130A VBE2 loop (S2) comes with the start-up bench.
+       the sky130A VBE2 loop (S2) is a case of the start-up bench.
    * - T3
      - eta-hat depends on the current, and the three-point fit is
        ill-conditioned, so the closed form alone leaves a large residue.

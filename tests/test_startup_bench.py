@@ -83,7 +83,7 @@ def test_ramp_deck():
     ports, devices, found = stand_in()
     deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("ramp_1us"), "sky130A", "bandgap")
     assert "vtop_vdd vdd 0 pwl(0 0 1u {vdd})" in deck
-    assert "\ntran 100n 101u 0 100n uic\n" in deck
+    assert "\ntran 200n 101u 0 200n uic\n" in deck
     assert ".ic" not in deck and "voffset" not in deck
     deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("ramp_1ms"), "sky130A", "bandgap")
     assert "pwl(0 0 1000u {vdd})" in deck and "\ntran 500n 1100u 0 500n uic\n" in deck
@@ -93,7 +93,7 @@ def test_held_gate_line_covers_both_probe_ends():
     ports, devices, found = stand_in()
     deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("core_zero"), "sky130A", "bandgap")
     assert "vtop_vdd vdd 0 dc {vdd}" in deck
-    assert "\ntran 100n 100u 0 100n\n" in deck
+    assert "\ntran 200n 100u 0 200n\n" in deck
     assert ".ic v(g1)={vdd} v(xoa1.o2)={vdd}\n" in deck
 
 
@@ -287,6 +287,7 @@ def test_zero_state_holds_outside_the_vref_limits():
     assert bench.holds(0.401) == 0
     assert bench.holds(0.3839) == 1 and bench.holds(0.4161) == 1
     assert bench.holds(0.0) == 1
+    assert bench.holds(0.0, from_nodeset=False) == -1 and bench.holds(0.401, from_nodeset=False) == -1
 
 
 def test_ngspice_failures_are_recognised():
@@ -329,3 +330,13 @@ def test_settle_never_exceeds_the_window():
 def test_not_a_number_fails():
     with pytest.raises(measure.MeasureError, match="not a number"):
         measure.settle([0.0, 1.0, 101.0], [0.0, float("nan"), 0.4], 1.0, 100.0, 0.384, 0.416)
+
+
+def test_a_diverged_transient_fails():
+    case = bench.cases()[0]
+    rows = [[k * 1e-6] + [0.4] * len(bench.SAVED) for k in range(0, 102)]
+    rows[50][1] = -8.4e6
+    with pytest.raises(measure.MeasureError, match="diverged"):
+        bench.settling(rows, case)
+    rows[50][1] = 9.9
+    bench.settling(rows, case)
