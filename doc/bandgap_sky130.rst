@@ -12,7 +12,7 @@ Every instance is a unit of the kit table or an array of the catalogue
 ``designs/primitives/sky130A.toml``, and every one of them is signed off in
 ``prims_sky130``. The three OTAs are the sub-block
 ``designs/bandgap/sky130A/ota.toml``, whose own figures are in
-doc/ota_sky130.rst. The block has no layout yet.
+the datasheet Bandgap OTA, sky130A. The block has no layout yet.
 
 The instances and their sizes are listed below.
 
@@ -104,7 +104,7 @@ more than 30% margin at every corner, and the stretch row tc_stretch
 error, which is why tc.sp sets reltol 1e-4.
 
 The OTA outputs of the same runs (design review R1) are listed below at
-0 and 100 C. The output range of the OTA is given in doc/ota_sky130.rst,
+0 and 100 C. The output range of the OTA is given in the datasheet Bandgap OTA, sky130A,
 and no OTA leaves it.
 
 .. list-table::
@@ -145,7 +145,7 @@ not finish: their sweeps fall back to gmin stepping at every point and ran
 past 25 minutes, so the tc bench now stops a run after 12 minutes and the
 sample counts as failed. At commit eec9168, before the OTA was resized, the
 same run gave 24.5 mV over 39 samples. The OTA offset sigma doubled with
-the resize (0.644 mV, doc/ota_sky130.rst). With the gains below, the three
+the resize (0.644 mV, the datasheet Bandgap OTA, sky130A). With the gains below, the three
 OTAs account for about 2.3 mV, so the mirrors carry most of the spread.
 
 The sensitivity run below (design review R7) gives the gain of each source
@@ -348,7 +348,7 @@ R2', which is VBE2 / (n VT), about 19 dB, because M5 runs in weak
 inversion, and node v has a pole of its own from R2' and the gate of
 OA3's input pair. With the first OTA (48 pair units a side, nfet 4 x 20 um
 load, 14 Miller units) this loop had -20.6 deg at tt and the VBE1 loop
-41.5 deg. The OTA was resized as doc/ota_sky130.rst describes. The load
+41.5 deg. The OTA was resized as the datasheet Bandgap OTA, sky130A describes. The load
 mirror and MC moved to the 2 x 8 um unit, whose smaller gate at the
 first-stage output raises the OTA's second pole. The pair was halved, which
 lowers the capacitance at v and w, and the Miller capacitor grew to
@@ -447,20 +447,59 @@ where that value lies outside 384 to 416 mV. The cases are listed below.
      - g5 held at VDD with the other nets set to their running values,
        OA3 at +3 and -3 sigma
 
-Sigma is the OTA's offset sigma of 0.644 mV (doc/ota_sky130.rst, 40
+Sigma is the OTA's offset sigma of 0.644 mV (Bandgap OTA, sky130A, 40
 samples), so 3 sigma is 1.93 mV. The offset raises the gate of inp above
 its net. The figures below come from
 ``signoff sim signoff/bandgap_sky130.toml startup --schematic --corner C``
-at commit COMMIT_SU. The limit is 50 us.
+at commit 034e6f6. The limit is 50 us.
 
-STARTUP_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - settle_us (final VREF, mV)
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+   * - ramp_1us
+     - 71.80 (403.5)
+     - 62.57 (402.9)
+     - 66.00 (402.1)
+   * - ramp_1ms
+     - 39.31 (402.2)
+     - 8.58 (402.8)
+     - 29.71 (401.2)
+   * - core_zero
+     - 100.00 (1780.4)
+     - 100.00 (634.4)
+     - 100.00 (1957.9)
+   * - core_rb_plus
+     - 100.00 (0.0)
+     - 100.00 (0.0)
+     - 100.00 (0.0)
+   * - core_rb_minus
+     - 100.00 (0.0)
+     - 100.00 (0.0)
+     - 100.00 (0.0)
+   * - vbe2_zero_plus
+     - 100.00 (712.1)
+     - 100.00 (1604.7)
+     - 100.00 (532.8)
+   * - vbe2_zero_minus
+     - 100.00 (1791.9)
+     - 100.00 (980.3)
+     - 100.00 (546.7)
+
+ramp_1ms meets the row at every corner. Every other case misses: the fast
+ramp by 12 to 22 us, and every zero-state case by the whole window, because
+VREF at its end lies outside 384 to 416 mV.
 
 6.3 Why the cases miss
 ----------------------
 
 Every case that misses is limited by the OTA's slew rate. The rate is the
 tail current over the Miller capacitor, 0.21 uA over 41 pF, and comes to
-3.3 to 5.2 mV/us at the block's own bias (doc/ota_sky130.rst), so a gate
+3.3 to 5.2 mV/us at the block's own bias (Bandgap OTA, sky130A), so a gate
 line that must move by 1 V takes 200 to 300 us. The fast ramp settles in
 63 to 72 us because the OA2 and OA3 outputs start at 0 V under uic and must
 rise to their running values, and VREF needs g4 within 0.3 mV of its final
@@ -649,3 +688,16 @@ Every row equals ngspice's summary figure for the same devices to within
 
 The M5/M6 mirror of the VBE2 loop carries 79% of the noise power at
 1 kHz.
+
+8 Open items
+============
+
+These items of the schematic are not met or not built, and each stands in
+``signoff/pending``:
+
+- mc_sigma misses (7.5% against 1%), section 3.
+- startup misses in most cases, section 6. The OTAs slew their gate lines
+  at 3.3 to 5.2 mV/us, and the core's RB state (design review S1) ends
+  with VREF at 0 V.
+- psrr misses (15.3 to 19.0 dB against 45 dB at 1 kHz), section 7.
+- The block has no layout, so every binding row is open on the layout.

@@ -33,7 +33,7 @@ that adds it is named. Sections refer to the architecture.
      - The tc bench at tt, at ff_hot_high and at ff with 100 C and 1.62 V
        prints the output and the input difference of every OTA at 0, 50
        and 100 C. Built: benches/tc.sp prints them, and
-       doc/bandgap_sky130.rst section 2 gives them at tt, ss_cold_low,
+       the datasheet Bandgap on sky130A: schematic, section 2 gives them at tt, ss_cold_low,
        ff_hot_high and ff at 1.62 V (commit eec9168). Every output stays
        within the OTA's 0.08 to 1.68 V, every input difference within
        66 uV.
@@ -52,7 +52,7 @@ that adds it is named. Sections refer to the architecture.
        once with the real devices, and tc_ppm must agree to within 3 ppm/C
        at every corner. Built: ``benches/studies/bandgap_sky130.py r2``.
        The difference is 1.93, 0.69 and 1.23 ppm/C at tt, ss_cold_low and
-       ff_hot_high (doc/bandgap_sky130.rst section 4, commit eec9168).
+       ff_hot_high (Bandgap on sky130A: schematic, section 4, commit eec9168).
    * - R3
      - The current budget carried I2 and its copy at 2.0 uA. In fact
        I2 = abs(a2) VBE2 / ROUT = 3.4 uA, so M5 and M6 draw 6.8 uA and
@@ -68,7 +68,7 @@ that adds it is named. Sections refer to the architecture.
        output, compared with idd_ua of the tc bench at ff_hot_high.
        Partly built. ``arolay size`` computes the supply current at tt and
        at 0 C of the ff_hot_high corner (17.8 uA on sky130A, 16.7 uA on
-       ihp-sg13g2, doc/sizing.rst section 5), and tests/test_sizing.py
+       ihp-sg13g2, the datasheet Sizing, section 5), and tests/test_sizing.py
        checks the function by hand and the committed sky130A total against
        its branches. tests/test_bandgap_budget.py compares the budget
        (17.81 uA) with the schematic's idd_ua at ff_hot_high (16.92 uA,
@@ -94,7 +94,7 @@ that adds it is named. Sections refer to the architecture.
        the end of the 100 us window, and the window length where that value
        lies outside 384 to 416 mV. The startup_removed fault deletes mkick.
        The schematic misses the row in most cases, so the fault is not a
-       test of the start-up device yet (doc/bandgap_sky130.rst section 6).
+       test of the start-up device yet (Bandgap on sky130A: schematic, section 6).
    * - R5
      - SG13G2 has no TC margin without trim. A PTAT shift common to VBE1
        and VBE2 reaches VREF with the gain a1 + a2 = VREF / VG0-hat
@@ -134,7 +134,7 @@ that adds it is named. Sections refer to the architecture.
        tests/test_sizing_runs.py holds both sky130A exponents. On the
        sky130A schematic ``benches/studies/bandgap_sky130.py r6`` gives
        m1 = 0.831 and m2 = 0.007, and the tc bench runs at the three
-       corners (doc/bandgap_sky130.rst, commit eec9168).
+       corners (Bandgap on sky130A: schematic, commit eec9168).
    * - R7
      - The mismatch allocation did not fit the area, and two gains were
        wrong. The allocation needed about 35,600 um2 of devices. Sized by
@@ -155,13 +155,12 @@ that adds it is named. Sections refer to the architecture.
        (0.608 mV/mV on sky130A, 0.620 on ihp-sg13g2) and 1% on the Q2
        copy, measures the kit coefficients from 200 pairs, and allocates
        29,413 um2 on sky130A and 4,432 um2 on ihp-sg13g2 for the 3 mV
-       target, with each resistor's width and length (doc/sizing.rst
-       section 4). tests/test_sizing_runs.py checks the OA1 gain against a
+       target, with each resistor's width and length (Sizing, section 4). tests/test_sizing_runs.py checks the OA1 gain against a
        hand calculation to 5%. On the sky130A schematic the sensitivity
        run (``benches/studies/bandgap_sky130.py r7``) agrees with the
        sizing's gains to 6%, and the 40-sample Monte Carlo gives a sigma
        of 24.5 mV against the 4 mV limit, because the mirrors are far
-       below the allocated area (doc/bandgap_sky130.rst section 3). The
+       below the allocated area (Bandgap on sky130A: schematic, section 3). The
        mc_sigma row is listed in signoff/pending.
    * - R8
      - OA3 must slew the M5/M6 gate line (14 to 24 pF at the mismatch
@@ -176,8 +175,8 @@ that adds it is named. Sections refer to the architecture.
        ss_cold_low 62.6 us as drawn and 100 us (the window) with M5 and M6
        at the sizing's 12,900 um2 of gate, where the g5 line needs 94 us.
        The OTA slews 3.3 to 5.2 mV/us at the block's own bias
-       (doc/ota_sky130.rst), so a 1 V swing of any gate line takes about
-       200 to 300 us. Missed (doc/bandgap_sky130.rst section 6).
+       (Bandgap OTA, sky130A), so a 1 V swing of any gate line takes about
+       200 to 300 us. Missed (Bandgap on sky130A: schematic, section 6).
    * - R9
      - Two planted faults could break the build instead of their check.
        The placer refuses a 1:7 or 1:9 ratio around a centred Q1, and a
@@ -247,7 +246,7 @@ pending list until its bench passes.
      - Not built on SG13G2, because its bandgap is not drawn. Pending row
        bandgap_sg13g2:startup:oa1_offset_3sigma. On sky130A, where the core
        also carries RB, the cases core_rb_plus and core_rb_minus run at 3
-       sigma (1.93 mV) and miss (doc/bandgap_sky130.rst section 6). The
+       sigma (1.93 mV) and miss (Bandgap on sky130A: schematic, section 6). The
        sensor on e1 is now a regular-threshold device, because with two
        low-threshold sensors a Monte Carlo sample held the RB state.
    * - S2
@@ -267,7 +266,7 @@ pending list until its bench passes.
        past two sensors, that is until M5 carries current, and mkick5 pulls
        g5 down meanwhile. The cases vbe2_zero_plus and vbe2_zero_minus
        still miss, because OA3 slews g5 back too slowly after the kick
-       (doc/bandgap_sky130.rst section 6).
+       (Bandgap on sky130A: schematic, section 6).
    * - S3
      - SG13G2 has no room for a plain cascode on M5/M6. The drain of M5
        sits at VBE2 and that of M6 at VBE1, and their difference
@@ -325,7 +324,7 @@ amplifiers and mirrors, after the first step. They replace the fix of R6.
        and rppd +1.85e-4/K, and tests/test_sizing_runs.py holds the three.
        ``benches/studies/bandgap_sky130.py t1`` reruns the sky130A tc
        bench with the model's tc1 and tc2 on res_xhigh_po: tc_ppm moves by
-       0.4 ppm/C or less at each corner (doc/bandgap_sky130.rst section 4,
+       0.4 ppm/C or less at each corner (Bandgap on sky130A: schematic, section 4,
        commit eec9168).
    * - T2
      - Q2 biased by a copy of VBE2/R2' has m of about -1.1 in ngspice,
@@ -333,7 +332,7 @@ amplifiers and mirrors, after the first step. They replace the fix of R6.
      - Q2 takes a copy of the Banba branch current on both kits.
      - Built in the sizing. The fitted m2 is -0.001 on sky130A and -0.000
        on ihp-sg13g2, and 0.007 for the Q2 current of the sky130A
-       schematic (doc/bandgap_sky130.rst section 4). The restart case of
+       schematic (Bandgap on sky130A: schematic, section 4). The restart case of
        the sky130A VBE2 loop (S2) is a case of the start-up bench.
    * - T3
      - eta-hat depends on the current, and the three-point fit is
@@ -343,7 +342,7 @@ amplifiers and mirrors, after the first step. They replace the fix of R6.
        refined for the least box TC with VREF held.
      - Built. The closed form leaves 7.6 ppm/C on sky130A and
        82.1 ppm/C on ihp-sg13g2, and the min-max coefficients 0.19 and
-       12.3 ppm/C (doc/sizing.rst section 2). tests/test_sizing_runs.py
+       12.3 ppm/C (Sizing, section 2). tests/test_sizing_runs.py
        requires the sky130A residue to lie within 1 ppm/C of a separate
        sweep in 1 C steps.
 

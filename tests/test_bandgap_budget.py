@@ -10,7 +10,7 @@ from arolay import sizing
 
 # idd_ua of `signoff sim signoff/bandgap_sky130.toml tc --schematic
 # --samples 0` at ff_hot_high, the largest of the 0 to 100 C sweep
-# (doc/bandgap_sky130.rst section 2)
+# (Bandgap on sky130A: schematic, section 2)
 RECORDED_FF_HOT_HIGH_UA = 17.391
 
 
