@@ -85,18 +85,21 @@ def tian_margin(ports, devices, corner, folder):
     return margins
 
 
+def swapped(devices, probe, replacement):
+    """Device lines with one probe replaced by the given lines."""
+    lines = []
+    for device in devices:
+        lines += replacement if device is probe else [device.line()]
+    return lines
+
+
 def lc_margin(ports, devices, corner, name, folder):
     loops, _ = probes.find(devices, "sky130A")
     chosen = [item for item in loops if item[1] == name]
     if len(chosen) != 1:
         raise measure.MeasureError(f"{len(chosen)} output probes on net {name}")
     probe, top, inner = chosen[0]
-    lines = []
-    for device in devices:
-        if device is probe:
-            lines += [f"lbreak {inner} {top} 1e12", f"cbreak {top} inject 1", "vinject inject 0 dc 0 ac 1"]
-        else:
-            lines.append(device.line())
+    lines = swapped(devices, probe, [f"lbreak {inner} {top} 1e12", f"cbreak {top} inject 1", "vinject inject 0 dc 0 ac 1"])
     deck = (f"* loop {name} broken by an inductor and a capacitor\n{header(corner)}\n" + "\n".join(lines) + "\n"
             + "vtop_vdd vdd 0 dc {vdd}\nvtop_vss vss 0 dc 0\ncload vref 0 1p\n" + loop.NODESETS["bandgap"]
             + f".control\nset wr_singlescale\nset wr_vecnames\nac {loop.SWEEP}\nlet gain = -v({inner}) / v({top})\nwrdata lc.dat gain\n.endc\n")
@@ -114,12 +117,7 @@ def step_overshoot(ports, devices, corner, name, folder):
     if len(chosen) != 1:
         raise measure.MeasureError(f"{len(chosen)} input probes on net {net}")
     probe, top, inner = chosen[0]
-    lines = []
-    for device in devices:
-        if device is probe:
-            lines.append(f"vstep {inner} {top} pwl 0 0 {STEP_AT_US}u 0 {STEP_AT_US + 0.01}u {STEP_MV}m")
-        else:
-            lines.append(device.line())
+    lines = swapped(devices, probe, [f"vstep {inner} {top} pwl 0 0 {STEP_AT_US}u 0 {STEP_AT_US + 0.01}u {STEP_MV}m"])
     stop = STEP_AT_US + WINDOW_US
     deck = (f"* step through the {net} input probe\n{header(corner)}\n" + "\n".join(lines) + "\n"
             + "vtop_vdd vdd 0 dc {vdd}\nvtop_vss vss 0 dc 0\ncload vref 0 1p\n" + loop.NODESETS["bandgap"]
