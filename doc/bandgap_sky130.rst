@@ -143,7 +143,10 @@ samples: VREF from 324.0 to 472.1 mV, mean 403.0 mV and sigma 30.1 mV
 stays in ``signoff/pending`` with this figure. Samples 21, 23 and 36 did
 not finish: their sweeps fall back to gmin stepping at every point and ran
 past 25 minutes, so the tc bench now stops a run after 12 minutes and the
-sample counts as failed. At commit eec9168, before the OTA was resized, the
+sample counts as failed. In the ``.ci/run`` of commit 61a87fa, 11 of the
+40 runs gave no value (ngspice stopped with an out-of-range error in the
+res_xhigh_po expression during gmin stepping, or a run reached 12 minutes),
+so that run did not measure the row. At commit eec9168, before the OTA was resized, the
 same run gave 24.5 mV over 39 samples. The OTA offset sigma doubled with
 the resize (0.644 mV, the datasheet Bandgap OTA, sky130A). With the gains below, the three
 OTAs account for about 2.3 mV, so the mirrors carry most of the spread.

@@ -118,7 +118,7 @@ Two commands do all the work on a fresh clone:
     make all     # makes .venv, builds every view into build/, then signoff run on every configuration
     make test    # makes .venv, then pytest
 
-Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine the whole `.ci/run` took 15 min 24 s on a clean clone at commit ec83dc9 with an empty HOME. pytest took 2 min 37 s, and most of the rest is the 40-sample Monte Carlo of `bandgap_sky130`. That run ended SIGNOFF OPEN, and `prims_sky130` and `prims_sg13g2` ended SIGNOFF PASS.
+Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine the whole `.ci/run` took 34 min 2 s on a clean clone at commit 61a87fa with an empty HOME. pytest took 3 min 36 s. Most of the rest is `bandgap_sky130`: its 40-sample Monte Carlo, whose slowest runs stop at the tc bench's 12-minute limit, and the start-up bench with its fault at three corners. That run ended SIGNOFF OPEN for `bandgap_sky130`, and `prims_sky130` and `prims_sg13g2` ended SIGNOFF PASS. In that run the startup_removed patch no longer applied; it was regenerated at the next commit, and tests/test_fault_patches.py now applies every fault patch to a clean copy.
 
 The packages come from these places:
 
@@ -126,7 +126,7 @@ The packages come from these places:
 |---|---|
 | klayout (Python module) | PyPI, into `.venv` |
 | pytest, scipy (the numeric solve that the closed form is tested against) | PyPI, the test extra, into `.venv` |
-| make, util-linux (unshare), mount | Debian packages (apt) |
+| make, util-linux (unshare), mount, patch | Debian packages (apt) |
 | venv | the Python 3.11 on PATH, which carries it |
 | `signoff`, ngspice 45, Magic, Netgen, KLayout (the application, for the SG13G2 PCells) | installed on the machine, not by the project |
 | the Python with klayout that the kit's `run_lvs.py` needs (`PYTHON_EXE`, default `/opt/eda/bin/python3`) | installed on the machine, not by the project |
