@@ -83,8 +83,8 @@ def settle(times, values, ramp_end, window, low, high, band=0.01):
     if times[-1] < end * (1 - 1e-6):
         raise MeasureError(f"settle: the run ends at {times[-1]:g}, before the window ends at {end:g}")
     points = [(t, v) for t, v in zip(times, values) if t <= end]
-    if points[-1][0] < end:
-        k = len(points)
+    k = len(points)
+    if points[-1][0] < end and k < len(times):
         t0, v0 = points[-1]
         t1, v1 = times[k], values[k]
         points.append((end, v0 + (v1 - v0) * (end - t0) / (t1 - t0)))

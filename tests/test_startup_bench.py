@@ -340,3 +340,9 @@ def test_a_diverged_transient_fails():
         bench.settling(rows, case)
     rows[50][1] = 9.9
     bench.settling(rows, case)
+
+
+def test_run_ending_just_inside_the_end_tolerance_is_read():
+    times = [0.0, 1.0, 50.0, 100.99995]
+    values = [0.0, 0.0, 0.4, 0.4]
+    assert measure.settle(times, values, 1.0, 100.0, 0.384, 0.416) < 50
