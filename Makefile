@@ -62,25 +62,16 @@ check-rings: views
 	exit $$status
 
 # The kit's own KLayout LVS deck on every SG13G2 unit and array, against
-# the netlister's CDL view of it. A cell that matches only without its
-# shorted dummies (exit 3) is open while signoff/pending lists the deck.
+# the netlister's CDL view of it.
 lvs-klayout: views
 	@cells="$$($(PYTHON) -m arolay list --kit $(LVS_KIT) --cells)" || exit 2; \
 	test -n "$$cells" || { echo "lvs-klayout: no cells of $(LVS_KIT)"; exit 2; }; \
-	status=0; open=""; \
+	status=0; \
 	for cell in $$cells; do \
+	    printf '%s: ' $$cell; \
 	    PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m arolay.checks.lvs_klayout build/$(LVS_KIT)/gds/$$cell.gds \
-	        build/$(LVS_KIT)/cdl/$$cell.cdl $$cell --run build/lvs_klayout/$$cell; \
-	    code=$$?; \
-	    if [ $$code -eq 3 ]; then open="$$open $$cell"; elif [ $$code -ne 0 ]; then status=1; fi; \
+	        build/$(LVS_KIT)/cdl/$$cell.cdl $$cell --run build/lvs_klayout/$$cell || status=1; \
 	done; \
-	if [ -n "$$open" ]; then \
-	    if grep -q '^arolay:lvs_klayout:sg13g2 ' signoff/pending; then \
-	        echo "lvs-klayout: OPEN$$open match only without their dummies (signoff/pending)"; \
-	    else \
-	        echo "lvs-klayout: FAIL$$open match only without their dummies"; status=1; \
-	    fi; \
-	fi; \
 	exit $$status
 
 # ---------------------------------------------------------------- tests

@@ -27,6 +27,10 @@ def device_lines(name, unit, nets, letters=None):
         nodes = " ".join(nets[pin] for pin in order)
         letter = "X"
         if letters is not None:
+            # The SG13G2 KLayout deck purges devices shorted on one net from
+            # the layout only, so the CDL view leaves them out as well.
+            if len({nets[pin] for pin in order}) == 1:
+                continue
             if model not in letters:
                 raise NetlistError(f"no CDL element letter for {model}")
             letter = letters[model]
@@ -37,7 +41,8 @@ def device_lines(name, unit, nets, letters=None):
 
 def subcircuit(placement, source="", cdl=False):
     """Every slot's devices, dummies on their tie net; instances repeated, no m=.
-    cdl: element letters of the kit's CDL_LETTERS in place of subcircuit calls."""
+    cdl: element letters of the kit's CDL_LETTERS in place of subcircuit calls,
+    and no device whose terminals are all on one net."""
     recipe = placement.recipe
     kit = kits.load(recipe.kit)
     unit = unit_of(kit, recipe.unit)

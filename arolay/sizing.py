@@ -26,6 +26,13 @@ VARSHNI = (1.1557, 7.021e-4, 1108.0)
 # largest miss of the fit at its own three points
 FIT_TOLERANCE = 1e-9
 
+# Closer than this to a bias exponent, eta-hat drives a2 to zero or VBE1(Tr)
+# without bound, and 0.3 mV of VBE already moves the fit by 0.5.
+ETA_MARGIN = 0.1
+
+# the project root, which holds signoff/
+ROOT = Path(__file__).resolve().parents[1]
+
 
 class SizingError(ValueError):
     pass
@@ -75,6 +82,8 @@ def fit(vbe_min, vbe_r, vbe_max, m, temps=(T_MIN, T_R, T_MAX)):
     t_min, t_r, t_max = temps
     if not t_min < t_r < t_max:
         raise SizingError(f"temperatures {temps} are not in rising order")
+    if not vbe_min > vbe_r > vbe_max:
+        raise SizingError(f"VBE {vbe_min:.6f}, {vbe_r:.6f}, {vbe_max:.6f} V does not fall with temperature")
 
     # two linear equations in VG0 and (eta - m)
     rows = [(1 - t / t_r, -K_Q * t * math.log(t / t_r), v - vbe_r * t / t_r)
@@ -108,12 +117,21 @@ class Solution:
 
 def closed_form(vref, eta, vg0, m1, m2, vbe2_r):
     """Curvature, first order and scale conditions solved for a1, a2 and VBE1(Tr)."""
+    vref, eta, vg0, m1, m2, vbe2_r = (finite(n, v) for n, v in
+                                      (("VREF", vref), ("eta-hat", eta), ("VG0-hat", vg0), ("m1", m1), ("m2", m2),
+                                       ("VBE2(Tr)", vbe2_r)))
+    if vref <= 0 or vg0 <= 0:
+        raise SizingError(f"VREF {vref} V and VG0-hat {vg0} V must be positive")
     if m1 == m2:
         raise SizingError(f"m1 = m2 = {m1}: the two bias exponents must differ")
-    if eta == m2:
-        raise SizingError(f"eta-hat equals m2 ({m2})")
+    for name, m in (("m1", m1), ("m2", m2)):
+        if abs(eta - m) < ETA_MARGIN:
+            raise SizingError(f"eta-hat {eta} lies within {ETA_MARGIN} of {name} ({m})")
     a1 = vref * (eta - m2) / (vg0 * (m1 - m2))
     a2 = -a1 * (eta - m1) / (eta - m2)
+    if not a1 > 0 > a2:
+        raise SizingError(f"eta-hat {eta} with m1 = {m1}, m2 = {m2} gives a1 = {a1:.4g} and a2 = {a2:.4g}, "
+                          "not of opposite sign with a1 positive")
     vbe1_r = vg0 * (m1 - m2) / (eta - m2) + vbe2_r * (eta - m1) / (eta - m2)
     return Solution(a1, a2, vbe1_r)
 
@@ -465,7 +483,9 @@ SUPPLY_CORNER = "ff_hot_high"
 
 
 def locked_corner(kit_name, name):
-    path = Path(LIMITS[kit_name])
+    if kit_name not in LIMITS:
+        raise SizingError(f"kit '{kit_name}' has no bandgap limits; the kits are {', '.join(LIMITS)}")
+    path = ROOT / LIMITS[kit_name]
     try:
         with open(path, "rb") as handle:
             corners = tomllib.load(handle).get("corner", [])
@@ -803,6 +823,7 @@ def sizing_text(kit_name, vref, current, run, command):
     kit = kits.load(kit_name)
     if not 0 < vref < 1.2 or not 0 < current < 1e-4:
         raise SizingError(f"VREF {vref} V or current {current} A is outside the method's range")
+    locked_corner(kit_name, SUPPLY_CORNER)
     simulator = spice.version()
     coefficients = matching.coefficients(kit, Path(run) / "matching")
     d = size(kit_name, vref, current, Path(run), coefficients)

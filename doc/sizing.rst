@@ -371,3 +371,36 @@ compared with each VBE. The largest differences are given below, from the
 steps and requires the box TC of the min-max coefficients to lie within
 1 ppm/C of the reported one, and it regenerates the sky130A sizing.toml and
 compares it with the committed file.
+
+7 Refused inputs
+================
+
+The sizing refuses every input for which the method has no valid design.
+Each refusal is one line on standard error with exit code 2 from
+``arolay size``, and ``tests/test_sizing.py`` holds a case just past each
+limit. The refusals are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Input
+     - Refused when
+   * - fitted VBE
+     - it does not fall from Tmin through Tr to Tmax, because a flat or
+       rising VBE gives an eta-hat next to m2
+   * - eta-hat
+     - it lies within 0.1 of m1 or m2. Closer, a2 goes to zero or VBE1(Tr)
+       grows without bound, and 0.3 mV of VBE already moves the fit by 0.5
+   * - a1 and a2
+     - they are not of opposite sign with a1 positive (for m1 > m2, an
+       eta-hat at or below m1), because R1 and R2 realise a1 > 0 > a2
+   * - VREF and VG0-hat
+     - either is zero, negative or not a finite number, in ``closed_form``
+       itself and not only on the command line
+   * - kit
+     - it has no locked bandgap limits (the made-up name ``nokit``)
+
+The locked limits are read from the project root before the first
+simulation, so a run started in another folder neither fails late nor
+reads another file.

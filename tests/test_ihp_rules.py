@@ -26,7 +26,7 @@ FILES  = {"ihp_lu_b": "lu_b.toml", "ihp_wide_metal": "wide_metal.toml"}
 DECK   = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.tech/klayout/tech/drc")
 
 # keys of a case that are not layers
-META = {"name", "code", "count", "first", "tap", "deck", "deck_misses"}
+META = {"name", "code", "count", "first", "tap", "deck", "deck_misses", "polygons"}
 
 
 # ---------------------------------------------------------------- cases
@@ -37,7 +37,7 @@ def load(check):
 
 
 def write(case, tap, path):
-    """The case's boxes (um) in a GDS of one top cell."""
+    """The case's boxes and polygons (um) in a GDS of one top cell."""
     layers = kits.load(KIT).LAYERS
     layout = db.Layout()
     layout.dbu = 0.001
@@ -49,6 +49,12 @@ def write(case, tap, path):
         index = layout.layer(*layers[key])
         for box in boxes:
             top.shapes(index).insert(db.Box(*(round(value * 1000) for value in box)))
+
+    # outlines as lists of [x, y] points
+    for key, outlines in case.get("polygons", {}).items():
+        index = layout.layer(*layers[key])
+        for outline in outlines:
+            top.shapes(index).insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in outline]))
     layout.write(str(path))
     return path
 
@@ -88,6 +94,7 @@ def test_wide_metal(name, tmp_path):
 @pytest.mark.parametrize("check, name, code", [
     ("ihp_lu_b", "inside", 0), ("ihp_lu_b", "past", 1),
     ("ihp_wide_metal", "m1_e_space_at", 0), ("ihp_wide_metal", "m1_e_space_below", 1),
+    ("ihp_wide_metal", "m1_e_off_angle_past", 0), ("ihp_wide_metal", "m1_e_off_angle", 1),
 ])
 def test_command_line(tmp_path, check, name, code):
     _, path = planted(check, name, tmp_path)

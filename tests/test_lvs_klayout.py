@@ -2,6 +2,12 @@
 # test_lvs_klayout.py: verdicts read from the kit deck's log
 # ------------------------------------------------------------------
 
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from arolay.checks import lvs_klayout
@@ -94,33 +100,42 @@ def test_an_old_mismatch_is_cleared(fake_kit, monkeypatch):
     assert result.code == 0
 
 
-# A stand-in deck that matches only a schematic without the dummy line.
-DUMMY_DECK = """#!/bin/sh
-for arg in "$@"; do
-    case "$arg" in
-        --run_dir=*) run="${arg#--run_dir=}" ;;
-        --topcell=*) top="${arg#--topcell=}" ;;
-        --netlist=*) netlist="${arg#--netlist=}" ;;
-    esac
-done
-if grep -q "^MD_0" "$netlist"; then
-    echo "ERROR : Netlists don't match" >> "$run/$top.log"
-else
-    echo "Congratulations! Netlists match." >> "$run/$top.log"
-fi
+# ---------------------------------------------------------------- the kit deck on a planted fault
+# npn_1x8 is drawn from a copy of the library, once as it is and once with
+# the dummy_active patch, and the kit's own deck judges each against the
+# CDL view. The patched layout holds nine Q8 units where the view lists
+# eight and leaves the dummy out, so it must fail.
+BUILD_ONE = """
+import sys
+from arolay import kits, leaves, netlister, placement, tiler
+catalogue, name, out = sys.argv[1:]
+kit = kits.load("ihp-sg13g2")
+recipe = placement.by_name(placement.load_catalogue(catalogue, kit.NAME), name)
+placed = placement.place(recipe, leaves.pitch_nm(kit, recipe.unit))
+layout, _, _ = tiler.tile(placed)
+layout.write(f"{out}/{name}.gds")
+open(f"{out}/{name}.cdl", "w").write(netlister.subcircuit(placed, catalogue, cdl=True))
 """
+FAULT = Path("tests/faults/dummy_active.patch")
 
 
-def test_match_without_dummies_reported_apart(fake_kit, capsys):
-    runner = fake_kit / "runner"
-    runner.write_text(DUMMY_DECK)
-    result = lvs_klayout.check(fake_kit / "cell.gds", fake_kit / "cell.cdl", "cell", fake_kit / "run",
-                               python=str(runner), pdk_root=fake_kit / "pdk")
-    assert result.code == 1 and result.dummies
-    assert "matches once the shorted devices" in result.findings[-1]
+def drawn_copy(root, patched):
+    for folder in ("arolay", "designs/primitives"):
+        shutil.copytree(folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    if patched:
+        done = subprocess.run(["patch", "-p1", "-i", str(FAULT.resolve())], cwd=root, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    env = dict(os.environ, PYTHONPATH=str(root))
+    done = subprocess.run([sys.executable, "-c", BUILD_ONE, "designs/primitives/ihp-sg13g2.toml", "npn_1x8", str(root)],
+                          cwd=root, env=env, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return root / "npn_1x8.gds", root / "npn_1x8.cdl"
 
 
-def test_shorted_lines_dropped_only():
-    text = ".subckt c A B\nMA A B A B sg13_lv_nmos w=1u\nMD_0 B B B B sg13_lv_nmos w=1u\nRD_1 B B B rppd w=1u\n.ends c\n"
-    kept = lvs_klayout.without_shorted(text, {"sg13_lv_nmos", "rppd"})
-    assert kept == ".subckt c A B\nMA A B A B sg13_lv_nmos w=1u\n.ends c\n"
+@pytest.mark.parametrize("patched, code", [(False, 0), (True, 1)], ids=["as_drawn", "dummy_active"])
+def test_kit_deck_on_dummy_active(tmp_path, patched, code):
+    python = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
+    assert Path(python).is_file(), f"no Python with klayout at {python}"
+    gds, cdl = drawn_copy(tmp_path / "copy", patched)
+    result = lvs_klayout.check(gds, cdl, "npn_1x8", tmp_path / "run", python=python)
+    assert result.code == code, result.lines()

@@ -69,3 +69,47 @@ def test_ratio_bench_equals_unit_count(pnp, tmp_path):
     hand = counts["B"] / counts["A"]
     assert hand == 8
     assert float(found.group(1)) == pytest.approx(hand, rel=1e-6)
+
+
+# ---------------------------------------------------------------- CDL view
+# The SG13G2 KLayout deck purges devices shorted on one net from the layout
+# only, so the CDL view leaves them out and the SPICE view keeps them.
+SG13G2 = "designs/primitives/ihp-sg13g2.toml"
+
+
+def sg13g2(name):
+    return place(by_name(load_catalogue(SG13G2, "ihp-sg13g2"), name), 7000)
+
+
+def device_nodes(text):
+    return [line.split()[1:5] for line in text.splitlines() if line[:1] in "QXMRC" and not line.startswith("*")]
+
+
+def test_cdl_leaves_out_shorted_dummies():
+    placed = sg13g2("npn_1x8")
+    spice, cdl = subcircuit(placed), subcircuit(placed, cdl=True)
+    assert len(device_nodes(spice)) == 25
+    nodes = device_nodes(cdl)
+    assert len(nodes) == 9
+    assert all(len(set(n)) > 1 for n in nodes)
+    assert sum(n[2] == "E8" for n in nodes) == 8 and sum(n[2] == "E1" for n in nodes) == 1
+
+
+def test_cdl_leaves_out_capacitors_shorted_to_the_plate():
+    placed = sg13g2("mim_array")
+    cdl = subcircuit(placed, cdl=True)
+    lines = [line for line in cdl.splitlines() if line.startswith("C")]
+    assert len(lines) == 8
+    assert all(line.split()[1] in ("CA", "CB") for line in lines)
+
+
+def test_cdl_keeps_a_device_with_one_terminal_apart():
+    placed = sg13g2("npn_1x8")
+    slots = list(placed.slot_nets())
+    dummy = next(k for k, slot in enumerate(slots) if slot[2] == "D")
+    r, c, label, name, nets = slots[dummy]
+    slots[dummy] = (r, c, label, name, dict(nets, e="E8"))
+    placed.slot_nets = lambda: iter(slots)
+    nodes = device_nodes(subcircuit(placed, cdl=True))
+    assert len(nodes) == 10
+    assert sum(n[2] == "E8" for n in nodes) == 9

@@ -264,3 +264,93 @@ def test_spice_number_refuses_garbled(text):
 def test_toml_refuses_nan():
     with pytest.raises(SizingError):
         sizing.toml_value(float("nan"))
+
+
+# ---------------------------------------------------------------- input guards
+MARGIN = sizing.ETA_MARGIN
+
+
+@pytest.mark.parametrize("eta", [1e-12, MARGIN * 0.999, 1.0, 1.0 - MARGIN * 0.999, 1.0 + MARGIN * 0.999])
+def test_closed_form_refuses_eta_next_to_an_exponent(eta):
+    with pytest.raises(SizingError, match="within"):
+        closed_form(0.4, eta, 1.1, 1.0, 0.0, 0.6)
+
+
+def test_closed_form_accepts_eta_just_past_the_margin():
+    solution = closed_form(0.4, 1.0 + MARGIN * 1.001, 1.1, 1.0, 0.0, 0.6)
+    assert solution.a1 > 0 > solution.a2
+
+
+@pytest.mark.parametrize("eta, m1, m2", [(0.5, 1.0, 0.0), (0.3, 0.8, -0.1), (0.5, 0.0, 1.0)])
+def test_closed_form_refuses_coefficients_of_one_sign(eta, m1, m2):
+    with pytest.raises(SizingError, match="opposite sign"):
+        closed_form(0.4, eta, 1.1, m1, m2, 0.6)
+
+
+@pytest.mark.parametrize("vref", [-0.4, 0.0, float("nan"), float("inf"), None])
+def test_closed_form_refuses_bad_vref(vref):
+    with pytest.raises(SizingError):
+        closed_form(vref, 5.0, 1.1, 1.0, 0.0, 0.6)
+
+
+@pytest.mark.parametrize("vg0", [0.0, -1.1, float("nan")])
+def test_closed_form_refuses_bad_vg0(vg0):
+    with pytest.raises(SizingError):
+        closed_form(0.4, 5.0, vg0, 1.0, 0.0, 0.6)
+
+
+def test_closed_form_accepts_smallest_positive_inputs():
+    solution = closed_form(1e-6, 5.0, 1e-6, 1.0, 0.0, 0.6)
+    assert solution.a1 > 0 > solution.a2
+
+
+@pytest.mark.parametrize("vbe_max", [0.65, 0.65 + 1e-6, 0.75])
+def test_fit_refuses_vbe_that_does_not_fall(vbe_max):
+    with pytest.raises(SizingError, match="does not fall"):
+        fit(0.75, 0.65, vbe_max, m=0)
+
+
+def test_fit_refuses_vbe_rising_at_the_cold_end():
+    with pytest.raises(SizingError, match="does not fall"):
+        fit(0.65, 0.65, 0.55, m=0)
+
+
+def test_fit_accepts_vbe_just_falling():
+    found = fit(0.65 + 1e-6, 0.65, 0.65 - 1e-6, m=0)
+    assert math.isfinite(found.eta)
+
+
+def test_locked_corner_of_unknown_kit():
+    with pytest.raises(SizingError, match="nokit"):
+        sizing.locked_corner("nokit", "tt")
+
+
+def test_locked_corner_read_from_the_project_root(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert sizing.locked_corner("sky130A", sizing.SUPPLY_CORNER)["process"] == "ff"
+
+
+def test_size_refuses_missing_limits_before_the_first_run(tmp_path, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("a simulation was started")
+
+    monkeypatch.setattr(sizing, "ROOT", tmp_path)
+    monkeypatch.setattr(sizing.spice, "version", no_run)
+    monkeypatch.setattr(sizing.spice, "run", no_run)
+    with pytest.raises(SizingError, match="limits"):
+        sizing.sizing_text("sky130A", 0.4, 1e-6, tmp_path / "run", "arolay size")
+
+
+@pytest.mark.parametrize("refusal", [
+    lambda: closed_form(0.4, 5.0, 0.0, 1.0, 0.0, 0.6),
+    lambda: closed_form(-0.4, 5.0, 1.1, 1.0, 0.0, 0.6),
+    lambda: sizing.locked_corner("nokit", "tt"),
+    lambda: fit(0.55, 0.65, 0.75, m=0),
+], ids=["vg0_zero", "vref_negative", "corner_nokit", "vbe_rising"])
+def test_command_line_prints_one_line_and_exits_2(refusal, monkeypatch, capsys, tmp_path):
+    from arolay import cli
+    monkeypatch.setattr(sizing, "sizing_text", lambda *args: refusal())
+    code = cli.main(["size", "--kit", "sky130A", "--out", str(tmp_path), "--run", str(tmp_path / "run")])
+    err = capsys.readouterr().err
+    assert code == 2
+    assert len(err.splitlines()) == 1 and err.startswith("arolay: ")

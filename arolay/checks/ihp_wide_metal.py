@@ -27,21 +27,53 @@ def wide_part(metal, half):
     return (metal.sized(-half).sized(half) & metal).merged()
 
 
-def facing(edge, other):
-    """Length over which edge runs beside the other, measured along edge."""
+def frame(edge):
+    """Length of edge and the distances of a point along and across its line."""
     length = edge.length()
-    if length == 0:
-        return 0
     ux, uy = edge.d().x / length, edge.d().y / length
 
     def along(point):
         return (point.x - edge.p1.x) * ux + (point.y - edge.p1.y) * uy
 
+    def across(point):
+        return (point.y - edge.p1.y) * ux - (point.x - edge.p1.x) * uy
+
+    return length, along, across
+
+
+def facing(edge, other):
+    """(start, end) along edge over which the other runs beside it."""
+    length, along, _ = frame(edge)
     ends = (along(other.p1), along(other.p2))
-    return max(0.0, min(length, max(ends)) - max(0.0, min(ends)))
+    return max(0.0, min(ends)), min(length, max(ends))
 
 
-def violations(metal, exempt, space, width, run_min):
+def on_wide(edge, wide_edges, tolerance):
+    """(start, end) along edge of every stretch lying on an edge of the wide part."""
+    length, along, across = frame(edge)
+    near = wide_edges.interacting(db.Region(edge.bbox().enlarged(tolerance, tolerance)))
+
+    # wide edges on the line of edge
+    stretches = []
+    for wide in near.each():
+        if max(abs(across(wide.p1)), abs(across(wide.p2))) > tolerance:
+            continue
+        ends = (along(wide.p1), along(wide.p2))
+        start, end = max(0.0, min(ends)), min(length, max(ends))
+        if end > start:
+            stretches.append((start, end))
+
+    # joined where they touch
+    joined = []
+    for start, end in sorted(stretches):
+        if joined and start <= joined[-1][1]:
+            joined[-1][1] = max(joined[-1][1], end)
+        else:
+            joined.append([start, end])
+    return joined
+
+
+def violations(metal, exempt, space, width, run_min, tolerance):
     """(measured space, run, centre) of every spot closer than space beside a wide part, all dbu."""
     wide = wide_part(metal - exempt, width // 2)
     if wide.is_empty():
@@ -50,12 +82,18 @@ def violations(metal, exempt, space, width, run_min):
 
     # An edge of the pair may run partly along a narrow stretch of the same
     # line, so the run is taken again over the part lying on the wide edge.
+    # Shrinking and growing an off-angle line rounds the wide part's corners
+    # to whole database units, so its edges may lie slightly off the drawn
+    # edge; a wide edge within one grid step across counts as on it.
     found = []
     for pair in metal.space_check(space, metrics=db.Metrics.Projection, min_projection=run_min + 1).each():
         run_beside = 0
         for own, other in ((pair.first, pair.second), (pair.second, pair.first)):
-            for part in (db.Edges([own]) & wide_edges).each():
-                run_beside = max(run_beside, facing(part, other))
+            if own.length() == 0:
+                continue
+            low, high = facing(own, other)
+            for start, end in on_wide(own, wide_edges, tolerance):
+                run_beside = max(run_beside, min(end, high) - max(start, low))
         if run_beside > run_min:
             found.append((pair.distance(), run_beside, pair.bbox().center()))
     return found
@@ -87,6 +125,7 @@ def check_gds(path, top, kit=KIT):
         return f"{float(value * scale) / 1000:.3f}"
 
     # every rule on every layer
+    tolerance = dbu(module.GRID_NM / 1000)
     layers = module.LAYERS
     order = list(layers)
     worst = []
@@ -96,7 +135,7 @@ def check_gds(path, top, kit=KIT):
             metal = flat(layout, cell, layers[name])
             if metal.is_empty():
                 continue
-            for measured, length, centre in violations(metal, exempt, dbu(space), dbu(width), dbu(run_min)):
+            for measured, length, centre in violations(metal, exempt, dbu(space), dbu(width), dbu(run_min), tolerance):
                 shortfall = dbu(space) - measured
                 worst.append((-shortfall, order.index(name), name, rule, centre.x, centre.y,
                               f"{name} {rule}: space {um(measured)} um, below {space:g} um, beside a line "

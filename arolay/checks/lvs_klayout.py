@@ -5,12 +5,8 @@
 # The kit's run_lvs.py exits 0 whether or not the netlists match, so the
 # verdict is read from the deck's own log of the cell: its match line
 # passes, its mismatch line fails, and a log with neither cannot be judged.
-#
-# The deck drops shorted devices from the layout but keeps them in the
-# schematic, so an array with dummies never matches. A failed cell is
-# therefore run once more against its schematic without shorted devices;
-# where that matches, the cell is reported apart (exit 3), so a wiring or
-# device error still fails as such.
+# The schematic is the netlister's CDL view, which leaves out the shorted
+# dummies that the deck purges from the layout.
 
 import argparse
 import os
@@ -19,15 +15,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from arolay import kits
-from arolay.checks import ERROR, FAIL, Result
+from arolay.checks import ERROR, Result
 
 CHECK     = "lvs_klayout"
 DECK      = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 MATCH     = "Congratulations! Netlists match."
 MISMATCH  = "ERROR : Netlists don't match"
 TIMEOUT_S = 900
-DUMMIES   = 3       # matches only without the schematic's shorted devices
 
 
 # ---------------------------------------------------------------- verdicts
@@ -39,18 +33,6 @@ def judge_log(text, top):
     if MATCH in text:
         return Result(CHECK)
     return Result(CHECK, error=f"{top}: the deck's log holds neither its match nor its mismatch line")
-
-
-def without_shorted(text, models):
-    """The CDL text without element lines whose nodes are all one net."""
-    kept = []
-    for line in text.splitlines():
-        fields = line.split()
-        at = next((k for k, field in enumerate(fields) if field in models), None)
-        if line[:1].upper() in "MRCQ" and at and at > 2 and len(set(fields[1:at])) == 1:
-            continue
-        kept.append(line)
-    return "\n".join(kept) + "\n"
 
 
 # ---------------------------------------------------------------- runs
@@ -71,8 +53,8 @@ def run_deck(gds, schematic, top, run_dir, python, deck):
     return judge_log(log.read_text(errors="replace"), top)
 
 
-def check(gds, schematic, top, run_dir, python=None, pdk_root=None, kit="ihp-sg13g2"):
-    """The deck's verdict; a result with .dummies set matched only without shorted devices."""
+def check(gds, schematic, top, run_dir, python=None, pdk_root=None):
+    """The deck's verdict on one cell."""
     gds, schematic, run_dir = Path(gds), Path(schematic), Path(run_dir)
     python = python or os.environ.get("PYTHON_EXE")
     deck = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), DECK)
@@ -81,21 +63,7 @@ def check(gds, schematic, top, run_dir, python=None, pdk_root=None, kit="ihp-sg1
             return Result(CHECK, error=f"no {what} {path}")
     if not python:
         return Result(CHECK, error="PYTHON_EXE is not set; the kit deck needs a Python with klayout")
-    result = run_deck(gds, schematic, top, run_dir, python, deck)
-    result.dummies = False
-    if result.code != FAIL:
-        return result
-
-    # the same cell against its schematic without shorted devices
-    bare = run_dir / "without_shorted"
-    bare.mkdir()
-    stripped = bare / schematic.name
-    stripped.write_text(without_shorted(schematic.read_text(), set(kits.load(kit).CDL_LETTERS)))
-    if run_deck(gds, stripped, top, bare / "run", python, deck).code == 0:
-        result.findings.append(f"{top}: it matches once the shorted devices (dummies) are left out of the schematic")
-        result.summary = f"{top} matches only without its shorted dummies, which the deck keeps in the schematic"
-        result.dummies = True
-    return result
+    return run_deck(gds, schematic, top, run_dir, python, deck)
 
 
 # ---------------------------------------------------------------- command line
@@ -116,7 +84,7 @@ def main(argv=None):
         result = Result(CHECK, error=f"{type(error).__name__}: {error}")
     for line in result.lines():
         print(line)
-    return DUMMIES if getattr(result, "dummies", False) else result.code
+    return result.code
 
 
 if __name__ == "__main__":

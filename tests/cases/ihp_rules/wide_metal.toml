@@ -2,7 +2,9 @@
 # wide_metal.toml: planted wide-line spacing cases for ihp_wide_metal
 # ------------------------------------------------------------------
 #
-# Boxes are [x1, y1, x2, y2] in um per layer key of the ihp-sg13g2 kit.
+# Boxes are [x1, y1, x2, y2] in um per layer key of the ihp-sg13g2 kit;
+# the table "polygons" holds outlines, lists of [x, y] points in um, per
+# layer key.
 # Each rule case draws a wide line along x and a narrow neighbour above
 # it that runs beside it from x = 1 um. Rules of metal2 to metal5 draw
 # the same two lines on all four layers, so a fail gives one finding per
@@ -223,6 +225,27 @@ name      = "inductor"
 code      = 0
 TopMetal2 = [[0, 0, 52.005, 5.005], [1, 9.995, 51.005, 11.995]]
 IND       = [[-1, -1, 53, 13]]
+
+# ---------------------------------------------------------------- off angle
+# a metal1 line 0.322 um wide along (2.825, 2.830) um, nearly 45 degrees,
+# and a parallel neighbour 0.212 um away over a run of 2 um, then 0.223
+# um away. The kit deck, run flat on one thread with tables "metal1",
+# gave one M1.e marker on the first and none on the second, besides M1.a
+# markers at the acute line ends of both. The check reports the space as
+# KLayout rounds it. The kit's angle rule rejects such drawing anyway.
+[[case]]
+name            = "m1_e_off_angle"
+code            = 1
+count           = 1
+first           = "Metal1 M1.e: space 0.214 um, below 0.22 um, beside a line wider than 0.3 um over a run of 1.998 um"
+polygons.Metal1 = [[[0, 0], [2.825, 2.83], [2.595, 3.055], [-0.23, 0.225]],
+                   [[1.03, 1.79], [3.855, 4.62], [3.715, 4.76], [0.89, 1.93]]]
+
+[[case]]
+name            = "m1_e_off_angle_past"
+code            = 0
+polygons.Metal1 = [[[0, 0], [2.825, 2.83], [2.595, 3.055], [-0.23, 0.225]],
+                   [[1.025, 1.8], [3.85, 4.63], [3.71, 4.77], [0.885, 1.94]]]
 
 # ---------------------------------------------------------------- kit deck
 # one violation of every rule, each far from the others

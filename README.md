@@ -109,7 +109,7 @@ The capacitor CA of the SG13G2 MIM array measures 175.67 fF at tt. By hand, four
 
 The BJT ratio rows of both kits hold 0.25% rather than 1%, because LVS compares merged device sizes to 1%. One dummy of `npn_bandgap` drawn as a Q8 unit (129 units against 128) passed `signoff`'s LVS in a run of the dummy_active patch moved to that array, while `npn_bandgap_q8` read 8.0625 at all three corners and failed. The dummy_active fault is therefore planted on `npn_1x8` in SG13G2, where one unit is 12% of Q8, and on `pnp_bandgap` in SKY130.
 
-The kit's KLayout LVS deck (`make lvs-klayout`) matches all six SG13G2 units against the netlister's CDL view (the deck reads devices by element letter, so the build writes `build/ihp-sg13g2/cdl/` beside the SPICE view). It fails all six arrays, because it drops the shorted dummies from the layout but keeps them in the schematic. Each array matches once its dummies are left out of the schematic, which the check runs again by itself to tell this case from a wiring error. The arrays are not changed to suit the deck, and the item stays in `signoff/pending` as `arolay:lvs_klayout:sg13g2`. `make lvs-klayout` fails on any other mismatch.
+The kit's KLayout LVS deck (`make lvs-klayout`) matches every SG13G2 unit and array against the netlister's CDL view (the deck reads devices by element letter, so the build writes `build/ihp-sg13g2/cdl/` beside the SPICE view). The deck's model mapping ends with `purge_devices` on the layout netlist only, so it drops every device whose terminals are all on one net from the layout and never from the schematic. The CDL view therefore leaves out such devices (the dummies, and the MIM dummies shorted to the bottom plate), while the SPICE view keeps them for netgen. A dummy made active has its terminals on different nets, so it is kept on both sides and still fails: `tests/test_lvs_klayout.py` draws `npn_1x8` from a copy of the library with the dummy_active patch and requires the deck to fail it, and to pass the same array drawn without the patch.
 
 ## 2 Set-up
 
@@ -189,9 +189,11 @@ These checks are product code with their own tests in `tests/`. Each exits 0 on 
 | `python3 -m arolay.checks.rings GDS TOP [--kit KIT]` (`make check-rings`) | the tap and each conductor of the guard ring (tap, li1 and met1 on sky130A, Activ and Metal1 on ihp-sg13g2) close around the array, with contacts on all four sides |
 | `python3 -m arolay.checks.ihp_lu_b GDS TOP` | every point of N+ Activ outside NWell lies within 20 um of a contacted P+ tap (LU.b), measured Euclidean, the farthest point reported |
 | `python3 -m arolay.checks.ihp_wide_metal GDS TOP` | the space beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, Mn.e, M1.f, Mn.f, TM2.bR), worst first |
-| `python3 -m arolay.checks.lvs_klayout GDS SPICE TOP --run DIR` (`make lvs-klayout`) | the kit's KLayout LVS deck (`run_lvs.py` under `$PYTHON_EXE`) matches the layout with the netlister's subcircuit; the deck exits 0 either way, so the verdict is read from its log of the cell |
+| `python3 -m arolay.checks.lvs_klayout GDS CDL TOP --run DIR` (`make lvs-klayout`) | the kit's KLayout LVS deck (`run_lvs.py` under `$PYTHON_EXE`) matches the layout with the netlister's CDL view; the deck exits 0 either way, so the verdict is read from its log of the cell |
 
 The two `ihp_` checks work on the flattened top cell, take `--kit ihp-sg13g2` by default and read their layers and rule values from `arolay/kits/sg13g2.py`. The kit's own KLayout deck judges LU.b per N+ polygon and flags only a polygon that lies wholly out of reach, whereas `ihp_lu_b` also flags an N+ area that is only partly out of reach.
+
+`ihp_wide_metal` counts the run of a space beside the wide part of a line, which it finds by shrinking the merged metal by half the width threshold and growing it back. On a line drawn off the axes that step rounds the wide part's corners to whole database units, so an edge of the wide part within one 5 nm grid step across the drawn edge counts as lying on it. The case `m1_e_off_angle` in `tests/cases/ihp_rules/wide_metal.toml` (a 0.322 um Metal1 line at nearly 45 degrees with a neighbour 0.212 um away over 2 um) fails M1.e in both the check and the kit deck, and its neighbour moved to 0.223 um passes both. The kit's angle rule rejects such drawing anyway.
 
 The test `test_kit_deck_agrees` in `tests/test_ihp_rules.py` runs one planted fail case of each check through the kit's deck (`ihp-sg13g2.drc` under `klayout -b`, one thread, flat mode, only the tables that hold the rules) and requires every deck marker of those rules to carry a finding of the check. It took 2.7 s for each check on this machine (pytest --durations).
 
