@@ -117,6 +117,12 @@ def recipe_from_dict(kit, entry):
         devices[label] = Device(label, text_value(name, f"device {label} name", body["name"]), dict(body["pins"]))
     if set(devices) != set(ratio):
         raise PlacementError(f"{where}: devices {sorted(devices)} differ from ratio labels {sorted(ratio)}")
+    internal = units[unit].get("internal", ())
+    for label, device in devices.items():
+        named = [pin for pin in internal if pin in device.pins]
+        if named:
+            raise PlacementError(f"{where}: device {label} names pin {named[0]}, which is internal to unit {unit}; "
+                                 f"each slot has a net of its own for it")
 
     # ports and options
     ports = entry["ports"]
@@ -279,11 +285,15 @@ class Placement:
         A unit with series pins (first, second) chains the units of one
         device in slot order, from the device's first-pin net to its
         second-pin net. Alternate units are turned over, so each link joins
-        the same end of two neighbours."""
+        the same end of two neighbours.
+
+        An internal pin of the unit takes a net of the slot's own, named
+        after the instance (M4_0_n, D_3_n), in dummies too."""
         recipe = self.recipe
         unit = kits.load(recipe.kit).UNITS[recipe.unit]
         pins = unit["pins"]
         series = unit.get("series")
+        internal = unit.get("internal", ())
         totals = self.counts()
         tied = dummy_net(recipe)
         seen = {}
@@ -291,17 +301,18 @@ class Placement:
             k = seen.get(label, 0)
             seen[label] = k + 1
             if label == DUMMY:
-                yield r, c, label, f"D_{k}", {pin: tied for pin in pins}
-                continue
-            device = recipe.devices[label]
-            nets = dict(device.pins)
-            if series:
-                first, second = series
-                n = totals[label]
-                node = lambda i: device.pins[first] if i == 0 else device.pins[second] if i == n else f"{device.name}_n{i}"
-                a, b = (first, second) if k % 2 == 0 else (second, first)
-                nets[a], nets[b] = node(k), node(k + 1)
-            yield r, c, label, f"{device.name}_{k}", nets
+                name, nets = f"D_{k}", {pin: tied for pin in pins}
+            else:
+                device = recipe.devices[label]
+                name, nets = f"{device.name}_{k}", dict(device.pins)
+                if series:
+                    first, second = series
+                    n = totals[label]
+                    node = lambda i: device.pins[first] if i == 0 else device.pins[second] if i == n else f"{device.name}_n{i}"
+                    a, b = (first, second) if k % 2 == 0 else (second, first)
+                    nets[a], nets[b] = node(k), node(k + 1)
+            nets.update({pin: f"{name}_{pin}" for pin in internal})
+            yield r, c, label, name, nets
 
 
 def sheet_net(recipe):

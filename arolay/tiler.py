@@ -10,12 +10,17 @@
 # that stay in one row share a track where they do not overlap. A net that
 # leaves its row runs left to a column outside the guard ring (or to a pin
 # where it has one track only); the tie net lands on the guard ring itself.
+#
+# Arrays of a kit's latch-up leaves get contacted tap rows between core rows
+# wherever a unit's diffusion would lie beyond the kit's reach from the ring.
+# The rows are placed symmetrically about the array centre, so every
+# device's unit centroid stays on the array centroid.
 
 import klayout.db as db
 
 from arolay import kits, leaves
 from arolay.geometry import array_1d, box, cut, round_up as grid_up
-from arolay.placement import DUMMY
+from arolay.placement import DUMMY, centroid_of, centroid_offsets, off_grid
 
 
 class TileError(ValueError):
@@ -103,6 +108,24 @@ def ntap_ring(layout, L, kit, name, inner, well=None):
     return tap_ring(layout, L, kit, name, inner, "ntap", well)
 
 
+def tap_row(cell, L, kit, left, right, centre, style):
+    """A horizontal tap strip across the ring from side to side, one guard
+    ring side wide, its implant and cuts drawn as the ring's own."""
+    ring = kit.RING
+    half = GUARD_W // 2
+    strip = box(left - GUARD_W, centre - half, right + GUARD_W, centre + half)
+    cell.shapes(L[ring["tap"]]).insert(strip)
+    implant = ring["implants"].get(style)
+    if implant:
+        enc = nm(kit, ring["implant_enclosure"])
+        cell.shapes(L[implant]).insert(strip.enlarged(enc, enc))
+    for layer in ring["conductors"]:
+        cell.shapes(L[layer]).insert(strip)
+    for layer, (size, space) in ring["cuts"].items():
+        for x in array_1d(left + CUT_CORNER, right - CUT_CORNER, nm(kit, size), nm(kit, space)):
+            cell.shapes(L[layer]).insert(cut(x, centre, nm(kit, size)))
+
+
 # guard ring and strap styles by their recipe names
 GUARD_RINGS = {"ptap": ptap_ring, "ntap": ntap_ring}
 STRAPS      = ("rows",)
@@ -123,6 +146,73 @@ def assign(items, count, gap):
         else:
             return None
     return result
+
+
+# ---------------------------------------------------------------- tap rows
+def symmetric_gaps(rows, count):
+    """count gaps, spread evenly and mirrored about the centre, or None.
+    Gap g lies between rows g - 1 and g, counted from the bottom; an odd
+    row count has no middle gap, so it takes only pairs."""
+    if count == 0:
+        return []
+    if count >= rows or (count % 2 and rows % 2):
+        return None
+    lower = [(2 * i * rows + count + 1) // (2 * (count + 1)) for i in range(1, count // 2 + 1)]
+    gaps = set(lower) | {rows - g for g in lower}
+    if count % 2:
+        gaps.add(rows // 2)
+    if len(gaps) != count or not all(0 < g < rows for g in gaps):
+        return None
+    return sorted(gaps)
+
+
+def farthest(low, high, below, above):
+    """Largest distance from a point of [low, high] to the nearer of two taps."""
+    middle = (below + above) / 2
+    if low <= middle <= high:
+        return (above - below) / 2
+    return above - low if middle < low else high - below
+
+
+def row_offsets(rows, pitch, gaps, height):
+    """y of each row from the bottom, pushed up by the tap rows below it."""
+    return [i * pitch + sum(height for g in gaps if g <= i) for i in range(rows)]
+
+
+def tap_gaps(rows, cols, pitch, diffusion, gap, reach):
+    """The fewest symmetric tap-row gaps that bring every unit's diffusion
+    within reach of a tap: the ring on four sides, or a tap row.
+
+    pitch: (x, y) slot pitch; diffusion: its box around the slot centre;
+    gap: slot edge to tap; all nm. Each tap counts from its centre line,
+    where its contacts lie."""
+    px, py = pitch
+    dx1, dy1, dx2, dy2 = diffusion
+    edge = gap + GUARD_W // 2
+    height = 2 * gap + GUARD_W
+
+    # across the columns, to the ring's two sides
+    left, right = -px // 2 - edge, (cols - 1) * px + px // 2 + edge
+    across = max(farthest(c * px + dx1, c * px + dx2, left, right) for c in range(cols))
+    if across <= reach:
+        return []
+
+    for count in range(rows):
+        gaps = symmetric_gaps(rows, count)
+        if gaps is None:
+            continue
+        ys = row_offsets(rows, py, gaps, height)
+        taps = [ys[0] - py // 2 - edge, ys[-1] + py // 2 + edge] + [ys[g] - py // 2 - edge for g in gaps]
+        reached = True
+        for y in ys:
+            below = max(t for t in taps if t < y)
+            above = min(t for t in taps if t > y)
+            if farthest(y + dy1, y + dy2, below, above) > reach:
+                reached = False
+                break
+        if reached:
+            return gaps
+    raise TileError(f"a unit's diffusion lies beyond the reach of {reach} nm even with a tap row in every gap")
 
 
 # ---------------------------------------------------------------- array
@@ -174,9 +264,36 @@ def tile(placement):
         cell.insert(db.CellInstArray(body.cell_index(), db.Trans()))
         wrappers[label] = cell
 
+    # tap rows where the kit's latch-up reach needs them
+    px, py = placement.pitch_nm
+    gap = module.ring_gap(params)
+    gaps = []
+    latchup = getattr(kit, "LATCHUP", None)
+    if latchup and kit.UNITS[recipe.unit]["leaf"] in latchup["leaves"]:
+        region = db.Region(body.begin_shapes_rec(L[latchup["diffusion"]]))
+        if region.is_empty():
+            raise TileError(f"recipe '{recipe.name}': unit {recipe.unit} draws no {latchup['diffusion']}")
+        area = region.bbox()
+        try:
+            gaps = tap_gaps(placement.rows, placement.cols, (px, py), (area.left, area.bottom, area.right, area.top),
+                            gap, nm(kit, latchup["reach"]))
+        except TileError as error:
+            raise TileError(f"recipe '{recipe.name}': {error}") from None
+    height = 2 * gap + GUARD_W
+    lifted = row_offsets(placement.rows, py, gaps, height)
+
     # slots and the terminal boxes of every net, by row and band
-    slots = [(r, c, label, x, y, nets) for (r, c, label, x, y), (_, _, _, _, nets)
+    slots = [(r, c, label, x, lifted[placement.rows - 1 - r], nets) for (r, c, label, x, _), (_, _, _, _, nets)
              in zip(placement.slots(), placement.slot_nets())]
+    if gaps:
+        points = {}
+        for _, _, label, x, y, _ in slots:
+            if label != DUMMY:
+                points.setdefault(recipe.devices[label].name, []).append((x, y))
+        centre = centroid_of([(x, y) for _, _, _, x, y, _ in slots])
+        bad = off_grid(centroid_offsets(points, centre), kit.GRID_NM)
+        if bad:
+            raise TileError(f"recipe '{recipe.name}': tap rows move the centroid of {', '.join(bad)} off the array centroid")
     crossings = {}
     row_y = {}
     positions = {}
@@ -189,14 +306,14 @@ def tile(placement):
         for pin, (band, (x1, y1, x2, y2)) in terminals.items():
             crossings.setdefault((r, band, nets[pin]), []).append((x + x1, y + y1, x + x2, y + y2))
 
-    # array, guard ring and columns
-    px, py = placement.pitch_nm
-    gap = module.ring_gap(params)
+    # array, guard ring, tap rows and columns
     x0, y0 = -px // 2 - gap, -py // 2 - gap
     x1 = (placement.cols - 1) * px + px // 2 + gap
-    y1 = (placement.rows - 1) * py + py // 2 + gap
+    y1 = lifted[-1] + py // 2 + gap
     well = module.well(params) if hasattr(module, "well") else module.WELL
     ring = GUARD_RINGS[recipe.guard_ring](layout, L, kit, f"{recipe.name}_ring", (x0, y0, x1, y1), well)
+    for g in gaps:
+        tap_row(ring, L, kit, x0, x1, lifted[g] - py // 2 - gap - GUARD_W // 2, recipe.guard_ring)
     top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
     ring_left = x0 - GUARD_W
 

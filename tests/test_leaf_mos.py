@@ -2,11 +2,16 @@
 # test_leaf_mos.py: MOS unit leaves of sky130A
 # ------------------------------------------------------------------
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
+from arolay import leaves
 from arolay.kits import sky130 as kit
 from arolay.leaves import sky130_mos as mos
+from arolay.tiler import farthest
+from arolay.views import lef
 
 UNITS = [name for name, entry in kit.UNITS.items() if entry.get("leaf") == "mos"]
 
@@ -16,6 +21,8 @@ ODD = [
     {"device": "pmos_lvt", "w": 5.005, "l": 0.555},
     {"device": "pmos", "cascode": "pmos_lvt", "w": 1.145, "l": 0.555, "lc": 0.55},
     {"device": "pmos", "cascode": "pmos", "w": 3.0, "l": 0.6, "lc": 4.0},
+    {"device": "nmos", "w": 1.14, "l": 0.55, "stack": 3},
+    {"device": "pmos", "cascode": "pmos_lvt", "w": 2.0, "l": 2.0, "stack": 2, "lc": 1.0},
 ]
 SIZES = [kit.UNITS[name]["params"] for name in UNITS] + ODD
 
@@ -123,9 +130,128 @@ def test_grid_and_track_spacing(params):
     {"device": "pmos", "w": "2", "l": 2.0},                          # not a number
     {"device": "pmos", "cascode": "pmos_lvt", "w": 2.0, "l": 2.0},   # no lc
     {"device": "nmos", "cascode": "pmos_lvt", "w": 2.0, "l": 2.0, "lc": 1.0},
+    {"device": "pmos", "w": 2.0, "l": 2.0, "stack": 0},             # no gate
+    {"device": "pmos", "w": 2.0, "l": 2.0, "stack": -1},
+    {"device": "pmos", "w": 2.0, "l": 2.0, "stack": 1.5},           # not a whole number
+    {"device": "pmos", "w": 2.0, "l": 2.0, "stack": 2.0},
+    {"device": "pmos", "w": 2.0, "l": 2.0, "stack": True},
+    {"device": "pmos", "w": 2.0, "l": 2.0, "stack": "2"},
+    {"device": "pmos_lvt", "w": 2.0, "l": 0.3, "stack": 2},         # each gate under the lvt model's 0.35
 ])
 def test_bad_params_refused(params):
     with pytest.raises(ValueError):
         mos.pitch(params)
     with pytest.raises(ValueError):
         mos.draw(new_layout(), kit, "bad", params)
+
+
+# ---------------------------------------------------------------- gates in series
+STACKED = "pfetlvtcasc_w3p5_l2x20"
+
+# slot pitch (x, y) in nm of every unit drawn before gates could be stacked
+PITCHES = {
+    "nfet_w2l2":      (2830, 2780),
+    "pfet_w2l2":      (2830, 2830),
+    "pfetlvt_w2l1":   (1830, 2830),
+    "pfetlvt_w4l8":   (8830, 4830),
+    "nfet_w2l8":      (8830, 2780),
+    "pfetlvt_w4l16":  (16830, 4830),
+    "nfet_w4l20":     (20830, 4780),
+    "pfetcasc_w2l2":  (4250, 2830),
+    "pfet_w1p14_l20": (20830, 1970),
+    "nfetlvt_w4l1":   (1830, 4780),
+    "pfetcasc_w4l20": (22250, 4830),
+    "pfetcasc_w4l2":  (4250, 4830),
+}
+
+
+def drawn(name, params=None):
+    """The merged region of each layer of a unit."""
+    layout = new_layout()
+    cell = mos.draw(layout, kit, name, params or kit.UNITS[name]["params"])
+    return lambda layer: db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[layer]))).merged()
+
+
+@pytest.mark.parametrize("name", sorted(PITCHES))
+def test_existing_unit_pitch_unchanged(name):
+    assert tuple(mos.pitch(kit.UNITS[name]["params"])) == PITCHES[name]
+
+
+@pytest.mark.parametrize("name", sorted(PITCHES))
+def test_stack_of_one_is_the_plain_unit(name):
+    params = kit.UNITS[name]["params"]
+    plain, one = mos.plan(params), mos.plan(dict(params, stack=1))
+    for key in ("shapes", "terminals", "tracks", "pitch"):
+        assert one[key] == plain[key], key
+
+
+@pytest.mark.parametrize("name", UNITS)
+def test_lef_equals_the_committed_view(name):
+    layout, cell, pins = leaves.alone(kit, name)
+    ports = [p.upper() for p in kit.UNITS[name]["pins"]]
+    built = lef.write(layout, cell, pins, ports, kit, kit.ROUTING, kit.LOCAL)
+    assert built == Path(f"views/sky130A/lef/{name}.lef").read_text()
+
+
+def test_stacked_gates_share_one_head():
+    layer = drawn(STACKED)
+    poly, diff, licon, met1 = layer("poly"), layer("diff"), layer("licon1"), layer("met1")
+    gates = poly & diff
+    assert sorted(g.bbox().width() for g in gates.each()) == [1000, 20000, 20000]
+    assert all(g.bbox().height() == 3500 for g in gates.each())
+
+    # one poly shape, head and bar each
+    assert poly.count() == 2
+    assert poly.interacting(licon).count() == 2
+    stack = poly.interacting(gates.with_bbox_width(20000, None)).bbox()
+    assert stack.width() == 40000 + nm("poly_space")
+    assert met1.interacting(licon & poly).count() == 2
+
+    # four diffusion nodes, one uncontacted
+    nodes = diff - poly
+    assert nodes.count() == 4
+    inner = nodes.not_interacting(licon)
+    assert inner.count() == 1
+    assert inner.bbox().width() == nm("poly_space")
+
+
+def test_stacked_gate_bar_is_centred_on_the_stack():
+    params = kit.UNITS[STACKED]["params"]
+    layer = drawn(STACKED)
+    stack = (layer("poly") & layer("diff")).with_bbox_width(20000, None).bbox()
+    _, (x1, _, x2, _) = mos.terminals(params)["g"]
+    assert x1 + x2 == stack.left + stack.right
+    assert x2 - x1 < nm("met1_wide_width")
+
+
+def test_lvtn_one_box_over_low_vt_stack_and_cascode():
+    layer = drawn(STACKED)
+    lvtn, gates = layer("lvtn"), layer("poly") & layer("diff")
+    assert lvtn.count() == 1
+    assert (gates - lvtn).is_empty()
+
+
+def test_stack_widens_the_slot_by_its_gates():
+    plain = mos.pitch({"device": "pmos_lvt", "cascode": "pmos_lvt", "w": 3.5, "l": 20.0, "lc": 1.0})
+    stacked = mos.pitch(kit.UNITS[STACKED]["params"])
+    assert stacked[0] - plain[0] == 20000 + nm("poly_space")
+    assert stacked[1] == plain[1]
+
+
+# ---------------------------------------------------------------- lone unit taps
+def tap_centres(name):
+    layout = db.Layout()
+    cell, _ = mos.alone(layout, kit, name, leaves.params(kit, name))
+    taps = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["tap"])))
+    diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"]))).bbox()
+    return sorted(p.bbox().center().y for p in taps.each()), diffusion
+
+
+@pytest.mark.parametrize("name, count", [("nfet_w8l8", 1), ("pfet_w2l2", 1), ("nfet_w20l20", 2), ("pfet_w20l20", 2),
+                                         ("pfetlvt_w20l20", 2)])
+def test_lone_unit_diffusion_within_reach(name, count):
+    centres, diffusion = tap_centres(name)
+    reach = round(kit.LATCHUP["reach"] * 1000)
+    assert len(centres) == count
+    below, above = centres[0], centres[-1] if count > 1 else float("inf")
+    assert below < diffusion.bottom and farthest(diffusion.bottom, diffusion.top, below, above) <= reach

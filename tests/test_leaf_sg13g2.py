@@ -27,7 +27,8 @@ def new_layout():
 
 
 def test_units_listed():
-    assert UNITS == ["cmim_w5", "lvnmos_w2l1", "lvnmos_w4l1", "lvpmos_w2l2", "rppd_w1l10"]
+    assert UNITS == ["cmim_w5", "lvnmos_w10l10", "lvnmos_w2l1", "lvnmos_w4l1", "lvnmos_w8l8",
+                     "lvpmos_w10l10", "lvpmos_w2l2", "lvpmos_w8l8", "rppd_w1l10"]
     assert kit.BUILT
 
 

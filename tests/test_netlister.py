@@ -6,10 +6,12 @@ import os
 import re
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
+from arolay import kits, leaves
 from arolay.netlister import NetlistError, leaf_subcircuit, subcircuit
 from arolay.placement import by_name, load_catalogue, place
 
@@ -113,3 +115,53 @@ def test_cdl_keeps_a_device_with_one_terminal_apart():
     nodes = device_nodes(subcircuit(placed, cdl=True))
     assert len(nodes) == 10
     assert sum(n[2] == "E8" for n in nodes) == 9
+
+
+# ---------------------------------------------------------------- gates in series
+STACKED = "pfetlvtcasc_w3p5_l2x20"
+LVT     = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+@pytest.fixture
+def long_mirror():
+    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), "mirror_long")
+    return place(recipe, leaves.pitch_nm(kits.load("sky130A"), recipe.unit))
+
+
+def test_stacked_unit_one_line_per_gate():
+    text = leaf_subcircuit("sky130A", STACKED)
+    assert f".subckt {STACKED} D GC M G S B" in text
+    assert [line for line in text.splitlines() if line.startswith("X")] == [
+        f"XU_0 N G S B {LVT} w=3.5 l=20",
+        f"XU_1 M G N B {LVT} w=3.5 l=20",
+        f"XU_2 D GC M B {LVT} w=3.5 l=1"]
+
+
+def test_stacked_array_lines(long_mirror):
+    lines = subcircuit(long_mirror).splitlines()
+    assert lines[2] == ".subckt mirror_long DA DB MA MB GC G VDD"
+    devices = [line for line in lines if line.startswith("X")]
+    assert len(devices) == 3 * 16
+    assert not any(re.search(r"\bm\s*=", line) for line in lines)
+    assert [line for line in devices if line.startswith("XMA_1_")] == [
+        f"XMA_1_0 MA_1_n G VDD VDD {LVT} w=3.5 l=20",
+        f"XMA_1_1 MA G MA_1_n VDD {LVT} w=3.5 l=20",
+        f"XMA_1_2 DA GC MA VDD {LVT} w=3.5 l=1"]
+
+
+def test_internal_nets_one_per_slot(long_mirror):
+    nodes = [node for line in subcircuit(long_mirror).splitlines() if line.startswith("X")
+             for node in line.split()[1:5]]
+    internal = Counter(node for node in nodes if node.endswith("_n"))
+    names = [name for _, _, _, name, _ in long_mirror.slot_nets()]
+    assert sorted(internal) == sorted(f"{name}_n" for name in names)
+    assert set(internal.values()) == {2}
+    assert not set(internal) & set(long_mirror.recipe.ports)
+
+
+def test_net_named_like_an_internal_net_refused(long_mirror):
+    recipe = long_mirror.recipe
+    recipe.devices["A"].pins["d"] = "MB_0_n"
+    recipe.ports = ["MB_0_n" if port == "DA" else port for port in recipe.ports]
+    with pytest.raises(NetlistError, match="net MB_0_n is also the internal net of a slot"):
+        subcircuit(long_mirror)

@@ -203,3 +203,31 @@ def test_bandgap_array_counts_follow_the_sizing(kit, name, model):
 def leaves_pitch(kit, unit):
     from arolay import leaves
     return leaves.pitch_nm(kits.load(kit), unit)
+
+
+# ---------------------------------------------------------------- internal pins
+def long_mirror(**pins):
+    entry = {
+        "name": "ml", "unit": "pfetlvtcasc_w3p5_l2x20", "ratio": "A:B = 1:1", "pattern": "AB/BA",
+        "ports": ["DA", "DB", "MA", "MB", "GC", "G", "VDD"], "tie": "VDD",
+        "device": {label: {"name": f"M{label}", "pins": {"d": f"D{label}", "gc": "GC", "m": f"M{label}",
+                                                          "g": "G", "s": "VDD", "b": "VDD", **pins}}
+                   for label in "AB"},
+    }
+    return recipe_from_dict("sky130A", entry)
+
+
+def test_internal_pin_has_a_net_of_each_slot():
+    placed = place(long_mirror(), leaves_pitch("sky130A", "pfetlvtcasc_w3p5_l2x20"))
+    slots = list(placed.slot_nets())
+    assert len(slots) == 16
+    assert all(pins["n"] == f"{name}_n" for _, _, _, name, pins in slots)
+    assert len({pins["n"] for *_, pins in slots}) == 16
+    dummies = [pins for _, _, label, _, pins in slots if label == DUMMY]
+    assert len(dummies) == 12
+    assert all(set(pins.values()) == {"VDD", pins["n"]} for pins in dummies)
+
+
+def test_recipe_naming_an_internal_pin_refused():
+    with pytest.raises(PlacementError, match="'ml': device A names pin n, which is internal to unit pfetlvtcasc_w3p5_l2x20"):
+        long_mirror(n="VDD")

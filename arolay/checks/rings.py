@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------
 #
 # The collector rings of the units abut each other and the guard ring,
-# so every tap layer merges into one mesh. The guard ring is therefore
-# taken as what is left of each flattened layer once the slot bounding
-# boxes (the array area) are removed.
+# so every tap layer merges into one mesh, and tap rows inside a MOS array
+# cross it from side to side. The guard ring is therefore taken as what is
+# left of each flattened layer once the array area, the box around every
+# slot, is removed.
 
 import sys
 
@@ -102,7 +103,7 @@ def check_gds(path, top, kit="sky130A"):
         loops = (kit.RING["tap"],) + tuple(kit.RING["conductors"])
         cuts = next(iter(kit.RING["cuts"]))
         layout, cell = read_top(path, top)
-        array = db.Region([slot.box for slot in slots(layout, cell)]).merged()
+        array = db.Region(db.Region([slot.box for slot in slots(layout, cell)]).bbox())
     except (CheckError, kits.KitError) as error:
         return Result(CHECK, error=str(error))
 

@@ -157,6 +157,11 @@ RING = {
     "well_enclosure":    0.24,
 }
 
+# Latch-up reach inside the arrays of the listed leaves: the farthest that
+# any Activ may lie from a tap contact of the array's tie net, um (LU.a for
+# P+ Activ in NWell, LU.b for N+ Activ on the substrate).
+LATCHUP = {"diffusion": "Activ", "reach": 20.0, "leaves": ("mos",)}
+
 # leaf modules are arolay.leaves.<LEAF_PREFIX>_<leaf>
 LEAF_PREFIX = "sg13g2"
 
@@ -216,6 +221,32 @@ UNITS = {
         "params":  {"device": "pmos", "w": 2.0, "l": 2.0},
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sg13_lv_pmos", ("d", "g", "s", "b"), "w=2u l=2u")],
+    },
+    # Large mirror units. The kit's PCell technology parameters cap W and L
+    # at 10 um (nmos_maxW and the like), so 10 x 10 is the largest device.
+    "lvnmos_w8l8": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 8.0, "l": 8.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sg13_lv_nmos", ("d", "g", "s", "b"), "w=8u l=8u")],
+    },
+    "lvnmos_w10l10": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 10.0, "l": 10.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sg13_lv_nmos", ("d", "g", "s", "b"), "w=10u l=10u")],
+    },
+    "lvpmos_w8l8": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "w": 8.0, "l": 8.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sg13_lv_pmos", ("d", "g", "s", "b"), "w=8u l=8u")],
+    },
+    "lvpmos_w10l10": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "w": 10.0, "l": 10.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sg13_lv_pmos", ("d", "g", "s", "b"), "w=10u l=10u")],
     },
     "rppd_w1l10": {
         "leaf":    "res",

@@ -170,6 +170,8 @@ DEVICES = {
 # unit leaves: leaf module, sizes (um), pin order, and one netlist line
 # per device of the unit as (model, its pins in model order, parameters).
 # A unit with series pins is chained, unit after unit, into one device.
+# Internal pins are nodes between gates in series: each slot has a net of
+# its own for them, and they are neither ports nor recipe pins.
 UNITS = {
     "pnp_w3p40": {
         "leaf":    "pnp",
@@ -282,6 +284,45 @@ UNITS = {
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=4 l=20")],
     },
+
+    # large units of the bandgap's mirrors and OTA pairs
+    "pfet_w8l8": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "w": 8.0, "l": 8.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8", ("d", "g", "s", "b"), "w=8 l=8")],
+    },
+    "pfet_w20l20": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "w": 20.0, "l": 20.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8", ("d", "g", "s", "b"), "w=20 l=20")],
+    },
+    "pfetlvt_w8l8": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos_lvt", "w": 8.0, "l": 8.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "s", "b"), "w=8 l=8")],
+    },
+    "pfetlvt_w20l20": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos_lvt", "w": 20.0, "l": 20.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "s", "b"), "w=20 l=20")],
+    },
+    "nfet_w8l8": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 8.0, "l": 8.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=8 l=8")],
+    },
+    "nfet_w20l20": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 20.0, "l": 20.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=20 l=20")],
+    },
+
     "pfetcasc_w2l2": {
         "leaf":    "mos",
         "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 2.0, "l": 2.0, "lc": 1.0},
@@ -314,6 +355,15 @@ UNITS = {
         "pins":    ("d", "gc", "m", "g", "s", "b"),
         "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=4 l=2"),
                     ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=4 l=1")],
+    },
+    "pfetlvtcasc_w3p5_l2x20": {
+        "leaf":     "mos",
+        "params":   {"device": "pmos_lvt", "cascode": "pmos_lvt", "w": 3.5, "l": 20.0, "stack": 2, "lc": 1.0},
+        "pins":     ("d", "gc", "m", "g", "s", "b"),
+        "internal": ("n",),
+        "devices":  [("sky130_fd_pr__pfet_01v8_lvt", ("n", "g", "s", "b"),  "w=3.5 l=20"),
+                     ("sky130_fd_pr__pfet_01v8_lvt", ("m", "g", "n", "b"),  "w=3.5 l=20"),
+                     ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=3.5 l=1")],
     },
 }
 
@@ -352,6 +402,12 @@ RING = {
     "implant_enclosure": 0.125,
     "well_enclosure":    0.18,
 }
+
+# Latch-up reach inside the arrays of the listed leaves: the farthest that
+# any diffusion may lie from a tap contact of the array's tie net, um.
+# Magic's deck grows 15 um from the tap contacts (LU.2 for n-diffusion,
+# LU.3 for p-diffusion).
+LATCHUP = {"diffusion": "diff", "reach": 15.0, "leaves": ("mos",)}
 
 # MIM plate sides the kit's device generator accepts, um
 MIM_SIDE_RANGE = (2.0, 30.0)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# sky130_mos.py: single-gate and cascode MOS units
+# sky130_mos.py: single-gate, stacked and cascode MOS units
 # ------------------------------------------------------------------
 #
 # The gates are vertical poly stripes on one horizontal diffusion strip,
@@ -8,8 +8,12 @@
 # poly head above the diffusion and reaches a met1 bar that runs down
 # over its own channel. All bars end on the diffusion edges of one band,
 # so the met2 tracks of the tiler cross every bar.
-# params (um): device, w, l, and for a cascode also cascode and lc, where
-# device and cascode are keys of the kit's DEVICES.
+# Gates in series on g (a stack) share one poly head and one gate bar:
+# their poly is joined above the diffusion, and the diffusion between
+# them is left uncontacted.
+# params (um): device, w, l, optionally stack (gates in series, default
+# 1), and for a cascode also cascode and lc, where device and cascode are
+# keys of the kit's DEVICES.
 
 import klayout.db as db
 
@@ -62,6 +66,7 @@ MCON_ENC_END    = rule("met1_mcon_enc")
 LI_ENC_END      = rule("li_licon_enc")
 M1_SPACE        = rule("met1_space")
 WIDE_M1         = rule("met1_wide_width")
+STACK_GAP       = rule("poly_space")                    # uncontacted diffusion between gates in series
 
 BAR             = VIA + 2 * rule("met1_via_enc")        # every met1 bar holds a via at its centre
 BAR_OUT         = CONTACT_GATE - MCON_ENC               # diffusion bar's inner edge, past the gate edge
@@ -91,12 +96,17 @@ class Unit:
         keys = {"device", "w", "l"}
         if "cascode" in params or "lc" in params:
             keys |= {"cascode", "lc"}
+        if "stack" in params:
+            keys.add("stack")
         missing, unknown = keys - set(params), set(params) - keys
         if missing or unknown:
             raise ValueError(f"MOS unit params: missing {sorted(missing)}, unknown {sorted(unknown)}")
 
+        self.stack = params.get("stack", 1)
+        if isinstance(self.stack, bool) or not isinstance(self.stack, int) or self.stack < 1:
+            raise ValueError(f"MOS unit: stack={self.stack!r} is not a whole number of 1 or more")
         self.w = self.size(params, "w")
-        devices = [(params["device"], self.size(params, "l"))]
+        devices = [(params["device"], self.size(params, "l"))] * self.stack
         if "cascode" in params:
             devices.append((params["cascode"], self.size(params, "lc")))
         self.models, self.lengths = [], []
@@ -161,14 +171,18 @@ def plan(params):
 
     # x: gates, node gaps, contact columns and bars
     gap = node_gap(unit)
-    span = sum(unit.lengths) + gap * (len(unit.lengths) - 1)
+    steps = [STACK_GAP] * (unit.stack - 1) + [gap] * (len(unit.lengths) - unit.stack)
+    span = sum(unit.lengths) + sum(steps)
     bars_width = span + 2 * (BAR_OUT + BAR)
     left = -(bars_width // 10) * 5 + BAR_OUT + BAR
     gates, x = [], left
-    for length in unit.lengths:
+    for length, step in zip(unit.lengths, steps + [0]):
         gates.append((x, x + length))
-        x += length + gap
+        x += length + step
     right = gates[-1][1]
+    groups = [("g", gates[:unit.stack], unit.lvt[0])]
+    if len(gates) > unit.stack:
+        groups.append(("gc", gates[unit.stack:], unit.lvt[-1]))
 
     # y: diffusion, then the poly head above it
     head_space = rule("licon_poly_pdiff_space" if unit.pmos else "licon_poly_diff_space")
@@ -195,8 +209,8 @@ def plan(params):
 
     # contacted diffusion nodes: source, middle, drain
     columns = [("s", left - CONTACT_GATE - LICON)]
-    if len(gates) == 2:
-        middle = (gates[0][1] + gates[1][0]) // 2
+    if len(groups) == 2:
+        middle = (gates[unit.stack - 1][1] + gates[unit.stack][0]) // 2
         columns.append(("m", middle - LICON // 2))
     columns.append(("d", right + CONTACT_GATE))
     terminals = {}
@@ -222,9 +236,15 @@ def plan(params):
     # gates with their poly heads
     enc_end = rule("licon_poly_enc_end")
     npc_enc = rule("npc_licon_enc")
-    for (x1, x2), pin, lvt in zip(gates, ("g", "gc"), unit.lvt):
+    lvtn_spans = []
+    for pin, group, lvt in groups:
+        x1, x2 = group[0][0], group[-1][1]
         a, b = gate_bar(x1, x2)
-        put("poly", box(x1, ybot - endcap, x2, head + LICON + enc_end))
+        for g1, g2 in group:
+            put("poly", box(g1, ybot - endcap, g2, head + LICON + enc_end))
+        if len(group) > 1:
+            # gates in series joined above the diffusion, clear of it by the endcap
+            put("poly", box(x1, ytop + endcap, x2, head + LICON + enc_end))
         licons = cut_grid(a, head, b, head + LICON, LICON, LICON_SP)
         mcons = cut_grid(a + MCON_ENC, head, b - MCON_ENC, head + MCON, MCON, MCON_SP)
         put("licon1", *licons)
@@ -234,7 +254,18 @@ def plan(params):
         put("met1", box(a, ybot, b, head + MCON + MCON_ENC_END))
         terminals[pin] = box(a, ybot, b, ytop)
         if lvt:
-            put("lvtn", box(x1 - lvtn_enc, ybot - lvtn_enc, x2 + lvtn_enc, ytop + lvtn_enc))
+            lvtn_spans.append((x1 - lvtn_enc, x2 + lvtn_enc))
+
+    # lvtn. Low-vt gates on both sides of the middle node share one box,
+    # since their own boxes would lie 10 nm apart, under the lvtn space.
+    merged = []
+    for x1, x2 in lvtn_spans:
+        if merged and x1 - merged[-1][1] < rule("lvtn_space"):
+            merged[-1] = (merged[-1][0], x2)
+        else:
+            merged.append((x1, x2))
+    for x1, x2 in merged:
+        put("lvtn", box(x1, ybot - lvtn_enc, x2, ytop + lvtn_enc))
 
     # met2 tracks, spread over the band
     lo, hi = ybot + TRACK_END, ytop - TRACK_END
@@ -310,21 +341,31 @@ def tap_strip(x1, x2, top):
 
 
 def alone(layout, kit, name, params):
-    """The unit with a bulk tap below it, and its pins in um."""
+    """The unit with a bulk tap below it, a second one above it where the
+    diffusion reaches past the kit's latch-up reach, and its pins in um."""
     drawn = plan(params)
     unit, slot = drawn["unit"], drawn["slot"]
     cell = draw(layout, kit, name, params)
     gap = ring_gap(params)
 
-    # bulk tap: ntap in the well for pfets, ptap for nfets
+    # bulk taps: ntap in the well for pfets, ptap for nfets
     top = slot.bottom - gap
-    shapes = tap_strip(slot.left, slot.right, top)
+    diffusion = drawn["shapes"]["diff"][0]
+    tops = [top]
+    if diffusion.top - (top - TAP_W // 2) > round(KIT.LATCHUP["reach"] * 1000):
+        tops.append(slot.top + gap + TAP_W)
     enc = rule("implant_tap_enc")
-    shapes["nsdm" if unit.pmos else "psdm"] = [box(slot.left - enc, top - TAP_W - enc, slot.right + enc, top + enc)]
+    shapes = {}
+    for edge in tops:
+        for layer, boxes in tap_strip(slot.left, slot.right, edge).items():
+            shapes.setdefault(layer, []).extend(boxes)
+        shapes.setdefault("nsdm" if unit.pmos else "psdm", []).append(
+            box(slot.left - enc, edge - TAP_W - enc, slot.right + enc, edge + enc))
     if unit.pmos:
         well_enc = rule("nwell_ntap_enc")
+        well_top = tops[-1] + well_enc if len(tops) > 1 else slot.top + gap
         shapes["nwell"] = [box(slot.left - max(gap, well_enc), top - TAP_W - well_enc,
-                               slot.right + max(gap, well_enc), slot.top + gap)]
+                               slot.right + max(gap, well_enc), well_top)]
     for layer, boxes in shapes.items():
         index = layout.layer(*kit.LAYERS[layer])
         for b in boxes:

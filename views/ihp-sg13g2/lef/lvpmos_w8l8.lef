@@ -1,0 +1,48 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO lvpmos_w8l8
+  CLASS BLOCK ;
+  FOREIGN lvpmos_w8l8 ;
+  ORIGIN 4.760 4.990 ;
+  SIZE 9.520 BY 9.440 ;
+  PIN D
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.110 -4.080 4.320 3.920 ;
+    END
+  END D
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT -0.105 -4.080 0.105 3.920 ;
+    END
+  END G
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT -4.320 -4.080 -4.110 3.920 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT -4.520 -4.750 4.520 -4.450 ;
+    END
+  END B
+  OBS
+    LAYER Metal1 ;
+      RECT -0.105 3.920 0.105 4.270 ;
+  END
+END lvpmos_w8l8
+
+END LIBRARY

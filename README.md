@@ -16,8 +16,15 @@ The units are listed below. Each is drawn from kit layers by a leaf module in `a
 | `nfet_w2l2` | nfet_01v8 | 2 x 2 | 3.08 x 3.44 | 2.06 |
 | `pfet_w2l2` | pfet_01v8 | 2 x 2 | 3.19 x 3.67 | 3.80 |
 | `pfetlvt_w2l1` | pfet_01v8_lvt | 2 x 1 | 2.19 x 3.67 | 2.85 |
+| `pfet_w8l8` | pfet_01v8 | 8 x 8 | 9.19 x 9.67 | 17.04 |
+| `pfet_w20l20` | pfet_01v8 | 20 x 20 | 21.19 x 21.67 | 69.95 |
+| `pfetlvt_w8l8` | pfet_01v8_lvt | 8 x 8 | 9.19 x 9.67 | 17.04 |
+| `pfetlvt_w20l20` | pfet_01v8_lvt | 20 x 20 | 21.19 x 21.67 | 69.95 |
+| `nfet_w8l8` | nfet_01v8 | 8 x 8 | 9.08 x 9.44 | 5.57 |
+| `nfet_w20l20` | nfet_01v8 | 20 x 20 | 21.08 x 21.44 | 13.09 |
 | `pfetcasc_w2l2` | pfet_01v8 under a pfet_01v8_lvt cascode | 2 x 2 and 2 x 1 | 4.61 x 3.67 | 5.75 |
 | `pfetcasc_w4l2` | pfet_01v8 under a pfet_01v8_lvt cascode | 4 x 2 and 4 x 1 | 4.61 x 5.67 | 8.51 |
+| `pfetlvtcasc_w3p5_l2x20` | two pfet_01v8_lvt gates in series under a pfet_01v8_lvt cascode | 3.5 x 20 twice and 3.5 x 1 | 42.77 x 5.17 | 42.35 |
 | `rxhigh_w2p85_l20` | res_xhigh_po_2p85 | 2.85 x 20 | 4.37 x 24.68 | 4.09 |
 | `rxhigh_w0p69_l20` | res_xhigh_po_0p69 | 0.69 x 20 | 2.31 x 24.68 | 3.02 |
 | `rhigh_w0p35_l20` | res_high_po_0p35 | 0.35 x 20 | 2.31 x 24.68 | 2.84 |
@@ -32,8 +39,15 @@ The arrays are listed below. Each has one ring of dummies on every edge and a cl
 | `res_ratio` | `rxhigh_w2p85_l20` | RA (2 in series), RB (4 in series) | `BABBAB` | 30.08 x 76.30 | 45.0 |
 | `mirror` | `pfet_w2l2` | MA (2), MB (8) | `BBABB/BBABB` | 25.14 x 12.93 | 72.0 |
 | `mirror_cascode` | `pfetcasc_w4l2` | MA (2), MB (8), each with its cascode | `BBABB/BBABB` | 38.98 x 20.93 | 176.3 |
+| `mirror_long` | `pfetlvtcasc_w3p5_l2x20` | MA (2), MB (2), each with its cascode | `AB/BA` | 178.87 x 18.93 | 601.6 |
 | `pair` | `pfetlvt_w2l1` | MA (4), MB (4) | `ABBA/BAAB` | 17.61 x 12.93 | 50.3 |
 | `nmirror` | `nfet_w2l2` | MA (4), MB (4) | `ABBA/BAAB` | 22.26 x 12.62 | 33.5 |
+| `mirror_w8l8` | `pfet_w8l8` | MA (4), MB (8) | `ABBABB/BBABBA` | 75.97 x 37.68 | 428.8 |
+| `mirror_w20l20` | `pfet_w20l20` | MA (4), MB (4) | `ABBA/BAAB` | 130.31 x 87.18 | 1452.3 |
+| `mirror_lvt_w8l8` | `pfetlvt_w8l8` | MA (4), MB (4) | `ABBA/BAAB` | 58.31 x 37.68 | 316.4 |
+| `mirror_lvt_w20l20` | `pfetlvt_w20l20` | MA (4), MB (4) | `ABBA/BAAB` | 130.31 x 87.18 | 1452.3 |
+| `nmirror_w8l8` | `nfet_w8l8` | MA (4), MB (4) | `ABBA/BAAB` | 58.26 x 37.37 | 95.9 |
+| `nmirror_w20l20` | `nfet_w20l20` | MA (4), MB (4) | `ABBA/BAAB` | 130.26 x 86.87 | 218.3 |
 | `mim_array` | `mim_w5` | CA (4), CB (4) on one bottom plate | `ABBA/BAAB` | 43.09 x 29.53 | 76.8 |
 
 The Q1, Q8 and Q2 counts of `pnp_bandgap` are those of `designs/bandgap/sky130A/sizing.toml` (multiple 1), and a test keeps the two equal. The sizing does not call for the pnp_05v5 W0p68L0p68 unit, so that unit is not drawn.
@@ -47,8 +61,15 @@ The ports of each array are listed below, in subcircuit order.
 | `res_ratio` | RA1 RA2 RB1 RB2 VSS | VSS |
 | `mirror` | DA DB G VDD | VDD |
 | `mirror_cascode` | DA DB MA MB GC G VDD | VDD |
+| `mirror_long` | DA DB MA MB GC G VDD | VDD |
 | `pair` | DA DB INP INN S | S (the pair's own n-well) |
 | `nmirror` | DA DB G VSS | VSS |
+| `mirror_w8l8` | DA DB G VDD | VDD |
+| `mirror_w20l20` | DA DB G VDD | VDD |
+| `mirror_lvt_w8l8` | DA DB G VDD | VDD |
+| `mirror_lvt_w20l20` | DA DB G VDD | VDD |
+| `nmirror_w8l8` | DA DB G VSS | VSS |
+| `nmirror_w20l20` | DA DB G VSS | VSS |
 | `mim_array` | CA CB BOT VSS | VSS |
 
 A net that lies in one row ends in a met2 pin (met5 on the MIM array). A net that spans rows is collected by a met3 column (met4 on the MIM array) to the left of the guard ring, with its pin at the top of the column. The tie net's pin is on the guard ring in met1, and the common bottom plate BOT is pinned on met3 over the top centre slot.
@@ -63,9 +84,41 @@ Each array carries a ratio row of its own in `signoff/prims_sky130.toml` beside 
 | `res_ratio` | `res_ratio.sp` | `res_ratio` | 1.98 to 2.02 | 2 | 2.0004 | 2.0003 | 2.0005 |
 | `mirror_ratio` | `mirror_ratio.sp` | `mirror` | 3.96 to 4.04 | 4 | 4 | 4 | 4 |
 | `cascode_ratio` | `cascode_ratio.sp` | `mirror_cascode` | 3.96 to 4.04 | 4 | 4 | 4 | 4 |
+| `mirror_long_ratio` | `mirror_long_ratio.sp` | `mirror_long` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
 | `pair_ratio` | `pair_balance.sp` | `pair` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
 | `nmirror_ratio` | `nmirror_ratio.sp` | `nmirror` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `mirror_w8l8_ratio` | `mirror_w8l8_ratio.sp` | `mirror_w8l8` | 1.98 to 2.02 | 2 | 2 | 2 | 2 |
+| `mirror_w20l20_ratio` | `mirror_w20l20_ratio.sp` | `mirror_w20l20` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `mirror_lvt_w8l8_ratio` | `mirror_lvt_w8l8_ratio.sp` | `mirror_lvt_w8l8` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `mirror_lvt_w20l20_ratio` | `mirror_lvt_w20l20_ratio.sp` | `mirror_lvt_w20l20` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `nmirror_w8l8_ratio` | `nmirror_w8l8_ratio.sp` | `nmirror_w8l8` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `nmirror_w20l20_ratio` | `nmirror_w20l20_ratio.sp` | `nmirror_w20l20` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
 | `mim_array_ratio` | `mim_ratio.sp` | `mim_array` | 0.99 to 1.01 | 1 | 1.0008 | 1.0007 | 1.0009 |
+
+The unit `pfetlvtcasc_w3p5_l2x20` and the array `mirror_long` draw the bandgap's output mirror (M4 and its copy M7) at its mismatch area. The kit's pfet_01v8_lvt models stop at L = 20.2 um, so each unit holds two 20 um gates in series on one diffusion strip. Their poly is joined above the diffusion under one head and one gate bar, and the 0.21 um of diffusion between them carries no contact. Two units in parallel make a device of W/L = 7/40 = 0.175 and 280 um2 of gate. The bench holds both gates 1.1 V below VDD, which an ngspice run of the schematic puts at least 0.48 V above the threshold at every corner, so both devices run in strong inversion. MA then carries 1.83 uA at tt, 1.25 uA at ss_cold_low and 2.40 uA at ff_hot_high in the sign-off run. The farthest diffusion of the array lies 8.8 um from the centre of a tap contact of the guard ring, against the 15 um of LU.3, as a script measured it on the built GDS.
+
+The node between two gates in series is listed as internal in the kit table. Each slot has a net of its own for it, named after its instance (`MA_0_n`, and `D_3_n` in a dummy), and it is neither a port nor a recipe pin. Magic extracts it as one node in each unit, and netgen matches the array with 23 nets on both sides. The two long gates of a dummy lie in parallel between VDD and the dummy's own node, and netgen merges them on both sides.
+
+The figures of `pfetlvtcasc_w3p5_l2x20`, `mirror_long` and `mirror_long_ratio` come from a signoff run of the new cells alone, from a configuration under `build/` that is not committed (SIGNOFF PASS, both cells clean in DRC, LVS, PEX and LEF). That configuration includes `signoff/prims_sky130.limits.toml`, so it also holds the locked `pnp_ratio` row with its array `pnp_1x8`. `signoff run signoff/prims_sky130.toml` has not been run since the two cells were added to it.
+
+The units of 8 x 8 um and 20 x 20 um draw the large mirrors and OTA input pairs of the bandgap. Four 8 um units make 256 um2 of gate, near the 300 um2 of a device of the output mirror, and four 20 um units make 1,600 um2, near the 1,500 um2 of a side of an OTA input pair. Each array is a common-centroid core of two rows with one ring of dummies.
+
+The tiler put the tap rows listed below into the six arrays. They were counted in the built GDS as row steps larger than the row pitch. Each 8 um array has one tap row, between its two core rows. Each 20 um array has one in every gap, so every row of units, dummies included, lies between two taps. `arolay.checks.rings`, `arolay.checks.centroid` and `arolay.checks.edge_dummies` pass on all six arrays.
+
+| Array | Rows with dummies | Row pitch (um) | Step at a tap row (um) | Tap rows |
+|---|---|---|---|---|
+| `mirror_w8l8` | 4 | 8.83 | 9.58 | 1 |
+| `mirror_w20l20` | 4 | 20.83 | 21.58 | 3 |
+| `mirror_lvt_w8l8` | 4 | 8.83 | 9.58 | 1 |
+| `mirror_lvt_w20l20` | 4 | 20.83 | 21.58 | 3 |
+| `nmirror_w8l8` | 4 | 8.78 | 9.53 | 1 |
+| `nmirror_w20l20` | 4 | 20.78 | 21.53 | 3 |
+
+The benches of the new arrays bias them as the benches of `mirror` and `nmirror` do. The PMOS gates sit 1.1 V below VDD with both drains at the gate voltage, and the NMOS gates sit at 0.7 V with both drains at half the supply. MA of `mirror_w8l8` carries 1.81 uA at tt, 0.46 uA at ss_cold_low and 4.31 uA at ff_hot_high, and MA of `mirror_w20l20` carries 1.72 uA, 0.43 uA and 4.13 uA. MA of each low-vt and NMOS array carries between 10.9 uA and 56.9 uA at every corner.
+
+The figures of the twelve new cells and their six ratio rows come from a signoff run of the new cells alone on 2026-12-25, from a configuration under `build/` that is not committed. That configuration includes `signoff/prims_sky130.limits.toml`, so it also holds the locked `pnp_ratio` row with its array `pnp_1x8`. The run ended SIGNOFF FAIL. Every cell was clean in LVS, PEX and LEF, the committed LEF and symbols of the new cells equal the built ones, and every ratio row was met at the three corners. The six arrays and the three 8 um units were clean in DRC.
+
+The three 20 um units drawn alone fail Magic's latch-up rules. On `nfet_w20l20` Magic reports 2 of 'N-diff distance to P-tap must be < 15.0um (LU.2)' at (-10.133, 7.062) and (10.132, 7.062). On `pfet_w20l20` and `pfetlvt_w20l20` it reports 2 of 'P-diff distance to N-tap must be < 15.0um (LU.3)' at (-10.133, 7.04) and (10.132, 7.04). Each marker covers the upper 5.57 um of the 0.265 um strip of source or drain diffusion beside the gate. A lone unit has its only tap below its diffusion, and the top of a 20 um strip lies 20.57 um above the centre of that tap's contacts. The arrays of the same units pass, because their tap rows bring every unit within reach. A lone 20 um unit needs a tap within 15 um of all of its diffusion, which the leaf's lone-unit drawing does not place. `signoff run signoff/prims_sky130.toml` lists the three units and therefore fails DRC on them. It has not been run since the new cells were added.
 
 The extraction holds no wire resistance and the runs hold no mismatch, so a ratio row shows a miscounted, miswired or missing unit, not a gradient. The resistor chain RA measures 28.70 kOhm at tt, which agrees with the 14.36 kOhm that a lone `rxhigh_w2p85_l20` gives in ngspice at tt (two strips in series). The MIM capacitor CA measures 246.9 fF at tt. By hand, four 5 um plates give 4 x (2.0 fF/um2 x 25 um2 + 0.19 fF/um x 20 um) = 215.2 fF with the typical camimc and cpmimc of the kit, and the extracted netlist of the same run holds 34.7 fF of wiring from CA to BOT, CB and VSS, which makes 249.9 fF, 1.2% above the simulated figure.
 
@@ -77,6 +130,10 @@ The SG13G2 cells are built the same way from `designs/primitives/ihp-sg13g2.toml
 | `lvnmos_w2l1` | sg13_lv_nmos | 2 x 1 | 1.95 x 3.11 | 0.98 |
 | `lvnmos_w4l1` | sg13_lv_nmos | 4 x 1 | 1.95 x 5.11 | 1.65 |
 | `lvpmos_w2l2` | sg13_lv_pmos | 2 x 2 | 3.52 x 3.44 | 1.38 |
+| `lvnmos_w8l8` | sg13_lv_nmos | 8 x 8 | 8.95 x 9.11 | 8.53 |
+| `lvnmos_w10l10` | sg13_lv_nmos | 10 x 10 | 10.95 x 11.11 | 12.36 |
+| `lvpmos_w8l8` | sg13_lv_pmos | 8 x 8 | 9.52 x 9.44 | 8.90 |
+| `lvpmos_w10l10` | sg13_lv_pmos | 10 x 10 | 11.52 x 11.44 | 12.83 |
 | `rppd_w1l10` | rppd | 1 x 10 | 2.07 x 11.22 | 3.91 |
 | `cmim_w5` | cap_cmim | 5 x 5 | 8.10 x 8.00 | 3.06 |
 
@@ -90,6 +147,10 @@ The SG13G2 arrays are listed below, with their ports in subcircuit order and the
 | `mirror` | `lvpmos_w2l2` | MA (2), MB (8) | `BBABB/BBABB` | 26.56 x 12.66 | 37.5 | DA DB G VDD |
 | `pair` | `lvnmos_w4l1` | MA (4), MB (4) | `ABBA/BAAB` | 19.09 x 20.32 | 47.6 | DA DB INP INN S VSS |
 | `mim_array` | `cmim_w5` | CA (4), CB (4) on one bottom plate | `ABBA/BAAB` | 57.91 x 34.26 | 55.0 | CA CB BOT VSS |
+| `nmirror_w8l8` | `lvnmos_w8l8` | MA (8), MB (8) | `ABBA/BAAB/BAAB/ABBA` | 58.49 x 54.56 | 267.6 | DA DB G VSS |
+| `mirror_w8l8` | `lvpmos_w8l8` | MA (4), MB (8) | `ABBABB/BBABBA` | 77.60 x 36.66 | 188.2 | DA DB G VDD |
+| `nmirror_w10l10` | `lvnmos_w10l10` | MA (4), MB (4) | `ABBA/BAAB` | 70.49 x 45.04 | 184.2 | DA DB G VSS |
+| `mirror_w10l10` | `lvpmos_w10l10` | MA (6), MB (6) | `ABBA/BAAB/ABBA` | 71.52 x 56.70 | 273.7 | DA DB G VDD |
 
 The npn13G2 has a collector of its own, so C is strapped like the emitter and base, and the substrate pin S is the tie net with the ptap guard ring. The Q1, Q8 and Q2 counts of `npn_bandgap` are those of `designs/bandgap/ihp-sg13g2/sizing.toml` (multiple 16). The NMOS pair sits on the substrate, so its bulk is VSS and its common source S is a net of its own, and its unit is 4 um wide to hold the six nets of a row.
 
@@ -104,8 +165,29 @@ The ratio rows of `prims_sg13g2` are listed below, with the locked `npn_ratio` r
 | `mirror_ratio` | `sg13g2/mirror_ratio.sp` | `mirror` | 3.96 to 4.04 | 4 | 4 | 4 | 4 |
 | `pair_ratio` | `sg13g2/pair_balance.sp` | `pair` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
 | `mim_array_ratio` | `mim_ratio.sp` | `mim_array` | 0.99 to 1.01 | 1 | 1.00098 | 1.00091 | 1.00107 |
+| `nmirror_w8l8_ratio` | `sg13g2/nmirror_w8l8_ratio.sp` | `nmirror_w8l8` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `mirror_w8l8_ratio` | `sg13g2/mirror_w8l8_ratio.sp` | `mirror_w8l8` | 1.98 to 2.02 | 2 | 2 | 2 | 2 |
+| `nmirror_w10l10_ratio` | `sg13g2/nmirror_w10l10_ratio.sp` | `nmirror_w10l10` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
+| `mirror_w10l10_ratio` | `sg13g2/mirror_w10l10_ratio.sp` | `mirror_w10l10` | 0.99 to 1.01 | 1 | 1 | 1 | 1 |
 
 The capacitor CA of the SG13G2 MIM array measures 175.67 fF at tt. By hand, four 5 um cap_cmim plates give 4 x (1.5 fF/um2 x 25 um2 + 0.04 fF/um x 20 um) = 153.2 fF with the kit's typical cap_carea and its sidewall term, and the extracted netlist of the same run holds 22.45 fF of wiring from CA to BOT, CB and VSS, which makes 175.65 fF.
+
+The SG13G2 units of 8 x 8 um and 10 x 10 um draw the large mirrors and OTA input pairs of the bandgap. The 20 um unit is drawn at 10 x 10 um, because the kit's PCell technology parameters (nmos_maxW, nmos_maxL, pmos_maxW and pmos_maxL in `sg13g2_tech_mod.json`) cap W and L at 10 um. The NMOS arrays sit on the substrate in a ptap ring and the PMOS arrays in one NWell in an ntap ring, each with one ring of dummies.
+
+The tiler put the tap rows listed below into the four arrays, wherever a unit's Activ would lie more than the 20 um of LU.a and LU.b from a tap. They were counted in the built GDS as row steps larger than the row pitch. The last column gives the farthest Activ of a unit from the nearest contacted tap diffusion, measured in a straight line by a script on the built GDS. `mirror_w8l8` is low enough to need no tap row. `mirror_w10l10` has an odd row count, so it takes a pair of tap rows, one on each side of its middle row.
+
+| Array | Slots with dummies (rows x columns) | Row pitch (um) | Step at a tap row (um) | Tap rows | Farthest Activ (um) |
+|---|---|---|---|---|---|
+| `nmirror_w8l8` | 6 x 6 | 8.76 | 9.48 | 1 | 13.25 |
+| `mirror_w8l8` | 4 x 8 | 8.76 | none | 0 | 17.29 |
+| `nmirror_w10l10` | 4 x 6 | 10.76 | 11.48 | 1 | 10.57 |
+| `mirror_w10l10` | 5 x 6 | 10.76 | 11.40 | 2 | 10.53 |
+
+`arolay.checks.ihp_lu_b`, `arolay.checks.ihp_wide_metal`, `arolay.checks.rings`, `arolay.checks.centroid` and `arolay.checks.edge_dummies` pass on all four arrays. `arolay.checks.ihp_lu_b` reads only N+ Activ on the substrate, so on the PMOS arrays LU.a rests on the kit deck's LU.a rule in the sign-off's DRC and on the script above. The kit's KLayout LVS deck matches each of the eight new cells against its CDL view.
+
+The PMOS benches bias their arrays as `sg13g2/mirror_ratio.sp` does, with the gate 0.6 V below VDD and both drains at the gate voltage. The NMOS benches hold the gate at 0.6 V and both drains at half the supply. Across the four arrays and the three corners, MA carries between 7.18 uA (`mirror_w8l8` at ss_cold_low) and 238.4 uA (`nmirror_w8l8` at ff_hot_high).
+
+The figures of the eight new SG13G2 cells and their four ratio rows come from a signoff run of the new cells alone, from a configuration under `build/` that is not committed (SIGNOFF PASS, every cell clean in DRC, LVS, PEX and LEF). That configuration includes `signoff/prims_sg13g2.limits.toml`, so it also holds the locked `npn_ratio` row with its array `npn_1x8`, which read 8 at the three corners. The LEF and symbols of the new cells in `views/ihp-sg13g2/` are byte for byte the built ones. `signoff run signoff/prims_sg13g2.toml` has not been run since the eight cells were added to it, so its two faults have not been run on them either. `make check-rings` and `make lvs-klayout` have not been run, and no mismatch was simulated.
 
 The BJT ratio rows of both kits hold 0.25% rather than 1%, because LVS compares merged device sizes to 1%. One dummy of `npn_bandgap` drawn as a Q8 unit (129 units against 128) passed `signoff`'s LVS in a run of the dummy_active patch moved to that array, while `npn_bandgap_q8` read 8.0625 at all three corners and failed. The dummy_active fault is therefore planted on `npn_1x8` in SG13G2, where one unit is 12% of Q8, and on `pnp_bandgap` in SKY130.
 
@@ -170,9 +252,15 @@ A pattern is written row by row, top row first, with `/` between rows (`BBB/BAB/
 
 Some pins of a unit are joined by abutment across the whole array (the pnp collector, the MOS bulk, the resistor body, the MIM bottom plate). Such a pin must be on one net in every device, and where the guard ring taps it (all but the MIM bottom plate) that net must be the tie net. A dummy has every pin on the tie net, except on the MIM array, where a dummy is a capacitor shorted to the bottom plate.
 
+A unit with gates in series (`stack` in its MOS parameters) has an internal pin for each node between them, listed under `internal` in the kit table. A recipe gives it no net and no port, and one that names it is refused. Each slot, dummies included, gets a net of its own for it, named after the slot's instance (`MA_0_n`).
+
+A MOS array gets contacted tap rows on its tie net between core rows wherever a unit's diffusion would lie beyond the kit's latch-up reach from a tap: 15 um on sky130A (Magic's LU.2 and LU.3) and 20 um on ihp-sg13g2 (LU.a and LU.b), the value `LATCHUP` of each kit module. The reach is measured from the centre line of each tap, where its contacts lie, to the farthest point of every slot's diffusion, and a slot is within reach when the ring's sides reach it across the columns or a ring side or tap row reaches it across the rows. The tiler takes the fewest tap rows that reach every slot, spread evenly and mirrored about the array centre (an odd row count takes them in pairs), so every device's centroid stays on the array centroid, and it refuses an array whose centroids tap rows would move. A tap row is a side of the guard ring drawn across the array, with the ring's tap, implant, contacts and metal, and the rows above it move up by the ring's own gap on each side plus the ring width. The strap tracks run along the rows and the columns lie outside the ring, so no strap crosses a tap row. Resistor, BJT and MIM arrays get none. The arrays of `tests/cases/taprows/` (ten to nineteen rows on both kits) get one or two tap rows each and pass DRC and LVS in `signoff run --only drc,lvs` of a configuration under `build/`, and fail LU.2, LU.3, LU.a or the own LU.b check when drawn without them.
+
 The units of a resistor are chained in series, in slot order, from the device's `r1` net to its `r2` net. Every other unit is turned over, so each link joins the same ends of two neighbours, and the inner nodes are named after the device (`RA_n1`). A link that stays in one row shares a track with other links where they do not overlap. A row that needs more tracks than the unit holds is refused by name.
 
 The build time was measured on this machine at commit f6a091a, before the SG13G2 cells and the bandgap existed. `make all` from an empty `build/` took 17.4 s (the views and the whole `prims_sky130` sign-off, its two faults included). `arolay build` of the single 16 x 16 array in `tests/cases/timing/sixteen.toml` (a 14 x 14 core and one ring of dummies) took 0.37 s. A `signoff run --only drc,lvs,pex` of that array, from a configuration under `build/` that is not committed, passed all three checks in 10.6 s.
+
+The build time of an array of 8 um units was measured on this machine on 2026-12-25, on the uncommitted working tree above commit c39daef. `arolay build` of the single 16 x 16 array of `pfet_w8l8` units in `tests/cases/timing/sixteen_pfet.toml` (a generated 14 x 14 core of 4 and 192 units, one ring of dummies and five tap rows) took 0.42 s. The same command on `tests/cases/timing/sixteen.toml` took 0.42 s. Each figure is one run after a warm-up run, and each run also draws every unit of the kit alone. Other jobs ran on the machine at the time (load average 9.2 on 8 cores), and two earlier runs of the pfet case under that load took 0.70 s and 1.08 s. The 16 x 16 array of 8 um units was not signed off.
 
 ## 5 Open items
 
@@ -186,7 +274,7 @@ These checks are product code with their own tests in `tests/`. Each exits 0 on 
 |---|---|
 | `python3 -m arolay.checks.centroid GDS TOP` | every device's unit centroid lies on the array centroid to half the 5 nm grid |
 | `python3 -m arolay.checks.edge_dummies GDS TOP` | every slot on the outer edge of the array is a dummy |
-| `python3 -m arolay.checks.rings GDS TOP [--kit KIT]` (`make check-rings`) | the tap and each conductor of the guard ring (tap, li1 and met1 on sky130A, Activ and Metal1 on ihp-sg13g2) close around the array, with contacts on all four sides |
+| `python3 -m arolay.checks.rings GDS TOP [--kit KIT]` (`make check-rings`) | the tap and each conductor of the guard ring (tap, li1 and met1 on sky130A, Activ and Metal1 on ihp-sg13g2) close around the array (the box around every slot, so tap rows inside it are not taken for the ring), with contacts on all four sides |
 | `python3 -m arolay.checks.ihp_lu_b GDS TOP` | every point of N+ Activ outside NWell lies within 20 um of a contacted P+ tap (LU.b), measured Euclidean, the farthest point reported |
 | `python3 -m arolay.checks.ihp_wide_metal GDS TOP` | the space beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, Mn.e, M1.f, Mn.f, TM2.bR), worst first |
 | `python3 -m arolay.checks.lvs_klayout GDS CDL TOP --run DIR` (`make lvs-klayout`) | the kit's KLayout LVS deck (`run_lvs.py` under `$PYTHON_EXE`) matches the layout with the netlister's CDL view; the deck exits 0 either way, so the verdict is read from its log of the cell |
