@@ -391,3 +391,55 @@ the figure of its run.
      - No limit is eased. The density ratio and the PTAT current are
        open for a search in the schematic step.
      - Open, within the bandgap_sg13g2 pending rows.
+
+5 Cases found on the first sky130A schematic
+============================================
+
+The sign-off runs and layout probes of the first sky130A schematic raised
+seven cases (V1 to V7), and the plan was changed for each of them. The
+rows below are those whose test has been built. The others stand with the
+revised bandgap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - V6
+     - Large MOS units could not be tiled. A probe array of 8 um pfet
+       units failed Magic's LU.3 (p-diffusion more than 15 um from an
+       n-tap) 16 times in its two core rows, because the tiler drew taps
+       only in the ring. The bandgap's mirrors therefore stayed at 4 um
+       units, far below their mismatch area.
+     - major
+     - The tiler draws contacted tap rows inside the array wherever the
+       kit's latch-up reach needs them, placed symmetrically about the
+       array centre (section 3.4).
+     - Built. ``prims_sky130`` holds mirror arrays of 8 um and 20 um
+       units of pfet_01v8, pfet_01v8_lvt and nfet_01v8 with one and three
+       tap rows, and ``prims_sg13g2`` arrays of 8 um and 10 um units of
+       sg13_lv_nmos and sg13_lv_pmos with up to two. ``signoff run`` of
+       both ended SIGNOFF PASS at commit 230474e, and ``make
+       check-rings`` and ``make lvs-klayout`` passed at the same commit.
+       ``tests/test_taprows.py`` places tap rows for a reach just inside
+       and just outside the kit value, on even and odd row counts, and
+       runs the centroid, edge-dummy and ring checks on arrays that have
+       them. The arrays of ``tests/cases/taprows/`` fail LU.2, LU.3, LU.a
+       or the own LU.b check when drawn without tap rows.
+   * - V7
+     - The SG13G2 KLayout LVS deck removes devices with all terminals on
+       one net from the layout netlist only (``purge_devices`` in its
+       model mapping), so every array failed against a CDL view that
+       listed its dummies.
+     - minor
+     - The CDL view leaves out devices whose terminals are all on one
+       net, and the SPICE view keeps them for netgen (section 3.4).
+     - Built. ``make lvs-klayout`` passed on every SG13G2 unit and array
+       in the clean-clone ``.ci/run`` of commit c39daef, and
+       ``tests/test_lvs_klayout.py`` requires the deck to fail
+       ``npn_1x8`` drawn with the dummy_active patch and to pass it drawn
+       without.

@@ -6,7 +6,7 @@ The first block built from the library is a low-voltage curvature-corrected band
 
 ## 1 Cells
 
-Every unit of the sky130A kit table is built alone, and every array of the catalogue `designs/primitives/sky130A.toml` is built from its units, by `make all`. All of them are signed off in `prims_sky130`. The figures below come from `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS, every cell clean in DRC, LVS, PEX and LEF) at commit f6a091a. The size is the LEF size, and the wiring is the capacitance of the extracted wiring (no wire resistance is extracted).
+Every unit of the sky130A kit table is built alone, and every array of the catalogue `designs/primitives/sky130A.toml` is built from its units, by `make all`. All of them are signed off in `prims_sky130`. The figures below come from `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS, every cell clean in DRC, LVS, PEX and LEF) at commit f6a091a, and those of the cells added with the tap rows (the 8 um and 20 um units, `pfetlvtcasc_w3p5_l2x20` and their arrays) from the same command at commit 230474e (SIGNOFF PASS, 53 cells clean in DRC, LVS, PEX and LEF, both faults caught). The size is the LEF size, and the wiring is the capacitance of the extracted wiring (no wire resistance is extracted).
 
 The units are listed below. Each is drawn from kit layers by a leaf module in `arolay/leaves/`.
 
@@ -17,11 +17,11 @@ The units are listed below. Each is drawn from kit layers by a leaf module in `a
 | `pfet_w2l2` | pfet_01v8 | 2 x 2 | 3.19 x 3.67 | 3.80 |
 | `pfetlvt_w2l1` | pfet_01v8_lvt | 2 x 1 | 2.19 x 3.67 | 2.85 |
 | `pfet_w8l8` | pfet_01v8 | 8 x 8 | 9.19 x 9.67 | 17.04 |
-| `pfet_w20l20` | pfet_01v8 | 20 x 20 | 21.19 x 21.67 | 69.95 |
+| `pfet_w20l20` | pfet_01v8 | 20 x 20 | 21.19 x 22.26 | 73.84 |
 | `pfetlvt_w8l8` | pfet_01v8_lvt | 8 x 8 | 9.19 x 9.67 | 17.04 |
-| `pfetlvt_w20l20` | pfet_01v8_lvt | 20 x 20 | 21.19 x 21.67 | 69.95 |
+| `pfetlvt_w20l20` | pfet_01v8_lvt | 20 x 20 | 21.19 x 22.26 | 73.84 |
 | `nfet_w8l8` | nfet_01v8 | 8 x 8 | 9.08 x 9.44 | 5.57 |
-| `nfet_w20l20` | nfet_01v8 | 20 x 20 | 21.08 x 21.44 | 13.09 |
+| `nfet_w20l20` | nfet_01v8 | 20 x 20 | 21.08 x 22.10 | 14.75 |
 | `pfetcasc_w2l2` | pfet_01v8 under a pfet_01v8_lvt cascode | 2 x 2 and 2 x 1 | 4.61 x 3.67 | 5.75 |
 | `pfetcasc_w4l2` | pfet_01v8 under a pfet_01v8_lvt cascode | 4 x 2 and 4 x 1 | 4.61 x 5.67 | 8.51 |
 | `pfetlvtcasc_w3p5_l2x20` | two pfet_01v8_lvt gates in series under a pfet_01v8_lvt cascode | 3.5 x 20 twice and 3.5 x 1 | 42.77 x 5.17 | 42.35 |
@@ -99,8 +99,6 @@ The unit `pfetlvtcasc_w3p5_l2x20` and the array `mirror_long` draw the bandgap's
 
 The node between two gates in series is listed as internal in the kit table. Each slot has a net of its own for it, named after its instance (`MA_0_n`, and `D_3_n` in a dummy), and it is neither a port nor a recipe pin. Magic extracts it as one node in each unit, and netgen matches the array with 23 nets on both sides. The two long gates of a dummy lie in parallel between VDD and the dummy's own node, and netgen merges them on both sides.
 
-The figures of `pfetlvtcasc_w3p5_l2x20`, `mirror_long` and `mirror_long_ratio` come from a signoff run of the new cells alone, from a configuration under `build/` that is not committed (SIGNOFF PASS, both cells clean in DRC, LVS, PEX and LEF). That configuration includes `signoff/prims_sky130.limits.toml`, so it also holds the locked `pnp_ratio` row with its array `pnp_1x8`. `signoff run signoff/prims_sky130.toml` has not been run since the two cells were added to it.
-
 The units of 8 x 8 um and 20 x 20 um draw the large mirrors and OTA input pairs of the bandgap. Four 8 um units make 256 um2 of gate, near the 300 um2 of a device of the output mirror, and four 20 um units make 1,600 um2, near the 1,500 um2 of a side of an OTA input pair. Each array is a common-centroid core of two rows with one ring of dummies.
 
 The tiler put the tap rows listed below into the six arrays. They were counted in the built GDS as row steps larger than the row pitch. Each 8 um array has one tap row, between its two core rows. Each 20 um array has one in every gap, so every row of units, dummies included, lies between two taps. `arolay.checks.rings`, `arolay.checks.centroid` and `arolay.checks.edge_dummies` pass on all six arrays.
@@ -116,9 +114,7 @@ The tiler put the tap rows listed below into the six arrays. They were counted i
 
 The benches of the new arrays bias them as the benches of `mirror` and `nmirror` do. The PMOS gates sit 1.1 V below VDD with both drains at the gate voltage, and the NMOS gates sit at 0.7 V with both drains at half the supply. MA of `mirror_w8l8` carries 1.81 uA at tt, 0.46 uA at ss_cold_low and 4.31 uA at ff_hot_high, and MA of `mirror_w20l20` carries 1.72 uA, 0.43 uA and 4.13 uA. MA of each low-vt and NMOS array carries between 10.9 uA and 56.9 uA at every corner.
 
-The figures of the twelve new cells and their six ratio rows come from a signoff run of the new cells alone on 2026-12-25, from a configuration under `build/` that is not committed. That configuration includes `signoff/prims_sky130.limits.toml`, so it also holds the locked `pnp_ratio` row with its array `pnp_1x8`. The run ended SIGNOFF FAIL. Every cell was clean in LVS, PEX and LEF, the committed LEF and symbols of the new cells equal the built ones, and every ratio row was met at the three corners. The six arrays and the three 8 um units were clean in DRC.
-
-The three 20 um units drawn alone fail Magic's latch-up rules. On `nfet_w20l20` Magic reports 2 of 'N-diff distance to P-tap must be < 15.0um (LU.2)' at (-10.133, 7.062) and (10.132, 7.062). On `pfet_w20l20` and `pfetlvt_w20l20` it reports 2 of 'P-diff distance to N-tap must be < 15.0um (LU.3)' at (-10.133, 7.04) and (10.132, 7.04). Each marker covers the upper 5.57 um of the 0.265 um strip of source or drain diffusion beside the gate. A lone unit has its only tap below its diffusion, and the top of a 20 um strip lies 20.57 um above the centre of that tap's contacts. The arrays of the same units pass, because their tap rows bring every unit within reach. A lone 20 um unit needs a tap within 15 um of all of its diffusion, which the leaf's lone-unit drawing does not place. `signoff run signoff/prims_sky130.toml` lists the three units and therefore fails DRC on them. It has not been run since the new cells were added.
+A unit drawn alone has its bulk tap below its diffusion. Where the diffusion reaches farther than the kit's latch-up reach above the centre of that tap (the 20 um units, whose diffusion top lies 20.57 um above it), the leaf draws a second tap above the unit. Without it Magic reported LU.2 on `nfet_w20l20` and LU.3 on `pfet_w20l20` and `pfetlvt_w20l20` at the top of the diffusion beside the gate. In an array the tap rows take its place.
 
 The extraction holds no wire resistance and the runs hold no mismatch, so a ratio row shows a miscounted, miswired or missing unit, not a gradient. The resistor chain RA measures 28.70 kOhm at tt, which agrees with the 14.36 kOhm that a lone `rxhigh_w2p85_l20` gives in ngspice at tt (two strips in series). The MIM capacitor CA measures 246.9 fF at tt. By hand, four 5 um plates give 4 x (2.0 fF/um2 x 25 um2 + 0.19 fF/um x 20 um) = 215.2 fF with the typical camimc and cpmimc of the kit, and the extracted netlist of the same run holds 34.7 fF of wiring from CA to BOT, CB and VSS, which makes 249.9 fF, 1.2% above the simulated figure.
 
@@ -187,7 +183,7 @@ The tiler put the tap rows listed below into the four arrays, wherever a unit's 
 
 The PMOS benches bias their arrays as `sg13g2/mirror_ratio.sp` does, with the gate 0.6 V below VDD and both drains at the gate voltage. The NMOS benches hold the gate at 0.6 V and both drains at half the supply. Across the four arrays and the three corners, MA carries between 7.18 uA (`mirror_w8l8` at ss_cold_low) and 238.4 uA (`nmirror_w8l8` at ff_hot_high).
 
-The figures of the eight new SG13G2 cells and their four ratio rows come from a signoff run of the new cells alone, from a configuration under `build/` that is not committed (SIGNOFF PASS, every cell clean in DRC, LVS, PEX and LEF). That configuration includes `signoff/prims_sg13g2.limits.toml`, so it also holds the locked `npn_ratio` row with its array `npn_1x8`, which read 8 at the three corners. The LEF and symbols of the new cells in `views/ihp-sg13g2/` are byte for byte the built ones. `signoff run signoff/prims_sg13g2.toml` has not been run since the eight cells were added to it, so its two faults have not been run on them either. `make check-rings` and `make lvs-klayout` have not been run, and no mismatch was simulated.
+The figures of the eight new SG13G2 cells and their four ratio rows come from `signoff run signoff/prims_sg13g2.toml` at commit 230474e (SIGNOFF PASS, 20 cells clean in DRC, LVS, PEX and LEF, both faults caught). `make check-rings` and `make lvs-klayout` passed on every array and cell of both kits at the same commit. No mismatch was simulated.
 
 The BJT ratio rows of both kits hold 0.25% rather than 1%, because LVS compares merged device sizes to 1%. One dummy of `npn_bandgap` drawn as a Q8 unit (129 units against 128) passed `signoff`'s LVS in a run of the dummy_active patch moved to that array, while `npn_bandgap_q8` read 8.0625 at all three corners and failed. The dummy_active fault is therefore planted on `npn_1x8` in SG13G2, where one unit is 12% of Q8, and on `pnp_bandgap` in SKY130.
 
@@ -200,7 +196,7 @@ Two commands do all the work on a fresh clone:
     make all     # makes .venv, builds every view into build/, then signoff run on every configuration
     make test    # makes .venv, then pytest
 
-Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine the whole `.ci/run` took 34 min 2 s on a clean clone at commit 61a87fa with an empty HOME. pytest took 3 min 36 s. Most of the rest is `bandgap_sky130`: its 40-sample Monte Carlo, whose slowest runs stop at the tc bench's 12-minute limit, and the start-up bench with its fault at three corners. That run ended SIGNOFF OPEN for `bandgap_sky130`, and `prims_sky130` and `prims_sg13g2` ended SIGNOFF PASS. In that run the startup_removed patch no longer applied; it was regenerated at the next commit, and tests/test_fault_patches.py now applies every fault patch to a clean copy.
+Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine the whole `.ci/run` took 30 min 52 s on a clean clone at commit c39daef with an empty HOME, and pytest took 3 min 27 s of it (731 tests). Most of the rest is `bandgap_sky130`, whose spec group took 19 min 25 s (its 40-sample Monte Carlo, whose slowest runs stop at the tc bench's 12-minute limit, and the start-up bench at three corners) and whose faults took 3 min 21 s. That run ended SIGNOFF OPEN for `bandgap_sky130` with every failure in `signoff/pending`, SIGNOFF PASS for `prims_sky130` and `prims_sg13g2`, and passed `make check-rings` and `make lvs-klayout`.
 
 The packages come from these places:
 
