@@ -174,6 +174,16 @@ def farthest(low, high, below, above):
     return above - low if middle < low else high - below
 
 
+def tap_height(gap):
+    """Room a tap row takes between two rows: the slot gap, the tap, the gap."""
+    return 2 * gap + GUARD_W
+
+
+def tap_centre(row_y, pitch, gap):
+    """Centre line of the tap just below a row centred at row_y."""
+    return row_y - pitch // 2 - gap - GUARD_W // 2
+
+
 def row_offsets(rows, pitch, gaps, height):
     """y of each row from the bottom, pushed up by the tap rows below it."""
     return [i * pitch + sum(height for g in gaps if g <= i) for i in range(rows)]
@@ -189,7 +199,6 @@ def tap_gaps(rows, cols, pitch, diffusion, gap, reach):
     px, py = pitch
     dx1, dy1, dx2, dy2 = diffusion
     edge = gap + GUARD_W // 2
-    height = 2 * gap + GUARD_W
 
     # across the columns, to the ring's two sides
     left, right = -px // 2 - edge, (cols - 1) * px + px // 2 + edge
@@ -201,8 +210,8 @@ def tap_gaps(rows, cols, pitch, diffusion, gap, reach):
         gaps = symmetric_gaps(rows, count)
         if gaps is None:
             continue
-        ys = row_offsets(rows, py, gaps, height)
-        taps = [ys[0] - py // 2 - edge, ys[-1] + py // 2 + edge] + [ys[g] - py // 2 - edge for g in gaps]
+        ys = row_offsets(rows, py, gaps, tap_height(gap))
+        taps = [tap_centre(ys[0], py, gap), ys[-1] + py // 2 + edge] + [tap_centre(ys[g], py, gap) for g in gaps]
         reached = True
         for y in ys:
             below = max(t for t in taps if t < y)
@@ -279,8 +288,7 @@ def tile(placement):
                             gap, nm(kit, latchup["reach"]))
         except TileError as error:
             raise TileError(f"recipe '{recipe.name}': {error}") from None
-    height = 2 * gap + GUARD_W
-    lifted = row_offsets(placement.rows, py, gaps, height)
+    lifted = row_offsets(placement.rows, py, gaps, tap_height(gap))
 
     # slots and the terminal boxes of every net, by row and band
     slots = [(r, c, label, x, lifted[placement.rows - 1 - r], nets) for (r, c, label, x, _), (_, _, _, _, nets)
@@ -313,7 +321,7 @@ def tile(placement):
     well = module.well(params) if hasattr(module, "well") else module.WELL
     ring = GUARD_RINGS[recipe.guard_ring](layout, L, kit, f"{recipe.name}_ring", (x0, y0, x1, y1), well)
     for g in gaps:
-        tap_row(ring, L, kit, x0, x1, lifted[g] - py // 2 - gap - GUARD_W // 2, recipe.guard_ring)
+        tap_row(ring, L, kit, x0, x1, tap_centre(lifted[g], py, gap), recipe.guard_ring)
     top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
     ring_left = x0 - GUARD_W
 
