@@ -20,8 +20,8 @@ MINUTES = 20
 # running state of the bandgap, for the operating point (as in tc.sp)
 NODESETS = {
     "bandgap": (".nodeset v(e1)=0.727 v(b)=0.727 v(e8)=0.67 v(e2)=0.668 v(v)=0.668 v(w)=0.727\n"
-                ".nodeset v(vref)=0.4 v(su)=0.001 v(g1)={vdd-1.08} v(g4)={vdd-1.07} v(g5)={vdd-1.11}\n"
-                ".nodeset v(gc)={vdd-0.82}\n"),
+                ".nodeset v(vref)=0.4 v(su)=0.001 v(g1)={vdd-1.0} v(g4)={vdd-0.95} v(gs)=0.58\n"
+                ".nodeset v(gc)={vdd-1.2}\n"),
 }
 
 

@@ -8,9 +8,15 @@ vss  vss 0 dc 0
 cl   vref 0 1p
 
 * running state of every loop, as in the tc bench
-.nodeset v(xdut.e1)=0.727 v(xdut.b)=0.727 v(xdut.e8)=0.67 v(xdut.e2)=0.668
-.nodeset v(xdut.v)=0.668 v(xdut.w)=0.727 v(vref)=0.4 v(xdut.su)=0.001
-.nodeset v(xdut.g1)={vdd-1.08} v(xdut.g4)={vdd-1.07} v(xdut.g5)={vdd-1.11} v(xdut.gc)={vdd-0.82}
+.nodeset v(xdut.e1)=0.727 v(xdut.b)=0.727 v(xdut.e8)=0.678 v(xdut.e2)=0.668
+.nodeset v(xdut.v)=0.668 v(xdut.w)=0.727 v(vref)=0.4 v(xdut.su)=0.005 v(xdut.su_n)=0.001
+.nodeset v(xdut.gs)=0.898 v(xdut.ms_s)=0.239
+.nodeset v(xdut.g1)={vdd-1.078} v(xdut.g4)={vdd-0.984} v(xdut.gc)={vdd-1.233}
+.nodeset v(xdut.m4_mid)={vdd-0.582} v(xdut.m7_mid)={vdd-0.586}
+.nodeset v(xdut.core_ma)={vdd-0.612} v(xdut.core_mb)={vdd-0.612} v(xdut.core_m3)={vdd-0.613}
+.nodeset v(xdut.xoa1.x1)=0.5 v(xdut.xoa1.x2)=0.5 v(xdut.xoa1.tail)={vdd-0.638} v(xdut.xoa1.o2)={vdd-1.078}
+.nodeset v(xdut.xoa2.x1)=0.5 v(xdut.xoa2.x2)=0.5 v(xdut.xoa2.tail)={vdd-0.638} v(xdut.xoa2.o2)={vdd-0.984}
+.nodeset v(xdut.xoa3.x1)=0.5 v(xdut.xoa3.x2)=0.5 v(xdut.xoa3.tail)={vdd-0.697} v(xdut.xoa3.o2)=0.898
 
 * ---------------------------------------------------------------- figures
 .control

@@ -17,7 +17,7 @@ R2        = 1e3
 
 # A stand-in for the bandgap: VREF is a divider of the supply, and the
 # nodes that the benches set are resistive taps to vss.
-TAPS = "\n".join(f"r{net} {net} vss 1meg" for net in ("e1", "b", "e8", "e2", "v", "w", "su", "g1", "g4", "g5", "gc"))
+TAPS = "\n".join(f"r{net} {net} vss 1meg" for net in ("e1", "b", "e8", "e2", "v", "w", "su", "g1", "g4", "gs", "gc"))
 
 
 def stand_in(vref):

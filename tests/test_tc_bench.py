@@ -26,7 +26,7 @@ rw w vss 1meg
 rsu su vss 1meg
 rg1 g1 vss 1meg
 rg4 g4 vss 1meg
-rg5 g5 vss 1meg
+rgs gs vss 1meg
 rgc gc vss 1meg
 .ends bandgap
 """

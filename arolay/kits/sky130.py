@@ -205,12 +205,12 @@ UNITS = {
         "series":  ("r1", "r2"),
         "devices": [("sky130_fd_pr__res_xhigh_po_0p69", ("r1", "r2", "b"), "l=20")],
     },
-    "rxhigh_w5p73_l30p68": {
+    "rxhigh_w2p85_l13p57": {
         "leaf":    "res",
-        "params":  {"w": 5.73, "l": 30.68},
+        "params":  {"w": 2.85, "l": 13.57},
         "pins":    ("r1", "r2", "b"),
         "series":  ("r1", "r2"),
-        "devices": [("sky130_fd_pr__res_xhigh_po_5p73", ("r1", "r2", "b"), "l=30.68")],
+        "devices": [("sky130_fd_pr__res_xhigh_po_2p85", ("r1", "r2", "b"), "l=13.57")],
     },
     "rxhigh_w0p35_l32": {
         "leaf":    "res",
