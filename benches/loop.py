@@ -12,17 +12,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from arolay import flat, measure, probes  # noqa: E402
+from arolay import flat, measure, probes, running  # noqa: E402
 
 SWEEP   = "dec 20 0.1 1e9"
 MINUTES = 20
 
-# running state of the bandgap, for the operating point (as in tc.sp)
-NODESETS = {
-    "bandgap": (".nodeset v(e1)=0.727 v(b)=0.727 v(e8)=0.67 v(e2)=0.668 v(v)=0.668 v(w)=0.727\n"
-                ".nodeset v(vref)=0.4 v(su)=0.001 v(g1)={vdd-1.0} v(g4)={vdd-0.95} v(gs)=0.58\n"
-                ".nodeset v(gc)={vdd-1.2}\n"),
-}
+def nodesets(cell):
+    """The running state of the tc bench, for the bandgap's operating point."""
+    if cell != "bandgap":
+        return ""
+    return "".join(f".nodeset v({net})={value}\n" for net, value in running.state().items())
 
 
 # ---------------------------------------------------------------- deck
@@ -52,7 +51,7 @@ def deck(header, ports, devices, loops, cell):
             + "\n".join(lines) + "\n"
             + "\n".join(supplies[port] for port in ports if port in supplies) + "\n"
             + "cload vref 0 1p\n"
-            + NODESETS.get(cell, "")
+            + nodesets(cell)
             + ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(runs) + "\n.endc\n.end\n")
 
 

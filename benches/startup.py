@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from arolay import flat, measure, probes  # noqa: E402
+from arolay import flat, measure, probes, running  # noqa: E402
 
 # OTA input offset sigma of the 40-sample Monte Carlo of the OTA alone
 # (PYTHONPATH=. python benches/ota_run.py at commit 41dcdbb: tt_mm,
@@ -39,17 +39,15 @@ SLOW_STEP = "500n"
 
 # nets of the block description
 CORE_GATE   = "g1"
-VBE2_GATE   = "g5"
+VBE2_GATE   = "gs"
 CORE_INPUTS = ("e1", "b", "e8")
 CORE_PROBE  = "b"
 VBE2_PROBE  = "v"
 IB_NET      = "e1"
-SAVED       = ("vref", "g1", "g4", "g5", "e1", "v")
+SAVED       = ("vref", "g1", "g4", "gs", "e1", "v")
 
 # running state of every loop, as in the tc bench
-RUNNING = {"e1": "0.727", "b": "0.727", "e8": "0.67", "e2": "0.668", "v": "0.668", "w": "0.727",
-           "vref": "0.4", "su": "0.001", "g1": "{vdd-1.08}", "g4": "{vdd-1.07}", "g5": "{vdd-1.11}",
-           "gc": "{vdd-0.82}"}
+RUNNING = running.state()
 
 # gate line of the core's RB state, found per run by the gate servo
 RB_GATE = "rb_gate"
@@ -90,8 +88,8 @@ def cases():
         Case("core_zero", hold={CORE_GATE: "{vdd}"}),
         Case("core_rb_plus", hold=rb, offset=(CORE_PROBE, volts)),
         Case("core_rb_minus", hold=rb, offset=(CORE_PROBE, -volts)),
-        Case("vbe2_zero_plus", hold={VBE2_GATE: "{vdd}"}, guess=vbe2, offset=(VBE2_PROBE, volts)),
-        Case("vbe2_zero_minus", hold={VBE2_GATE: "{vdd}"}, guess=vbe2, offset=(VBE2_PROBE, -volts)),
+        Case("vbe2_zero_plus", hold={VBE2_GATE: "0"}, guess=vbe2, offset=(VBE2_PROBE, volts)),
+        Case("vbe2_zero_minus", hold={VBE2_GATE: "0"}, guess=vbe2, offset=(VBE2_PROBE, -volts)),
     ]
 
 
@@ -100,7 +98,7 @@ def dc_states():
     without the start-up device."""
     volts = OFFSET_MV / 1000
     rb = {**{net: f"{BELOW_VBE:g}" for net in CORE_INPUTS}, CORE_GATE: RB_GATE}
-    vbe2 = {**{net: value for net, value in RUNNING.items() if net != VBE2_GATE}, VBE2_GATE: "{vdd}"}
+    vbe2 = {**{net: value for net, value in RUNNING.items() if net != VBE2_GATE}, VBE2_GATE: "0"}
     return [
         Case("zero_core", guess={CORE_GATE: "{vdd}"}),
         Case("zero_rb_plus", guess=rb, offset=(CORE_PROBE, volts)),
@@ -199,11 +197,11 @@ def states(case, outputs, rb_gate=None):
     """.ic and .nodeset lines. A gate line set at its top net is set at
     its amplifier's side of the output probe too, because the probe would
     otherwise pull the line to the amplifier's output within nanoseconds."""
-    lines = []
+    lines, held = [], set()
     for command, values in ((".ic", case.hold), (".nodeset", case.guess)):
+        values = {net: value for net, value in values.items() if net not in held}
         if not values:
             continue
-        values = dict(values)
         if RB_GATE in values.values():
             if rb_gate is None:
                 raise StartupError(f"{case.name}: the RB state's gate line is not known")
@@ -211,6 +209,7 @@ def states(case, outputs, rb_gate=None):
         for _, top, inner in outputs:
             if top in values:
                 values[inner] = values[top]
+        held |= set(values) if command == ".ic" else set()
         lines.append(command + " " + " ".join(f"v({net})={value}" for net, value in values.items()))
     return lines
 
@@ -395,7 +394,7 @@ def zero_states(header, ports, devices, found, removed, kit, cell, folder, rb_ga
         point = dict(zip(SAVED, rows[0][1:]))
         route = "by gmin stepping" if "gmin stepping completed" in log else "from the nodeset"
         print(f"startup {state.name} without {removed.name}: vref {1000 * point['vref']:.2f} mV, "
-              f"core current {1e6 * rows[0][-1]:.4f} uA, g1 {point['g1']:.3f} V, g5 {point['g5']:.3f} V, "
+              f"core current {1e6 * rows[0][-1]:.4f} uA, g1 {point['g1']:.3f} V, gs {point['gs']:.3f} V, "
               f"reached {route}")
         print(f"{state.name}_holds = {holds(point['vref'], route == 'from the nodeset')}", flush=True)
     return status

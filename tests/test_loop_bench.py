@@ -179,7 +179,7 @@ def test_loop_bench_finds_the_three_loops_of_the_bandgap(tmp_path):
     ports, devices = flat.flatten(flat.read(netlist.read_text()), "bandgap")
     from arolay import probes
     outputs, inputs = probes.find(devices, "sky130A")
-    assert sorted(top for _, top, _ in outputs) == ["g1", "g4", "g5"]
+    assert sorted(top for _, top, _ in outputs) == ["g1", "g4", "gs"]
     assert sorted(top for _, top, _ in inputs) == ["b", "v", "w"]
 
 
@@ -209,11 +209,11 @@ def test_overshoot_in_either_sense(sense):
     assert loop_step.overshoot_of(times, values, 5) == pytest.approx(0.163, abs=0.003)
 
 
-def test_lc_break_agrees_with_tian_on_the_vbe2_loop(tmp_path):
-    """The VBE2 loop (g5) at tt: the inductor-capacitor break within 5 deg of the Tian margin."""
+def test_lc_break_agrees_with_tian_on_the_vbe1_loop(tmp_path):
+    """The VBE1 loop (g4), the least margin, at tt: the inductor-capacitor break within 5 deg of the Tian margin."""
     netlist = bandgap_netlist(tmp_path)
     ports, devices = flat.flatten(flat.read(netlist.read_text()), "bandgap")
-    tian = loop_step.tian_margin(ports, devices, "tt", tmp_path / "tian")["g5"]
-    broken = loop_step.lc_margin(ports, devices, "tt", "g5", tmp_path / "lc")
+    tian = loop_step.tian_margin(ports, devices, "tt", tmp_path / "tian")["g4"]
+    broken = loop_step.lc_margin(ports, devices, "tt", "g4", tmp_path / "lc")
     assert abs(tian - broken) < 5
     assert 55 < tian < 90

@@ -10,6 +10,7 @@ import pytest
 
 from arolay import spice
 from arolay.kits import sky130
+from standins import running_taps
 
 BOLTZMANN = 1.380649e-23
 KELVIN    = 300.15
@@ -17,12 +18,12 @@ R2        = 1e3
 
 # A stand-in for the bandgap: VREF is a divider of the supply, and the
 # nodes that the benches set are resistive taps to vss.
-TAPS = "\n".join(f"r{net} {net} vss 1meg" for net in ("e1", "b", "e8", "e2", "v", "w", "su", "g1", "g4", "gs", "gc"))
+TAP_CELL, TAPS = running_taps()
 
 
 def stand_in(vref):
     r1 = R2 * (1.8 / vref - 1)
-    return f".subckt bandgap vdd vss vref\nr1 vdd vref {r1:.9g}\nr2 vref vss {R2:g}\n{TAPS}\n.ends bandgap\n", r1
+    return f"{TAP_CELL}.subckt bandgap vdd vss vref\nr1 vdd vref {r1:.9g}\nr2 vref vss {R2:g}\n{TAPS}.ends bandgap\n", r1
 
 
 def run_bench(name, vref, folder):

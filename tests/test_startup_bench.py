@@ -16,8 +16,8 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 # A stand-in bandgap with the nets of the block description: two OTAs
-# with their probes, core and M5 mirror units, the start-up path and
-# one dummy.
+# with their probes, core mirror units, the sink MS, the start-up path
+# and one dummy.
 STAND_IN = """
 .subckt ota vdd vss inp inn out pbias
 xrin inp inp_g vss sky130_fd_pr__res_high_po_0p35 l=2
@@ -33,10 +33,10 @@ xrout o2 out vss sky130_fd_pr__res_high_po_0p35 l=2
 .ends ota
 .subckt bandgap vdd vss vref
 xoa1 vdd vss b e1 g1 g1 ota
-xoa3 vdd vss v e2 g5 g1 ota
+xoa3 vdd vss v e2 gs g1 ota
 xma e1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 xmb b g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-xm5 v g5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+xms v gs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 xrout vref vss vss sky130_fd_pr__res_xhigh_po_5p73 l=30
 xmup su vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=20
 xmsense su e1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
@@ -75,8 +75,8 @@ def test_zero_states_are_held_without_uic():
     assert by_name("core_zero").hold == {"g1": "{vdd}"}
     assert by_name("core_rb_plus").hold == {"e1": "0.3", "b": "0.3", "e8": "0.3", "g1": bench.RB_GATE}
     vbe2 = by_name("vbe2_zero_plus")
-    assert vbe2.hold == {"g5": "{vdd}"}
-    assert "g5" not in vbe2.guess and vbe2.guess["g1"] == "{vdd-1.08}"
+    assert vbe2.hold == {"gs": "0"}
+    assert "gs" not in vbe2.guess and vbe2.guess["g1"] == bench.RUNNING["g1"]
 
 
 def test_ramp_deck():

@@ -9,32 +9,22 @@ import pytest
 
 from arolay import spice
 from arolay.kits import sky130
+from standins import running_taps
 
 # A stand-in for the bandgap whose VREF rises with temperature through one
 # resistor's tc1; the nodes that the bench sets are resistive taps of it.
-STAND_IN = """
+STAND_IN = running_taps()[0] + """
 .subckt bandgap vdd vss vref
 r1 vdd vref 3.5k
 r2 vref vss 1k tc1=2e-3
 rn vdd vss 1meg
-re1 e1 vss 1meg
-rb b vss 1meg
-re8 e8 vss 1meg
-re2 e2 vss 1meg
-rv v vss 1meg
-rw w vss 1meg
-rsu su vss 1meg
-rg1 g1 vss 1meg
-rg4 g4 vss 1meg
-rgs gs vss 1meg
-rgc gc vss 1meg
-.ends bandgap
+""" + running_taps()[1] + """.ends bandgap
 """
 
 
 def run_bench(tmp_path):
     deck = Path("benches/tc.sp").read_text()
-    deck = deck.replace("{vdd}", "1.8").replace("{vdd-", "{1.8-")
+    deck = deck.replace("\n", "\n.param vdd=1.8\n", 1)
     deck = deck.replace(".control", STAND_IN + "\n.control\n", 1)
     deck = deck.replace(".endc", "print v(vref)\n.endc")
     return spice.run(sky130, deck, tmp_path)

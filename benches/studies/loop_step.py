@@ -9,7 +9,7 @@
 # is lost there), and beside the margin of a second-order loop with the
 # same overshoot of a 1 mV step applied through the OTA's input probe.
 #
-#   python benches/studies/loop_step.py [--loop g5] [--corner tt] [--run build/studies/loop_step]
+#   python benches/studies/loop_step.py [--loop g4] [--corner tt] [--run build/studies/loop_step]
 
 import argparse
 import math
@@ -27,7 +27,7 @@ NETLIST = Path("build/sky130A/spice/bandgap.spice")
 CORNERS = {"tt": ("tt", "typ", 1.8, 50), "ss_cold_low": ("ss", "high", 1.62, 0), "ff_hot_high": ("ff", "low", 1.98, 100)}
 
 # loop: its OTA's input net, the node watched
-LOOPS = {"g1": ("b", "b"), "g4": ("w", "w"), "g5": ("v", "v")}
+LOOPS = {"g1": ("b", "b"), "g4": ("w", "w"), "gs": ("v", "v")}
 
 STEP_MV    = 1.0
 STEP_AT_US = 20.0
@@ -101,7 +101,7 @@ def lc_margin(ports, devices, corner, name, folder):
     probe, top, inner = chosen[0]
     lines = swapped(devices, probe, [f"lbreak {inner} {top} 1e12", f"cbreak {top} inject 1", "vinject inject 0 dc 0 ac 1"])
     deck = (f"* loop {name} broken by an inductor and a capacitor\n{header(corner)}\n" + "\n".join(lines) + "\n"
-            + "vtop_vdd vdd 0 dc {vdd}\nvtop_vss vss 0 dc 0\ncload vref 0 1p\n" + loop.NODESETS["bandgap"]
+            + "vtop_vdd vdd 0 dc {vdd}\nvtop_vss vss 0 dc 0\ncload vref 0 1p\n" + loop.nodesets("bandgap")
             + f".control\nset wr_singlescale\nset wr_vecnames\nac {loop.SWEEP}\nlet gain = -v({inner}) / v({top})\nwrdata lc.dat gain\n.endc\n")
     spice.run(kit, deck, folder, "lc")
     rows = [line.split() for line in (folder / "lc.dat").read_text().splitlines()[1:]]
@@ -120,7 +120,7 @@ def step_overshoot(ports, devices, corner, name, folder):
     lines = swapped(devices, probe, [f"vstep {inner} {top} pwl 0 0 {STEP_AT_US}u 0 {STEP_AT_US + 0.01}u {STEP_MV}m"])
     stop = STEP_AT_US + WINDOW_US
     deck = (f"* step through the {net} input probe\n{header(corner)}\n" + "\n".join(lines) + "\n"
-            + "vtop_vdd vdd 0 dc {vdd}\nvtop_vss vss 0 dc 0\ncload vref 0 1p\n" + loop.NODESETS["bandgap"]
+            + "vtop_vdd vdd 0 dc {vdd}\nvtop_vss vss 0 dc 0\ncload vref 0 1p\n" + loop.nodesets("bandgap")
             + f".control\nset wr_singlescale\nset wr_vecnames\ntran 20n {stop}u 0 50n\nwrdata step.dat v({watched})\n.endc\n")
     spice.run(kit, deck, folder, "step")
     rows = [line.split() for line in (folder / "step.dat").read_text().splitlines()[1:]]
@@ -131,7 +131,7 @@ def step_overshoot(ports, devices, corner, name, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--loop", default="g5", choices=sorted(LOOPS))
+    parser.add_argument("--loop", default="g4", choices=sorted(LOOPS))
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--run", default="build/studies/loop_step")
     args = parser.parse_args(argv)
