@@ -10,13 +10,13 @@ cl   vref 0 1p
 * running state of every loop, as in the tc bench
 .nodeset v(xdut.e1)=0.727 v(xdut.b)=0.727 v(xdut.e8)=0.678 v(xdut.e2)=0.668
 .nodeset v(xdut.v)=0.668 v(xdut.w)=0.727 v(vref)=0.402 v(xdut.su)=0.005 v(xdut.su_n)=0.001
-.nodeset v(xdut.gs)={1.013-0.064*vdd} v(xdut.ms_s)=0.239
+.nodeset v(xdut.gs)={0.815-0.063*vdd} v(xdut.ms_s)=0.080
 .nodeset v(xdut.g1)={-1.136+1.032*vdd} v(xdut.g4)={-1.349+1.200*vdd} v(xdut.gc)={-0.554+0.623*vdd}
 .nodeset v(xdut.m4_mid)={0.661+0.310*vdd} v(xdut.m7_mid)={0.655+0.311*vdd}
 .nodeset v(xdut.core_ma)={0.655+0.296*vdd} v(xdut.core_mb)={0.655+0.296*vdd} v(xdut.core_m3)={0.653+0.297*vdd}
 .nodeset v(xdut.xoa1.x1)={0.637-0.076*vdd} v(xdut.xoa1.x2)={0.629-0.071*vdd} v(xdut.xoa1.tail)={1.949-0.437*vdd} v(xdut.xoa1.o2)={-1.136+1.032*vdd}
 .nodeset v(xdut.xoa2.x1)={0.638-0.076*vdd} v(xdut.xoa2.x2)={0.629-0.071*vdd} v(xdut.xoa2.tail)={1.949-0.437*vdd} v(xdut.xoa2.o2)={-1.349+1.200*vdd}
-.nodeset v(xdut.xoa3.x1)={0.628-0.071*vdd} v(xdut.xoa3.x2)={0.629-0.071*vdd} v(xdut.xoa3.tail)={1.889-0.437*vdd} v(xdut.xoa3.o2)={1.013-0.064*vdd}
+.nodeset v(xdut.xoa3.x1)={0.629-0.071*vdd} v(xdut.xoa3.x2)={0.629-0.071*vdd} v(xdut.xoa3.tail)={1.889-0.437*vdd} v(xdut.xoa3.o2)={0.815-0.063*vdd}
 
 * ---------------------------------------------------------------- figures
 .control

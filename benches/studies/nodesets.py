@@ -6,9 +6,10 @@
 # Solves the schematic at 0 C at tt, ss_cold_low and ff_hot_high from the
 # nodesets of benches/tc.sp, fits each net as a + b vdd through the three
 # points and prints the .nodeset block that tc.sp, psrr.sp and noise.sp
-# carry. A net whose slope is below 0.02 gets the mean of the three.
+# carry (--write puts it into each of them in place of their .nodeset
+# lines). A net whose slope is below 0.02 gets the mean of the three.
 #
-#   python benches/studies/nodesets.py [--run build/studies/nodesets]
+#   python benches/studies/nodesets.py [--write] [--run build/studies/nodesets]
 
 import argparse
 import re
@@ -25,6 +26,7 @@ from arolay.kits import sky130 as kit               # noqa: E402
 NETLIST = Path("build/sky130A/spice/bandgap.spice")
 CORNERS = {"tt": ("tt", "typ", 1.8), "ss_cold_low": ("ss", "high", 1.62), "ff_hot_high": ("ff", "low", 1.98)}
 FLAT    = 0.02
+DECKS   = ("benches/tc.sp", "benches/psrr.sp", "benches/noise.sp")
 
 # nets of one .nodeset line each
 GROUPS = [("e1", "b", "e8", "e2"), ("v", "w", "vref", "su", "su_n"), ("gs", "ms_s"), ("g1", "g4", "gc"),
@@ -70,18 +72,32 @@ def expression(points, net):
     return f"{{{offset:.3f}{slope:+.3f}*vdd}}"
 
 
+def replaced(text, block):
+    """The deck with its one run of .nodeset lines swapped for the block."""
+    lines = text.splitlines(keepends=True)
+    found = [i for i, line in enumerate(lines) if line.startswith(".nodeset")]
+    if not found or found != list(range(found[0], found[-1] + 1)):
+        raise SystemExit("a deck must hold one unbroken run of .nodeset lines")
+    return "".join(lines[:found[0]]) + block + "".join(lines[found[-1] + 1:])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/studies/nodesets")
+    parser.add_argument("--write", action="store_true", help="replace the .nodeset lines of the decks")
     args = parser.parse_args()
     if not NETLIST.is_file():
         raise SystemExit(f"no {NETLIST}: run make views first")
     netlist = NETLIST.read_text()
     points = [solve(netlist, corner, Path(args.run) / corner) for corner in CORNERS]
-    for group in GROUPS:
-        print(".nodeset " + " ".join(f"{probe(net)}={expression(points, net)}" for net in group))
-    for ota in OTAS:
-        print(".nodeset " + " ".join(f"{probe(f'{ota}.{net}')}={expression(points, f'{ota}.{net}')}" for net in INNER))
+    lines = [".nodeset " + " ".join(f"{probe(net)}={expression(points, net)}" for net in group) for group in GROUPS]
+    lines += [".nodeset " + " ".join(f"{probe(f'{ota}.{net}')}={expression(points, f'{ota}.{net}')}" for net in INNER)
+              for ota in OTAS]
+    block = "\n".join(lines) + "\n"
+    print(block, end="")
+    if args.write:
+        for deck in DECKS:
+            Path(deck).write_text(replaced(Path(deck).read_text(), block))
 
 
 if __name__ == "__main__":
