@@ -193,12 +193,23 @@ def exponent(current_min, current_max, t_min=T_MIN, t_max=T_MAX):
 
 
 # ---------------------------------------------------------------- plan choices
-# Output mirror ratio k, the M5/M6 ratio N, ROUT, and the multiple of the
+# Output mirror ratio k, the ROUT aimed at, and the multiple of the
 # 1:8:16 BJT array (Q1 at the centre, Q8 around it, Q2 on the outer ring).
 CHOICES = {
-    "sky130A":    {"rout": 400e3, "k": 1, "n": 4, "ota_ua": 4.5, "startup_ua": 0.2},
-    "ihp-sg13g2": {"rout": 320e3, "k": 1, "n": 4, "ota_ua": 4.5, "startup_ua": 0.2},
+    "sky130A":    {"rout": 400e3, "k": 1},
+    "ihp-sg13g2": {"rout": 320e3, "k": 1},
 }
+
+# R1, R2 and ROUT are whole counts of one unit. 0.1% of N2/N1 moves the
+# slope of VREF by about 1.5 ppm/C; NO/N2 only scales VREF.
+RATIO_TOLERANCE = 2e-4
+SCALE_TOLERANCE = 5e-3
+LARGEST_TOTAL   = 1000          # units of R1, R2 and ROUT together
+LENGTH_STEP     = 0.01          # um, the unit names carry two decimals
+
+# sigma of each drawn resistor against its own value
+ALLOWANCE = {"R1": 1e-3, "R2": 2e-3, "ROUT": 1e-3}
+
 Q8_UNITS     = 8
 Q2_UNITS     = 16
 START_RATIO  = 20.0         # density ratio held when the iteration does not settle
@@ -417,28 +428,237 @@ def fit_core(core, which, current):
     return fit(*(vbe[i] for i in ends), m=m)
 
 
+# ---------------------------------------------------------------- ratio resistors
+def unit_counts(a1, a2, k, ratio_tolerance=RATIO_TOLERANCE, scale_tolerance=SCALE_TOLERANCE, largest=LARGEST_TOTAL):
+    """Fewest units N1, N2, NO of one resistor unit for R1 = k ROUT/(a1 + a2) and R2 = k ROUT/|a2|.
+
+    N2/N1 must meet (a1 + a2)/|a2| to the ratio tolerance and NO/N2 must
+    meet |a2|/k to the scale tolerance. Equal totals go to the smaller
+    ratio miss, then the smaller scale miss."""
+    a1, a2, k = finite("a1", a1), finite("a2", a2), finite("k", k)
+    if not a1 > -a2 > 0 or k <= 0:
+        raise SizingError(f"a1 = {a1:.6g}, a2 = {a2:.6g}, k = {k:g}: R1 and R2 need a1 > |a2| > 0 and k > 0")
+    ratio, scale = (a1 + a2) / -a2, -a2 / k
+    best = None
+    for n1 in range(1, largest):
+        for n2 in {max(1, math.floor(n1 * ratio)), math.ceil(n1 * ratio)}:
+            ratio_miss = n2 / n1 / ratio - 1
+            if abs(ratio_miss) > ratio_tolerance:
+                continue
+            for no in {max(1, math.floor(n2 * scale)), math.ceil(n2 * scale)}:
+                scale_miss = no / n2 / scale - 1
+                total = n1 + n2 + no
+                if abs(scale_miss) > scale_tolerance or total > largest:
+                    continue
+                key = (total, abs(ratio_miss), abs(scale_miss))
+                if best is None or key < best[0]:
+                    best = (key, (n1, n2, no, ratio_miss, scale_miss))
+    if best is None:
+        raise SizingError(f"no counts of {largest} units or fewer meet N2/N1 = {ratio:.6f} to {ratio_tolerance:.1e} "
+                          f"and NO/N2 = {scale:.6f} to {scale_tolerance:.1e}")
+    return best[1]
+
+
+def resistor_spread(coefficient, area):
+    """Sigma of one resistor, as a fraction, from the pair coefficient in %.um."""
+    return coefficient / 100 / math.sqrt(2) / math.sqrt(finite("area", area))
+
+
+def ratio_unit(lines, widths, ohms, count, coefficient, allowance):
+    """(width, length, area of the count) of the least kit width whose count of units meets the allowance.
+
+    Where no width meets it, the width of least spread. The unit length
+    is rounded to the length step."""
+    sizes = []
+    for width in sorted(widths):
+        length = round(lines[width].length(ohms) / LENGTH_STEP) * LENGTH_STEP
+        if length <= 0:
+            continue
+        area = count * width * length
+        sizes.append((width, round(length, 6), area, resistor_spread(coefficient, area)))
+    if not sizes:
+        raise SizingError(f"no kit width makes a unit of {ohms:.0f} Ohm")
+    meets = [size for size in sizes if size[3] <= allowance]
+    width, length, area, _ = meets[0] if meets else min(sizes, key=lambda size: (size[3], size[0]))
+    return width, length, area
+
+
+def realised(n1, n2, no, k):
+    """a1 and a2 of the drawn counts."""
+    return k * no * (1 / n1 + 1 / n2), -k * no / n2
+
+
 # ---------------------------------------------------------------- supply current
-def supply_current(ib, iq2, vbe1, vbe2, vref, a1, a2, rout, k, n, ota, startup):
+def supply_current(core, q2_bias, vbe1, vbe2, r1, r2, k, otas, cascode_bias, startup):
     """Branch currents in amperes from VDD, for one temperature and corner.
 
-    rout is ROUT at that corner and temperature; R1 and R2 follow it,
-    because a1 = k ROUT/R1 and a2 = -k ROUT/R2 fix their ratios."""
-    values = {"ib": ib, "iq2": iq2, "vbe1": vbe1, "vbe2": vbe2, "vref": vref, "a1": a1, "rout": rout,
-              "k": k, "n": n, "ota": ota, "startup": startup}
+    M4 carries VBE1/R1 + (VBE1 - VBE2)/R2 and M7 k times that. MS sinks the
+    R2 part of M4's current, so it is no branch of its own."""
+    values = {"core": core, "q2_bias": q2_bias, "vbe1": vbe1, "vbe2": vbe2, "r1": r1, "r2": r2, "k": k,
+              "otas": otas, "cascode_bias": cascode_bias, "startup": startup}
     for name, value in values.items():
-        if finite(name, value) < 0 or (name in ("rout", "k", "n", "a1") and value == 0):
+        if finite(name, value) < 0 or (name in ("r1", "r2", "k", "vbe1", "vbe2") and value == 0):
             raise SizingError(f"{name} = {value} is out of range")
-    if finite("a2", a2) >= 0:
-        raise SizingError(f"a2 = {a2} must be negative")
-    ir1 = a1 * vbe1 / (k * rout)
-    i2 = -a2 * vbe2 / (k * rout)
-    m4 = ir1 - i2
-    if m4 <= 0:
-        raise SizingError(f"M4 carries {m4:.3e} A: VBE1/R1 does not exceed I2")
-    branches = {"core": 2 * ib, "q2_bias": iq2, "m5": i2 / n, "m6": i2, "m4": m4, "m7": k * m4,
-                "otas": ota, "startup": startup}
+    if vbe1 <= vbe2:
+        raise SizingError(f"VBE1 {vbe1:.6f} V is not above VBE2 {vbe2:.6f} V: MS would have to source R2's current")
+    m4 = vbe1 / r1 + (vbe1 - vbe2) / r2
+    branches = {"core": core, "q2_bias": q2_bias, "m4": m4, "m7": k * m4, "otas": otas,
+                "cascode_bias": cascode_bias, "startup": startup}
     branches["total"] = sum(branches.values())
     return branches
+
+
+# ---------------------------------------------------------------- supply branches
+# Block descriptions whose branches the sizing simulates; a kit without
+# one books its amplifiers and start-up from the allowances below.
+BLOCKS = {"sky130A": "designs/bandgap/sky130A/bandgap.toml"}
+
+# the SG13G2 current budget: three OTAs and the regulated-drain amplifier, start-up
+ALLOWANCES = {"ihp-sg13g2": {"otas": 5.0e-6, "cascode_bias": 0.0, "startup": 0.6e-6}}
+
+# instances of each simulated branch, by name; M4 and M7 are booked from
+# the resistors, every other instance on vdd must fall in a branch
+BRANCHES = {
+    "core":         r"mcore",
+    "cascode_bias": r"rgc_top_\d+|mgc|rgc_\d+",
+    "startup":      r"mup_\d+",
+}
+FROM_RESISTORS = r"m47"
+OTA_CELL       = "ota"
+STARTUP_NODE   = "su"           # the sensors hold it near vss while the core runs
+LOOP_GAIN      = 1000.0
+LOOP_MISS      = 1e-4           # V, ideal OA1 input left over
+CORE_SUM_MISS  = 1e-3           # the core mirror's supply against its three drains
+
+# The OTA bias devices' drains are held at half the supply. Their current
+# moves by 0.15% per 100 mV of drain voltage (pfet_01v8 at L = 2 um), and
+# holding them keeps the deck free of the OTA's input pair and load.
+BRANCH_FIGURES = ("core", "q2_bias", "db", "otas", "cascode_bias", "startup", "loop", "gate")
+
+
+def booked(described):
+    """Instances of the block per supply branch, the OTAs' bias devices under otas."""
+    groups = {name: [] for name in (*BRANCHES, "otas")}
+    for instance in described.instances:
+        on_vdd = "vdd" in instance.pins.values()
+        if instance.cell == OTA_CELL and instance.cell in described.blocks:
+            groups["otas"].append(instance)
+            continue
+        found = [name for name, pattern in BRANCHES.items() if re.fullmatch(pattern, instance.name)]
+        if found:
+            groups[found[0]].append(instance)
+        elif on_vdd and not re.fullmatch(FROM_RESISTORS, instance.name):
+            raise SizingError(f"block {described.name}: instance {instance.name} draws from vdd and is booked in no branch")
+    empty = [name for name, members in groups.items() if not members]
+    if empty:
+        raise SizingError(f"block {described.name} has no instance of the {', '.join(empty)} branch")
+    if len(groups["core"]) != 1:
+        raise SizingError(f"block {described.name}: {len(groups['core'])} core mirrors, not one")
+    return groups
+
+
+def instance_line(name, cell, pins, ports, nets):
+    return f"X{name} {' '.join(nets(pins[port]) for port in ports)} {cell}"
+
+
+def branch_deck(kit, header, described, catalogue, vdd, temp, ib, vbe1, vbe2, solver=SOLVERS[0]):
+    """The core mirror under an ideal OA1, the OTA bias devices on its gate line, and the
+    cascode bias and start-up pull-up chains, each branch on a supply of its own."""
+    from arolay import block
+
+    cells = block.Cells(described, catalogue)
+    groups = booked(described)
+    core = groups["core"][0]
+    gate, loop, held1, held2 = (core.pins[p] for p in ("G", "DA", "DB", "D3"))
+    used, body = [], []
+
+    def use(cell):
+        if cell not in used:
+            used.append(cell)
+
+    def rails(branch):
+        return lambda net: {"vdd": f"sz_{branch}", "vss": "0"}.get(net, net)
+
+    # core mirror, cascode bias and pull-up as drawn
+    for branch in ("core", "cascode_bias", "startup"):
+        for instance in groups[branch]:
+            use(instance.cell)
+            body.append(instance_line(instance.name, instance.cell, instance.pins, cells.ports(instance.cell),
+                                      rails(branch)))
+    if not any(STARTUP_NODE in i.pins.values() for i in groups["startup"]):
+        raise SizingError(f"block {described.name}: the start-up pull-up does not reach {STARTUP_NODE}")
+
+    # every OTA's devices on vdd, gate line as in the block, other nets held
+    for ota in groups["otas"]:
+        sub = described.blocks[ota.cell]
+        outer = dict(zip(sub.ports, (ota.pins[p] for p in sub.ports)))
+        for instance in sub.instances:
+            if "vdd" not in instance.pins.values():
+                continue
+
+            def nets(net):
+                if net == "vdd":
+                    return "sz_otas"
+                if net == "vss":
+                    return "0"
+                return gate if outer.get(net) == gate else "sz_mid"
+
+            use(instance.cell)
+            body.append(instance_line(f"{ota.name}_{instance.name}", instance.cell, instance.pins,
+                                      cells.ports(instance.cell), nets))
+
+    lines = [f"* sizing branches: {kit.NAME}, {vdd:g} V, {temp:g} C", *header, solver, "",
+             *(cells.text(cell) for cell in used), "",
+             "* ---------------------------------------------------------------- supplies",
+             f"vdd vdd 0 dc {vdd:.6g}", f"vmid sz_mid 0 dc {vdd / 2:.6g}",
+             *(f"vsup_{branch} vdd sz_{branch} 0" for branch in (*BRANCHES, "otas")), "",
+             "* ---------------------------------------------------------------- ideal OA1 and held nodes",
+             f"iloop {loop} 0 dc {ib:.9e}",
+             f"bgate {gate} 0 v = {vdd - 1.0:.6g} + {LOOP_GAIN:g} * (v({loop}) - {vbe1:.9f})",
+             f"vdb {held1} 0 dc {vbe1:.9f}", f"vd3 {held2} 0 dc {vbe2:.9f}", f"vsu {STARTUP_NODE} 0 dc 0",
+             f".nodeset v({gate})={vdd - 1.0:.6g} v({loop})={vbe1:.6f}", "",
+             "* ---------------------------------------------------------------- branches", *body, "",
+             ".control", f"option temp={temp:g}", "op", f"echo \"temp = {temp:g}\"",
+             "let core = i(vsup_core)", "let q2_bias = i(vd3)", "let db = i(vdb)", "let otas = i(vsup_otas)",
+             "let cascode_bias = i(vsup_cascode_bias)", "let startup = i(vsup_startup)",
+             f"let loop = v({loop}) - {vbe1:.9f}", f"let gate = v({gate})",
+             "print " + " ".join(BRANCH_FIGURES), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def branch_figures(row, ib):
+    """Branch currents of one deck's output row, refused where the ideal loop or the core sum is off."""
+    if abs(row["loop"]) > LOOP_MISS:
+        raise SizingError(f"the ideal OA1 left {row['loop'] * 1e3:.3f} mV at its input (limit {LOOP_MISS * 1e3:g} mV)")
+    drains = ib + row["db"] + row["q2_bias"]
+    if abs(row["core"] - drains) > CORE_SUM_MISS * drains:
+        raise SizingError(f"the core mirror draws {row['core']:.4e} A against {drains:.4e} A into its drains")
+    for name in ("q2_bias", "db", "otas", "cascode_bias", "startup"):
+        if row[name] < 0:
+            raise SizingError(f"branch {name} carries {row[name]:.3e} A, not a supply current")
+    return {"core": row["core"] - row["q2_bias"], "q2_bias": row["q2_bias"], "otas": row["otas"],
+            "cascode_bias": row["cascode_bias"], "startup": row["startup"], "gate_v": row["gate"]}
+
+
+def run_branches(kit, header, folder, vdd, temp, ib, iq2, vbe1, vbe2):
+    """Supply branches of the kit's block at one corner and temperature, or its allowances."""
+    if kit.NAME not in BLOCKS:
+        if kit.NAME not in ALLOWANCES:
+            raise SizingError(f"kit '{kit.NAME}' has neither a block description nor supply allowances")
+        return dict(ALLOWANCES[kit.NAME], core=2 * ib, q2_bias=iq2)
+    from arolay import block
+
+    try:
+        described = block.read(ROOT / BLOCKS[kit.NAME])
+    except ValueError as error:
+        raise SizingError(str(error)) from None
+    catalogue = str(ROOT / f"designs/primitives/{kit.NAME}.toml")
+    output = solved(kit, folder, lambda solver: branch_deck(kit, header, described, catalogue, vdd, temp, ib, vbe1,
+                                                              vbe2, solver))
+    rows = spice.table(output, BRANCH_FIGURES)
+    if list(rows) != [float(temp)]:
+        raise SizingError(f"branch run in {folder} printed temperatures {sorted(rows)}, not {temp:g}")
+    return branch_figures(rows[float(temp)], ib)
 
 
 # ---------------------------------------------------------------- mismatch
@@ -588,6 +808,16 @@ def design(kit_name, vref, current, folder, multiple):
     cold = run_core(kit, hot, folder / "supply", rp_len, rb_len, q2_gain, units, [0.0])
     corner_table = resistor_runs(kit, hot, folder / "supply_resistors")
 
+    # supply branches at Tr and at the cold end of the supply corner
+    typical_vdd = finite("vdd of tt", locked_corner(kit_name, "tt").get("vdd"))
+    corner_vdd = finite(f"vdd of {SUPPLY_CORNER}", corner.get("vdd"))
+    branches = {
+        "tt_50":    run_branches(kit, typical, folder / "branches_tt", typical_vdd, 50.0, final.ib[r], final.iq2[r],
+                                 final.vbe1[r], final.vbe2[r]),
+        "corner_0": run_branches(kit, hot, folder / "branches_corner", corner_vdd, 0.0, cold.ib[0], cold.iq2[0],
+                                 cold.vbe1[0], cold.vbe2[0]),
+    }
+
     return {
         "kit": kit, "choice": choice, "table": table, "lines": lines, "rp": (rp, rp_len), "rb": (rb, rb_len),
         "plain": plain, "final": final, "q1": q1, "q2": q2, "closed": closed, "paper": paper,
@@ -595,14 +825,16 @@ def design(kit_name, vref, current, folder, multiple):
         "ratio": ratio, "mirror": (ref_units, copy_units), "vref": vref, "current": current, "temps": temps,
         "core_gain": core_gain, "q2_copy_gain": q2_copy_gain, "corner": corner, "cold": cold,
         "corner_table": corner_table, "units": units, "fit_miss": fit_miss, "constant": constant,
+        "branches": branches, "vdd": {"tt_50": typical_vdd, "corner_0": corner_vdd},
     }
 
 
 # ---------------------------------------------------------------- design numbers
-def resistor_size(line, ohms, area, widths):
-    """The kit width whose length for the value gives the area nearest the allocation, on a log scale."""
-    sizes = [(width, line[width].length(ohms)) for width in widths]
-    return min(sizes, key=lambda size: (abs(math.log(size[0] * size[1] / area)), size[0]))
+def unit_ohms(table, model, width, length, temp):
+    """One unit's resistance at a temperature, on the line through the two measured lengths."""
+    short, long_ = RESISTOR_LENGTHS
+    r_short, r_long = table[(model, width, short)][temp], table[(model, width, long_)][temp]
+    return r_short + (r_long - r_short) * (length - short) / (long_ - short)
 
 
 def numbers(d, coefficients):
@@ -610,67 +842,77 @@ def numbers(d, coefficients):
     kit, choice = d["kit"], d["choice"]
     final, r = d["final"], d["final"].at(50.0)
     a1, a2, _ = d["minmax"]
-    vref, k, n, rout = d["vref"], choice["k"], choice["n"], choice["rout"]
+    vref, k, rout = d["vref"], choice["k"], choice["rout"]
     vbe1, vbe2 = final.vbe1[r], final.vbe2[r]
     ref_units, copy_units = d["mirror"]
-    values = {"R1": k * rout / a1, "R2p": n * k * rout / -a2, "ROUT": rout}
 
     # mismatch terms: contribution in mV times the square root of the area
-    ota, mirror, resistor = coefficients["ota"], coefficients["mirror"], coefficients["resistor"]
+    ota, mirror, ar = coefficients["ota"], coefficients["mirror"], coefficients["resistor"]["ar"]
     # spread of each part at 1 um2, in mV or as a fraction
     offset = pair_spread(ota["avt"], 1.0)
     current = mirror["gm_id"] * mirror["avt"] * 1e-3
-    spread = resistor["ar"] / 100
+    spread = resistor_spread(ar, 1.0)
     gains = {
         "oa1_offset":  (abs(d["core_gain"]), "mV/mV", offset),
         "oa2_offset":  (a1, "mV/mV", offset),
         "oa3_offset":  (-a2, "mV/mV", offset),
-        "i2_copy":     (-a2 * vbe2 * 1e3, "mV/1", pair_spread(current, 1.0, 1, n)),
         "k_mirror":    (vref * 1e3, "mV/1", pair_spread(current, 1.0, 1, k)),
         "q2_copy":     (abs(d["q2_copy_gain"]) * 1e3, "mV/1", pair_spread(current, 1.0, ref_units, copy_units)),
-        "R1":          (a1 * vbe1 * 1e3, "mV/1", spread / math.sqrt(2)),
-        "R2p":         (-a2 * vbe2 * 1e3, "mV/1", spread / math.sqrt(2)),
-        "ROUT":        (vref * 1e3, "mV/1", spread / math.sqrt(2)),
+        "R1":          ((a1 + a2) * vbe1 * 1e3, "mV/1", spread),
+        "R2":          (-a2 * (vbe1 - vbe2) * 1e3, "mV/1", spread),
+        "ROUT":        (vref * 1e3, "mV/1", spread),
     }
     fixed = bjt_term(coefficients["bjt"]["sigma_pair_mv"] / math.sqrt(2), a1, a2, d["core_gain"], d["units"])
     weights = {name: g * c for name, (g, _, c) in gains.items()}
-    areas, _ = allocate(weights, TARGET_MV, fixed)
 
-    # resistors: width from the area, length from the value
-    line = {w: d["lines"][(kit.RATIO_RESISTOR, w)] for w in kit.RESISTOR_WIDTHS}
+    # R1, R2 and ROUT: whole counts of one unit, ROUT's count setting its width
+    n1, n2, no, ratio_miss, scale_miss = unit_counts(a1, a2, k)
+    model = kit.RATIO_RESISTOR
+    line = {w: d["lines"][(model, w)] for w in kit.RESISTOR_WIDTHS}
+    width, length, _ = ratio_unit(line, kit.RESISTOR_WIDTHS, rout / no, no, ar, ALLOWANCE["ROUT"])
+    unit = unit_ohms(d["table"], model, width, length, 50.0)
     resistors = {}
-    for name, ohms in values.items():
-        width, length = resistor_size(line, ohms, areas[name], kit.RESISTOR_WIDTHS)
-        resistors[name] = {"model": kit.RATIO_RESISTOR, "ohms": ohms, "w_um": width, "l_um": length,
-                           "area_um2": width * length}
-    for name, (ohms, length) in (("RP", d["rp"]), ("RB", d["rb"])):
-        resistors[name] = {"model": kit.BIAS_RESISTOR, "ohms": ohms, "w_um": kit.BIAS_WIDTH, "l_um": length,
-                           "area_um2": kit.BIAS_WIDTH * length}
+    for name, count in (("R1", n1), ("R2", n2), ("ROUT", no)):
+        area = count * width * length
+        resistors[name] = {"model": model, "ohms": count * unit, "w_um": width, "unit_l_um": length, "units": count,
+                           "l_um": count * length, "area_um2": area,
+                           "sigma_pct": 100 * resistor_spread(ar, area), "allowance_pct": 100 * ALLOWANCE[name]}
+    for name, (ohms, length_) in (("RP", d["rp"]), ("RB", d["rb"])):
+        resistors[name] = {"model": kit.BIAS_RESISTOR, "ohms": ohms, "w_um": kit.BIAS_WIDTH, "l_um": length_,
+                           "area_um2": kit.BIAS_WIDTH * length_}
+
+    # coefficients of the drawn counts, on the same simulated VBEs
+    drawn_a1, drawn_a2 = realised(n1, n2, no, k)
+    drawn_vref = drawn_a1 * vbe1 + drawn_a2 * vbe2
+    drawn_tc = box_tc_ppm(vref_curve(drawn_a1, drawn_a2, final.vbe1, final.vbe2), d["temps"], drawn_vref)
+    ratio = {"unit_w_um": width, "unit_l_um": length, "unit_ohms": unit, "r1_units": n1, "r2_units": n2,
+             "rout_units": no, "r2_over_r1": (a1 + a2) / -a2, "r2_over_r1_drawn": n2 / n1, "ratio_miss": ratio_miss,
+             "ratio_tolerance": RATIO_TOLERANCE, "rout_over_r2": -a2 / k, "rout_over_r2_drawn": no / n2,
+             "scale_miss": scale_miss, "scale_tolerance": SCALE_TOLERANCE}
+    drawn = {"a1": drawn_a1, "a2": drawn_a2, "vref_v": drawn_vref, "box_tc_ppm": drawn_tc,
+             "minmax_box_tc_ppm": d["minmax"][2]}
 
     # the kit widths are coarse, so the MOS parts share what the drawn resistors leave
-    drawn = {name: weights[name] / math.sqrt(resistors[name]["area_um2"]) for name in values}
-    fixed_all = math.sqrt(fixed ** 2 + sum(share ** 2 for share in drawn.values()))
-    mos = {name: c for name, c in weights.items() if name not in values}
+    shares_drawn = {name: weights[name] / math.sqrt(resistors[name]["area_um2"]) for name in ALLOWANCE}
+    fixed_all = math.sqrt(fixed ** 2 + sum(share ** 2 for share in shares_drawn.values()))
+    mos = {name: c for name, c in weights.items() if name not in ALLOWANCE}
     areas, shares = allocate(mos, TARGET_MV, fixed_all)
-    for name in values:
-        areas[name], shares[name] = resistors[name]["area_um2"], drawn[name]
+    for name in ALLOWANCE:
+        areas[name], shares[name] = resistors[name]["area_um2"], shares_drawn[name]
 
     # supply current at Tr and at the cold end of the supply corner
-    long_ = RESISTOR_LENGTHS[1]
-    width = resistors["ROUT"]["w_um"]
-    typ = d["table"][(kit.RATIO_RESISTOR, width, long_)][50.0]
-    hot = d["corner_table"][(kit.RATIO_RESISTOR, width, long_)][0.0]
-    cold = d["cold"]
-    common = dict(a1=a1, a2=a2, k=k, n=n, ota=choice["ota_ua"] * 1e-6, startup=choice["startup_ua"] * 1e-6)
-    supply = {
-        "tt_50": supply_current(final.ib[r], final.iq2[r], vbe1, vbe2, vref, rout=rout, **common),
-        "corner_0": supply_current(cold.ib[0], cold.iq2[0], cold.vbe1[0], cold.vbe2[0], vref,
-                                   rout=rout * hot / typ, **common),
-    }
-    mismatch = {name: {"gain": g, "unit": unit, "c": g * c, "area_um2": areas[name], "share_mv": shares[name]}
-                for name, (g, unit, c) in gains.items()}
-    return {"resistors": resistors, "mismatch": mismatch, "fixed_mv": fixed, "supply": supply,
-            "rout_corner_factor": hot / typ}
+    supply = {}
+    for name, table, temp, core, i in (("tt_50", d["table"], 50.0, final, r), ("corner_0", d["corner_table"], 0.0,
+                                                                                d["cold"], 0)):
+        ohms = unit_ohms(table, model, width, length, temp)
+        branch = d["branches"][name]
+        supply[name] = supply_current(branch["core"], branch["q2_bias"], core.vbe1[i], core.vbe2[i], n1 * ohms,
+                                      n2 * ohms, k, branch["otas"], branch["cascode_bias"], branch["startup"])
+        supply[name] = {"currents": supply[name], "unit_ohms": ohms, "temp": temp, "gate_v": branch.get("gate_v")}
+    mismatch = {name: {"gain": g, "unit": unit_, "c": g * c, "area_um2": areas[name], "share_mv": shares[name]}
+                for name, (g, unit_, c) in gains.items()}
+    return {"resistors": resistors, "mismatch": mismatch, "fixed_mv": fixed, "supply": supply, "ratio": ratio,
+            "drawn": drawn}
 
 
 def bjt_term(unit_sigma_mv, a1, a2, core_gain, units):
@@ -781,12 +1023,12 @@ def report(d, coefficients, command, simulator, folder):
                       "vbe1_largest_miss_uv": d["fit_miss"]["vbe1"][0] * 1e6, "vbe1_at_c": d["fit_miss"]["vbe1"][1],
                       "vbe2_largest_miss_uv": d["fit_miss"]["vbe2"][0] * 1e6, "vbe2_at_c": d["fit_miss"]["vbe2"][1]},
         "sensitivity": {"oa1_mv_per_mv": d["core_gain"], "q2_copy_mv_per_percent": d["q2_copy_gain"] * 10},
-        "mirrors": {"k": choice["k"], "n": choice["n"]},
+        "mirrors": {"k": choice["k"]},
+        "solution.drawn": figures["drawn"],
+        "ratio_resistors": figures["ratio"],
     }
     for name, body in figures["resistors"].items():
         tables[f"resistors.{name}"] = body
-    tables["resistors.R2"] = {"model": kit.RATIO_RESISTOR, "ohms": figures["resistors"]["R2p"]["ohms"] / choice["n"],
-                              "note": "R2' = N R2 is drawn; R2 itself is not a device"}
     terms = figures["mismatch"].values()
     total = math.sqrt(figures["fixed_mv"] ** 2 + sum(t["share_mv"] ** 2 for t in terms))
     tables["mismatch"] = {"target_mv": TARGET_MV, "bjt_mv": figures["fixed_mv"], "total_mv": total,
@@ -799,10 +1041,16 @@ def report(d, coefficients, command, simulator, folder):
                               "mirror_avt_mv_um": coefficients["mirror"]["avt"],
                               "mirror_gm_id": coefficients["mirror"]["gm_id"],
                               "bjt_pair_sigma_mv": coefficients["bjt"]["sigma_pair_mv"]}
-    for name, branches in figures["supply"].items():
-        tables[f"supply.{name}"] = {f"{key}_ua": value * 1e6 for key, value in branches.items()}
-    tables["supply.corner_0"]["corner"] = SUPPLY_CORNER
-    tables["supply.corner_0"]["rout_factor"] = figures["rout_corner_factor"]
+    booked = (f"ngspice runs of the branches of {BLOCKS[kit.NAME]}" if kit.NAME in BLOCKS else
+              "core and Q2 bias from the sizing; OTAs and start-up booked at the SG13G2 current budget")
+    for name, corner in (("tt_50", "tt"), ("corner_0", SUPPLY_CORNER)):
+        found = figures["supply"][name]
+        table = {f"{key}_ua": value * 1e6 for key, value in found["currents"].items()}
+        table.update(corner=corner, vdd_v=d["vdd"][name], temp_c=found["temp"], unit_ohms=found["unit_ohms"])
+        if found["gate_v"] is not None:
+            table["gate_line_v"] = found["gate_v"]
+        table["booked"] = booked
+        tables[f"supply.{name}"] = table
     tables["resistor_tc"] = {f"{model}_{width:g}".replace(".", "p"): line.tc for (model, width), line in d["lines"].items()}
     return tables
 
