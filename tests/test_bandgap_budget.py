@@ -9,34 +9,37 @@ import pytest
 from arolay import sizing
 
 # idd_ua of `signoff sim signoff/bandgap_sky130.toml tc --schematic
-# --samples 0` at ff_hot_high, the largest of the 0 to 100 C sweep
-# (Bandgap on sky130A: schematic, section 2)
-RECORDED_FF_HOT_HIGH_UA = 17.391
+# --samples 0` after `make views`, at commit e0670e2 (the largest of the
+# 0 to 100 C sweep at each corner)
+RECORDED_UA = {"tt": 9.26746, "ff_hot_high": 10.8522}
+BUDGET      = {"tt": "tt_50", "ff_hot_high": "corner_0"}
+AGREEMENT   = 0.05
 
 
-def budget():
+def budget(condition):
     with open("designs/bandgap/sky130A/sizing.toml", "rb") as handle:
-        return tomllib.load(handle)["supply"]["corner_0"]
+        return tomllib.load(handle)["supply"][condition]
 
 
-def test_budget_total_is_its_branches():
-    table = budget()
+@pytest.mark.parametrize("condition", ["tt_50", "corner_0"])
+def test_budget_total_is_its_branches(condition):
+    table = budget(condition)
     parts = [v for k, v in table.items() if k.endswith("_ua") and k != "total_ua"]
+    assert len(parts) == 7
     assert sum(parts) == pytest.approx(table["total_ua"], rel=1e-9)
 
 
-def test_recorded_current_against_the_budget():
-    # The budget books 4.5 uA for the OTAs and no cascode bias branch; the
-    # schematic's OTAs run below their share and the cascode bias adds
-    # about 1.2 uA, so the two agree to 10%, not better.
-    table = budget()
-    assert RECORDED_FF_HOT_HIGH_UA == pytest.approx(table["total_ua"], rel=0.10)
-    assert RECORDED_FF_HOT_HIGH_UA < 25
+@pytest.mark.parametrize("corner", ["tt", "ff_hot_high"])
+def test_recorded_current_against_the_budget(corner):
+    table = budget(BUDGET[corner])
+    assert table["corner"] == corner
+    assert RECORDED_UA[corner] == pytest.approx(table["total_ua"], rel=AGREEMENT)
+    assert RECORDED_UA[corner] < 25
 
 
 def test_budget_function_by_hand():
-    # M4 = a1 VBE1 / (k ROUT) - |a2| VBE2 / (k ROUT) with round numbers
-    branches = sizing.supply_current(ib=1e-6, iq2=0.5e-6, vbe1=0.6, vbe2=0.5, vref=0.4, a1=2.0, a2=-1.5,
-                                     rout=400e3, k=1, n=4, ota=4.5e-6, startup=0.2e-6)
-    assert branches["m4"] == pytest.approx(0.6 * 2 / 400e3 - 0.5 * 1.5 / 400e3)
-    assert branches["total"] == pytest.approx(2e-6 + 0.5e-6 + 1.875e-6 / 4 + 1.875e-6 + 2 * 1.125e-6 + 4.7e-6)
+    # M4 = VBE1/R1 + (VBE1 - VBE2)/R2 with round numbers: 0.5 + 0.5 uA
+    branches = sizing.supply_current(core=2e-6, q2_bias=0.5e-6, vbe1=0.6, vbe2=0.5, r1=1.2e6, r2=200e3, k=1,
+                                     otas=1.8e-6, cascode_bias=0.5e-6, startup=0.3e-6)
+    assert branches["m4"] == pytest.approx(1e-6)
+    assert branches["total"] == pytest.approx(2e-6 + 0.5e-6 + 2e-6 + 1.8e-6 + 0.5e-6 + 0.3e-6)

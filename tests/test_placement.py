@@ -200,6 +200,21 @@ def test_bandgap_array_counts_follow_the_sizing(kit, name, model):
     assert kits.load(kit).UNITS[recipe.unit]["devices"][0][0] == model
 
 
+def test_ratio_resistor_array_follows_the_sizing():
+    """bg_rratio draws R1, R2 and ROUT from the sizing's unit, in its counts."""
+    import tomllib
+    with open("designs/bandgap/sky130A/sizing.toml", "rb") as handle:
+        sized = tomllib.load(handle)
+    recipe = by_name(load_catalogue(CATALOGUE, "sky130A"), "bg_rratio")
+    unit = kits.load("sky130A").UNITS[recipe.unit]
+    counts = place(recipe, leaves_pitch("sky130A", recipe.unit)).counts()
+    names = {device.name: label for label, device in recipe.devices.items()}
+    drawn = {name: (unit["params"]["w"], unit["params"]["l"], counts[names[name]]) for name in ("R1", "R2", "ROUT")}
+    tables = {name: sized["resistors"][name] for name in drawn}
+    assert drawn == {name: (t["w_um"], t["unit_l_um"], t["units"]) for name, t in tables.items()}
+    assert all(unit["devices"][0][0].startswith(t["model"]) for t in tables.values())
+
+
 def leaves_pitch(kit, unit):
     from arolay import leaves
     return leaves.pitch_nm(kits.load(kit), unit)

@@ -158,44 +158,156 @@ def test_thermal_voltage_constant():
 
 
 # ---------------------------------------------------------------- supply current
-SUPPLY = dict(ib=2e-6, iq2=1e-6, vbe1=0.6, vbe2=0.55, vref=0.4, a1=2.5, a2=-2.0, rout=400e3, k=1, n=4,
-              ota=4.5e-6, startup=0.2e-6)
+SUPPLY = dict(core=3.5e-6, q2_bias=1.2e-6, vbe1=0.6, vbe2=0.55, r1=1.2e6, r2=200e3, k=1, otas=1.8e-6,
+              cascode_bias=0.5e-6, startup=0.3e-6)
 
 
 def test_supply_current_by_hand():
-    # IR1 = 2.5 x 0.6 / 400k = 3.75 uA, I2 = 2 x 0.55 / 400k = 2.75 uA, M4 = M7 = 1 uA
+    # IR1 = 0.6 / 1.2M = 0.5 uA, IR2 = 0.05 / 200k = 0.25 uA, M4 = M7 = 0.75 uA
     branches = sizing.supply_current(**SUPPLY)
-    assert branches["m6"] == pytest.approx(2.75e-6)
-    assert branches["m5"] == pytest.approx(2.75e-6 / 4)
-    assert branches["m4"] == pytest.approx(1.0e-6)
-    hand = 4e-6 + 1e-6 + 0.6875e-6 + 2.75e-6 + 1e-6 + 1e-6 + 4.5e-6 + 0.2e-6
+    assert branches["m4"] == pytest.approx(0.75e-6)
+    assert branches["m7"] == pytest.approx(0.75e-6)
+    hand = 3.5e-6 + 1.2e-6 + 2 * 0.75e-6 + 1.8e-6 + 0.5e-6 + 0.3e-6
     assert branches["total"] == pytest.approx(hand)
+    assert sizing.supply_current(**dict(SUPPLY, k=2))["m7"] == pytest.approx(1.5e-6)
 
 
-def test_supply_current_m4_off_refused():
-    # I2 just above VBE1/R1 leaves M4 with nothing
-    with pytest.raises(SizingError, match="M4"):
-        sizing.supply_current(**dict(SUPPLY, a2=-2.7273))
+def test_supply_current_ms_sourcing_refused_just_past():
+    sizing.supply_current(**dict(SUPPLY, vbe2=0.6 - 1e-6))
+    with pytest.raises(SizingError, match="MS would have to source"):
+        sizing.supply_current(**dict(SUPPLY, vbe2=0.6))
 
 
-@pytest.mark.parametrize("name, bad", [("ib", -1e-6), ("rout", 0.0), ("vbe1", float("nan")), ("a2", 0.5),
-                                       ("n", None)])
+@pytest.mark.parametrize("name, bad", [("core", -1e-6), ("r1", 0.0), ("vbe1", float("nan")), ("k", 0),
+                                       ("otas", None), ("startup", "0.3u")])
 def test_supply_current_refuses_bad_input(name, bad):
     with pytest.raises(SizingError):
         sizing.supply_current(**dict(SUPPLY, **{name: bad}))
 
 
-def test_supply_total_of_committed_sizing_by_hand():
-    """The cold-end total of the supply corner, from the file's own bias and coefficients."""
+def committed_sizing():
     import tomllib
     with open("designs/bandgap/sky130A/sizing.toml", "rb") as handle:
-        data = tomllib.load(handle)
-    corner = data["supply"]["corner_0"]
-    branches = ("core_ua", "q2_bias_ua", "m5_ua", "m6_ua", "m4_ua", "m7_ua", "otas_ua", "startup_ua")
-    assert corner["total_ua"] == pytest.approx(sum(corner[key] for key in branches))
-    assert corner["m5_ua"] == pytest.approx(corner["m6_ua"] / data["mirrors"]["n"])
-    assert corner["m7_ua"] == pytest.approx(data["mirrors"]["k"] * corner["m4_ua"])
-    assert corner["total_ua"] < 25
+        return tomllib.load(handle)
+
+
+BRANCH_KEYS = ("core_ua", "q2_bias_ua", "m4_ua", "m7_ua", "otas_ua", "cascode_bias_ua", "startup_ua")
+
+
+@pytest.mark.parametrize("condition", ["tt_50", "corner_0"])
+def test_supply_total_of_committed_sizing_by_hand(condition):
+    """Every branch booked, M4 from the drawn resistors at the condition's unit resistance."""
+    data = committed_sizing()
+    table, bias = data["supply"][condition], data["ratio_resistors"]
+    assert table["total_ua"] == pytest.approx(sum(table[key] for key in BRANCH_KEYS))
+    assert all(table[key] > 0 for key in BRANCH_KEYS)
+    assert not any(key.startswith(("m5", "m6")) for key in table)
+    assert table["m7_ua"] == pytest.approx(data["mirrors"]["k"] * table["m4_ua"])
+    assert table["total_ua"] < 25
+    if condition == "tt_50":
+        final = data["solution"]["minmax"]
+        vbe1 = data["fit"]["q1"]["vbe_r_v"]
+        vbe2 = data["fit"]["q2"]["vbe_r_v"]
+        unit = table["unit_ohms"]
+        m4 = vbe1 / (bias["r1_units"] * unit) + (vbe1 - vbe2) / (bias["r2_units"] * unit)
+        assert table["m4_ua"] == pytest.approx(m4 * 1e6, rel=1e-9)
+        assert final["a1"] > 0
+
+
+# ---------------------------------------------------------------- ratio resistors
+A1, A2 = 2.634678983, -2.269820751
+
+
+def test_unit_counts_of_the_committed_coefficients():
+    n1, n2, no, ratio_miss, scale_miss = sizing.unit_counts(A1, A2, 1)
+    assert (n1, n2, no) == (112, 18, 41)
+    assert ratio_miss == pytest.approx(18 / 112 / ((A1 + A2) / -A2) - 1)
+    assert scale_miss == pytest.approx(41 / 18 / -A2 - 1)
+
+
+def test_unit_counts_smallest_total_by_brute_force():
+    ratio, scale = (A1 + A2) / -A2, -A2
+    totals = [n1 + n2 + no for n1 in range(1, 120) for n2 in range(1, 30) for no in range(1, 80)
+              if abs(n2 / n1 / ratio - 1) <= sizing.RATIO_TOLERANCE and abs(no / n2 / scale - 1) <= sizing.SCALE_TOLERANCE]
+    assert min(totals) == 171
+
+
+def test_unit_counts_largest_total_just_past():
+    assert sizing.unit_counts(A1, A2, 1, largest=171)[:3] == (112, 18, 41)
+    with pytest.raises(SizingError, match="no counts of 170 units or fewer") as error:
+        sizing.unit_counts(A1, A2, 1, largest=170)
+    assert len(str(error.value).splitlines()) == 1
+
+
+def test_unit_counts_ratio_tolerance_just_past():
+    miss = abs(18 / 112 / ((A1 + A2) / -A2) - 1)
+    assert sizing.unit_counts(A1, A2, 1, ratio_tolerance=miss * 1.001)[:3] == (112, 18, 41)
+    assert sizing.unit_counts(A1, A2, 1, ratio_tolerance=miss * 0.999)[:3] != (112, 18, 41)
+
+
+def test_unit_counts_scale_follows_k():
+    n1, n2, no, _, _ = sizing.unit_counts(A1, A2, 2)
+    assert abs(no / n2 / (-A2 / 2) - 1) <= sizing.SCALE_TOLERANCE
+
+
+@pytest.mark.parametrize("a1, a2, k", [(2.0, -2.0, 1), (1.0, -2.0, 1), (2.0, 0.0, 1), (2.0, -1.0, 0),
+                                       (float("nan"), -1.0, 1), (2.0, None, 1)])
+def test_unit_counts_refuses(a1, a2, k):
+    with pytest.raises(SizingError):
+        sizing.unit_counts(a1, a2, k)
+
+
+def test_realised_coefficients_by_hand():
+    a1, a2 = sizing.realised(112, 18, 41, 1)
+    assert a1 == pytest.approx(41 / 112 + 41 / 18)
+    assert a2 == pytest.approx(-41 / 18)
+
+
+def flat_lines(widths):
+    # 1 kOhm a square and no heads: a 10 kOhm unit is 10 w long, 10 w^2 in area
+    return {w: sizing.Line("r", w, 0.0, 1000.0 / w, 0.0) for w in widths}
+
+
+def test_ratio_unit_least_width_that_meets():
+    # 40 units of 10 w^2: 400, 1600 and 6400 um2
+    lines = flat_lines((1.0, 2.0, 4.0))
+    need = sizing.resistor_spread(2.0, 1600.0)
+    assert sizing.ratio_unit(lines, (1.0, 2.0, 4.0), 1e4, 40, 2.0, need * 1.001)[:2] == (2.0, 20.0)
+    assert sizing.ratio_unit(lines, (4.0, 1.0, 2.0), 1e4, 40, 2.0, need * 1.001)[:2] == (2.0, 20.0)
+    assert sizing.ratio_unit(lines, (1.0, 2.0, 4.0), 1e4, 40, 2.0, need * 0.999)[0] == 4.0
+
+
+def test_ratio_unit_nearest_where_none_meets():
+    lines = flat_lines((1.0, 2.0, 4.0))
+    for order in ((1.0, 2.0, 4.0), (4.0, 2.0, 1.0)):
+        assert sizing.ratio_unit(lines, order, 1e4, 40, 2.0, 1e-9)[0] == 4.0
+
+
+def test_ratio_unit_length_on_the_step():
+    lines = {1.0: sizing.Line("r", 1.0, 100.0, 700.0, 0.0)}
+    width, length, area = sizing.ratio_unit(lines, (1.0,), 9757.0, 41, 2.0, 1.0)
+    assert length == pytest.approx(13.80)
+    assert area == pytest.approx(41 * 13.80)
+
+
+def test_ratio_unit_refuses_a_unit_no_width_makes():
+    with pytest.raises(SizingError):
+        sizing.ratio_unit({1.0: sizing.Line("r", 1.0, 500.0, 100.0, 0.0)}, (1.0,), 400.0, 10, 2.0, 1e-3)
+
+
+def test_committed_resistors_are_counts_of_one_unit():
+    data = committed_sizing()
+    bias, resistors = data["ratio_resistors"], data["resistors"]
+    assert "R2p" not in resistors
+    for name, key in (("R1", "r1_units"), ("R2", "r2_units"), ("ROUT", "rout_units")):
+        table = resistors[name]
+        assert (table["w_um"], table["unit_l_um"], table["units"]) == (bias["unit_w_um"], bias["unit_l_um"], bias[key])
+        assert table["l_um"] == pytest.approx(table["units"] * table["unit_l_um"])
+        assert table["area_um2"] == pytest.approx(table["w_um"] * table["l_um"])
+        assert table["ohms"] == pytest.approx(table["units"] * bias["unit_ohms"])
+    assert resistors["ROUT"]["sigma_pct"] <= resistors["ROUT"]["allowance_pct"]
+    drawn = data["solution"]["drawn"]
+    assert drawn["a1"] == pytest.approx(sizing.realised(bias["r1_units"], bias["r2_units"], bias["rout_units"], 1)[0])
 
 
 # ---------------------------------------------------------------- mismatch allocation
@@ -235,14 +347,6 @@ def test_bjt_term_by_hand():
                                          (3.4, (2, 7))])
 def test_mirror_units_nearest(gain, units):
     assert sizing.mirror_units(gain) == units
-
-
-def test_resistor_size_nearest_area_either_order():
-    line = {w: sizing.Line("r", w, 0.0, 1000.0 / w, 0.0) for w in (1.0, 2.0, 4.0)}
-    # 100 kOhm: lengths 100, 200, 400 um give 100, 400, 1600 um2
-    assert sizing.resistor_size(line, 1e5, 450.0, (1.0, 2.0, 4.0)) == (2.0, 200.0)
-    assert sizing.resistor_size(line, 1e5, 450.0, (4.0, 2.0, 1.0)) == (2.0, 200.0)
-    assert sizing.resistor_size(line, 1e5, 1e5, (1.0, 2.0, 4.0))[0] == 4.0
 
 
 def test_resistor_line_refuses_impossible_value():
@@ -346,7 +450,8 @@ def test_size_refuses_missing_limits_before_the_first_run(tmp_path, monkeypatch)
     lambda: closed_form(-0.4, 5.0, 1.1, 1.0, 0.0, 0.6),
     lambda: sizing.locked_corner("nokit", "tt"),
     lambda: fit(0.55, 0.65, 0.75, m=0),
-], ids=["vg0_zero", "vref_negative", "corner_nokit", "vbe_rising"])
+    lambda: sizing.unit_counts(2.634678983, -2.269820751, 1, largest=170),
+], ids=["vg0_zero", "vref_negative", "corner_nokit", "vbe_rising", "counts"])
 def test_command_line_prints_one_line_and_exits_2(refusal, monkeypatch, capsys, tmp_path):
     from arolay import cli
     monkeypatch.setattr(sizing, "sizing_text", lambda *args: refusal())
@@ -354,3 +459,81 @@ def test_command_line_prints_one_line_and_exits_2(refusal, monkeypatch, capsys, 
     err = capsys.readouterr().err
     assert code == 2
     assert len(err.splitlines()) == 1 and err.startswith("arolay: ")
+
+
+# ---------------------------------------------------------------- supply branches
+BANDGAP = "designs/bandgap/sky130A/bandgap.toml"
+
+
+def block_copy(tmp_path, extra="", drop=None):
+    import shutil
+    shutil.copy("designs/bandgap/sky130A/ota.toml", tmp_path / "ota.toml")
+    text = open(BANDGAP).read()
+    if drop:
+        entries = text.split("[[instance]]")
+        text = "[[instance]]".join(entry for entry in entries if f'name = "{drop}' not in entry)
+    (tmp_path / "bandgap.toml").write_text(text + extra)
+    from arolay import block
+    return block.read(tmp_path / "bandgap.toml")
+
+
+def test_booked_branches_of_the_block():
+    from arolay import block
+    groups = sizing.booked(block.read(BANDGAP))
+    names = {branch: sorted(i.name for i in members) for branch, members in groups.items()}
+    assert names["core"] == ["mcore"]
+    assert names["otas"] == ["oa1", "oa2", "oa3"]
+    assert names["startup"] == [f"mup_{i}" for i in range(4)]
+    assert len(names["cascode_bias"]) == 11 and "mgc" in names["cascode_bias"]
+
+
+EXTRA = '''
+[[instance]]
+name = "mextra"
+cell = "pfet_w2l2"
+pins = {{ D = "g1", G = "g1", S = "{source}", B = "{source}" }}
+'''
+
+
+def test_booked_refuses_an_unbooked_device_on_vdd(tmp_path):
+    with pytest.raises(SizingError, match="mextra draws from vdd"):
+        sizing.booked(block_copy(tmp_path, EXTRA.format(source="vdd")))
+
+
+def test_booked_accepts_a_device_off_vdd(tmp_path):
+    assert len(sizing.booked(block_copy(tmp_path, EXTRA.format(source="vss")))["core"]) == 1
+
+
+def test_booked_refuses_a_missing_branch(tmp_path):
+    with pytest.raises(SizingError, match="startup"):
+        sizing.booked(block_copy(tmp_path, drop="mup_"))
+
+
+ROW = {"core": 3.0e-6, "q2_bias": 1.0e-6, "db": 1.0e-6, "otas": 1.8e-6, "cascode_bias": 0.5e-6, "startup": 0.3e-6,
+       "loop": 0.0, "gate": 0.8}
+
+
+def test_branch_figures_split_the_core():
+    found = sizing.branch_figures(ROW, 1.0e-6)
+    assert found["core"] == pytest.approx(2.0e-6)
+    assert found["q2_bias"] == pytest.approx(1.0e-6)
+
+
+@pytest.mark.parametrize("key, inside, outside", [
+    ("loop", 0.999 * sizing.LOOP_MISS, 1.001 * sizing.LOOP_MISS),
+    ("loop", -0.999 * sizing.LOOP_MISS, -1.001 * sizing.LOOP_MISS),
+    ("core", 3.0e-6 * (1 + 0.999 * sizing.CORE_SUM_MISS), 3.0e-6 * (1 + 1.001 * sizing.CORE_SUM_MISS)),
+    ("core", 3.0e-6 * (1 - 0.999 * sizing.CORE_SUM_MISS), 3.0e-6 * (1 - 1.001 * sizing.CORE_SUM_MISS)),
+    ("startup", 0.0, -1e-12),
+])
+def test_branch_figures_just_past(key, inside, outside):
+    sizing.branch_figures(dict(ROW, **{key: inside}), 1.0e-6)
+    with pytest.raises(SizingError):
+        sizing.branch_figures(dict(ROW, **{key: outside}), 1.0e-6)
+
+
+def test_branch_figures_refuse_a_missing_figure():
+    row = dict(ROW)
+    del row["otas"]
+    with pytest.raises(KeyError):
+        sizing.branch_figures(row, 1.0e-6)
