@@ -65,7 +65,7 @@ most half of the variance of the 3 mV design target.
 The table below gives both kits' results at VREF = 400 mV and a PTAT
 current of 1 uA at 50 C. Each column is read from
 ``designs/bandgap/KIT/sizing.toml``, as written by ``arolay size --kit KIT
---vref 0.4 --current 1u`` (ngspice-45, tt models) at commit 6c6a65f. Every
+--vref 0.4 --current 1u`` (ngspice-45, tt models) at commit 3386deb. Every
 figure of this document comes from those two files unless another run is
 named.
 
@@ -143,46 +143,121 @@ therefore not met by the sizing at this current.
 3 Resistors
 ===========
 
-The resistor values follow from a1 = k ROUT/R1 and a2 = -k ROUT/R2 with
-k = 1 and N = 4 (R2' = N R2), and ROUT of 400 kOhm on sky130A and
-320 kOhm on ihp-sg13g2. The widths come from the mismatch allocation of
-section 4 and the lengths from the simulated resistance per micrometre.
-The table gives the drawn sizes.
+VREF is formed as (a1 + a2) VBE1 + |a2| (VBE1 - VBE2). OA2 holds node W
+at VBE1, R1 runs from W to VSS, and R2 runs from W to node V, which OA3
+holds at VBE2 through the sink MS. M4 carries VBE1/R1 + (VBE1 - VBE2)/R2,
+and M7 copies it with ratio k into ROUT, so a1 = k ROUT (1/R1 + 1/R2) and
+a2 = -k ROUT/R2. The sizing therefore sets R2 = k ROUT/|a2| and
+R1 = k ROUT/(a1 + a2), with k = 1 and ROUT of 400 kOhm on sky130A and
+320 kOhm on ihp-sg13g2.
+
+ngspice applies only the contact heads' temperature coefficient of
+res_xhigh_po, so resistors of different unit length drift against each
+other in simulation. R1, R2 and ROUT are therefore drawn as whole counts
+N1, N2 and NO of one unit. The count search takes the smallest total for
+which N2/N1 meets (a1 + a2)/|a2| within 2e-4 and NO/N2 meets |a2|/k within
+5e-3, at most 1000 units. N2/N1 sets the slope of VREF (about 1.5 ppm/C for
+each 0.1% of error) and NO/N2 only its scale. The unit resistance is
+ROUT/NO. Its width is the least kit width at which the NO units of ROUT
+meet a sigma of 0.1% with the measured resistor coefficient (section 4),
+or the width of least sigma where none meets it. The unit length follows
+from the simulated R(L) line at that width, rounded to 0.01 um.
+
+The table below gives the unit and counts of both kits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - sky130A
+     - ihp-sg13g2
+   * - Unit (model, W x L)
+     - res_xhigh_po, 5.73 x 27.6 um
+     - rppd, 1.0 x 6.63 um
+   * - Unit resistance at tt, 50 C
+     - 9.758 kOhm
+     - 1.779 kOhm
+   * - Counts N1 : N2 : NO
+     - 112 : 18 : 41
+     - 421 : 105 : 180
+   * - N2/N1, aimed and drawn
+     - 0.160743, 0.160714 (-1.80e-4)
+     - 0.249453, 0.249406 (-1.88e-4)
+   * - NO/N2, aimed and drawn
+     - 2.26982, 2.27778 (+3.51e-3)
+     - 1.71400, 1.71429 (+1.65e-4)
+
+The counts miss the min-max coefficients by a fraction of a unit. The
+coefficients of the drawn counts are a1 = k NO (1/N1 + 1/N2) and
+a2 = -k NO/N2, and the table below gives them with the box TC of
+a1 VBE1(T) + a2 VBE2(T) on the sizing's own simulated VBEs (0 to 100 C in
+2 C steps), beside the min-max figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - sky130A
+     - ihp-sg13g2
+   * - Min-max a1, a2
+     - 2.634679, -2.269821
+     - 2.141567, -1.714004
+   * - Drawn a1, a2
+     - 2.643849, -2.277778
+     - 2.141839, -1.714286
+   * - VREF(Tr) of the drawn coefficients
+     - 401.36 mV
+     - 400.02 mV
+   * - Box TC, min-max and drawn
+     - 0.19 ppm/C, 0.41 ppm/C
+     - 12.26 ppm/C, 12.40 ppm/C
+
+Each resistor is listed below with its drawn size. The total length is
+the unit length times the count, and RP and RB are single res_high_po or
+rppd pieces at the bias width.
 
 .. list-table::
    :header-rows: 1
    :widths: 12 22 22 22 22
 
    * - Resistor
-     - sky130A value
-     - sky130A W x L (um)
-     - ihp-sg13g2 value
-     - ihp-sg13g2 W x L (um)
+     - sky130A value, units
+     - sky130A W x L, area
+     - ihp-sg13g2 value, units
+     - ihp-sg13g2 W x L, area
    * - R1
-     - 151.8 kOhm, xhigh_po
-     - 5.73 x 430.6
-     - 149.4 kOhm, rppd
-     - 1.0 x 578.9
-   * - R2'
-     - 704.9 kOhm, xhigh_po
-     - 2.85 x 984.6
-     - 746.8 kOhm, rppd
-     - 0.5 x 1464.3
+     - 1092.9 kOhm, 112
+     - 5.73 x 3091.2 um, 17,713 um2
+     - 748.9 kOhm, 421
+     - 1.0 x 2791.2 um, 2,791 um2
+   * - R2
+     - 175.6 kOhm, 18
+     - 5.73 x 496.8 um, 2,847 um2
+     - 186.8 kOhm, 105
+     - 1.0 x 696.2 um, 696 um2
    * - ROUT
-     - 400.0 kOhm, xhigh_po
-     - 2.85 x 558.7
-     - 320.0 kOhm, rppd
-     - 0.5 x 627.3
+     - 400.1 kOhm, 41
+     - 5.73 x 1131.6 um, 6,484 um2
+     - 320.2 kOhm, 180
+     - 1.0 x 1193.4 um, 1,193 um2
    * - RP
-     - 58.6 kOhm, high_po
-     - 0.35 x 57.2
-     - 59.5 kOhm, rppd
-     - 0.5 x 116.4
+     - 58.6 kOhm, 1
+     - 0.35 x 57.2 um, 20 um2
+     - 59.5 kOhm, 1
+     - 0.5 x 116.4 um, 58 um2
    * - RB
-     - 870.5 kOhm, high_po
-     - 0.35 x 863.3
-     - 553.8 kOhm, rppd
-     - 0.5 x 1085.7
+     - 870.5 kOhm, 1
+     - 0.35 x 863.3 um, 302 um2
+     - 553.8 kOhm, 1
+     - 0.5 x 1085.7 um, 543 um2
+
+On sky130A the measured coefficient (6.90 %·um for a pair, 4.88 %·um for
+one resistor) asks for 2,381 um2 for 0.1%. At 2.85 um the unit is 13.57 um
+long and the 41 units of ROUT hold 1,586 um2, which gives 0.123%, so
+5.73 um is the least width that meets the allowance. The three resistors
+then take 27,043 um2 of body, against 6,613 um2 at 2.85 um.
 
 The resistor run of the sizing shows which types keep their temperature
 coefficient in ngspice. res_xhigh_po is flat (below 1.4e-6/K at every
@@ -222,17 +297,17 @@ below lists them.
      - 3.92 mV
 
 The plan's sky130A coefficients (4.6 %·um, 5.9 and 10.9 mV·um) are below
-these measured ones, so the allocation needs more area than the plan's
-18,000 um2. The npn13G2 mismatch model gives each instance an emitter-area
-spread of 10% that does not scale with the device size, so only more units
-lower it.
+these measured ones. The npn13G2 mismatch model gives each instance an
+emitter-area spread of 10% that does not scale with the device size, so
+only more units lower it.
 
-The gains below are recomputed from the min-max coefficients. The OA1 gain
-and the Q2 copy gain come from runs of the ideal core with 1 mV on OA1 and
-1% on the Q2 copy. The others follow from VREF = k ROUT (VBE1/R1 - VBE2/R2):
-a1 for OA2, |a2| for OA3, |a2| VBE2 for the I2 copy and R2', a1 VBE1 for
-R1, and VREF for the output mirror and ROUT, each per unit of relative
-error.
+The gains are recomputed from the min-max coefficients. The OA1 gain and
+the Q2 copy gain come from runs of the ideal core with 1 mV on OA1 and 1%
+on the Q2 copy. The others follow from
+VREF = k ROUT (VBE1 (1/R1 + 1/R2) - VBE2/R2): a1 for OA2, |a2| for OA3,
+VREF for the output mirror and ROUT, (a1 + a2) VBE1 for R1 and
+|a2| (VBE1 - VBE2) for R2, each resistor against the others per unit of
+relative error. No current copy carries the subtracted term.
 
 .. list-table::
    :header-rows: 1
@@ -245,49 +320,44 @@ error.
      - ihp-sg13g2 area (um2), share (mV)
    * - OA1 offset
      - 0.608 mV/mV
-     - 649, 0.37
+     - 145, 0.77
      - 0.620 mV/mV
-     - 121, 0.42
+     - 50, 0.65
    * - OA2 offset
      - 2.635 mV/mV
-     - 2812, 0.76
+     - 629, 1.61
      - 2.142 mV/mV
-     - 418, 0.77
+     - 173, 1.21
    * - OA3 offset
      - 2.270 mV/mV
-     - 2423, 0.71
+     - 542, 1.49
      - 1.714 mV/mV
-     - 335, 0.69
-   * - I2 copy M6/M5
-     - 12.73 mV/%
-     - 12895, 1.63
-     - 7.85 mV/%
-     - 1320, 1.38
+     - 138, 1.08
    * - Output mirror M7/M4
      - 4.00 mV/%
-     - 3241, 0.82
+     - 726, 1.72
      - 4.00 mV/%
-     - 538, 0.88
+     - 222, 1.37
    * - Q2 copy (M3)
      - 0.64 mV/%
-     - 527, 0.33
+     - 118, 0.70
      - 0.46 mV/%
-     - 75, 0.33
+     - 31, 0.51
    * - R1
-     - 16.73 mV/%
-     - 2467, 1.64
-     - 11.85 mV/%
-     - 579, 0.88
-   * - R2'
-     - 12.73 mV/%
-     - 2806, 1.17
-     - 7.85 mV/%
-     - 732, 0.52
+     - 2.32 mV/%
+     - 17713, 0.08
+     - 2.37 mV/%
+     - 2791, 0.08
+   * - R2
+     - 1.68 mV/%
+     - 2847, 0.15
+     - 1.63 mV/%
+     - 696, 0.11
    * - ROUT
      - 4.00 mV/%
-     - 1592, 0.49
+     - 6484, 0.24
      - 4.00 mV/%
-     - 314, 0.40
+     - 1193, 0.21
    * - BJT array (not allocated)
      -
      - 0.23
@@ -295,44 +365,107 @@ error.
      - 1.94
    * - Total
      -
-     - 29413, 3.00
+     - 29204, 3.00
      -
-     - 4432, 3.00
+     - 5295, 3.00
 
-Areas are allocated in proportion to gain times coefficient. The resistor
-widths are then rounded to the kit's widths, and the MOS parts share what
-the drawn resistors leave, so that the root sum of squares is the 3 mV
-design target. An offset is modelled as the input pair's spread, without
-the load mirror's share. A mirror's current spread is gm/Id times its
-threshold spread, with the gm/Id of a 4 x 4 um device at 1 uA.
+The shares of R1, R2 and ROUT are computed from their drawn areas. The MOS
+parts then share what the drawn resistors and the BJT array leave, in
+proportion to gain times coefficient, so that the root sum of squares is
+the 3 mV design target. An offset is modelled as the input pair's spread,
+without the load mirror's share. A mirror's current spread is gm/Id times
+its threshold spread, with the gm/Id of a 4 x 4 um device at 1 uA.
 
 5 Supply current
 ================
 
-The supply current is the sum of both core branches (2 IB), the Q2 copy,
-M5 (I2/N), M6 (I2), M4 and M7 (VREF/(k ROUT) each), and the plan's
-allowance of 4.5 uA for the amplifiers and 0.2 uA for the start-up. It is
-taken at 50 C at tt, and at 0 C at the ff_hot_high corner with its
-resistor corner, where ROUT and the resistors of the same type are lowest.
-The limit is 25 uA.
+The supply current books every branch the block holds. They are listed
+below.
+
+- The core, both branches of IB, and the Q2 bias copy M3.
+- M4 and M7, each VBE1/R1 + (VBE1 - VBE2)/R2 at the condition's unit
+  resistance (VREF/(k ROUT)). MS sinks R2's current, which is part of
+  M4's, so it is no branch of its own.
+- The three OTAs, tail and output stage each, biased from the core gate
+  line g1.
+- The cascode gate bias chain from VDD to VSS (five resistor units, mgc
+  and five more units).
+- The start-up pull-up chain (four long pfet_01v8 in series).
+
+On sky130A these come from ngspice runs of the block's own instances,
+taken from the block description. The core mirror array runs under an
+ideal OA1 that holds its first drain at VBE1 with IB drawn from it, its
+other drains held at VBE1 and VBE2, and its cascode gate on the cascode
+bias chain. Every OTA's devices on VDD run on the resulting gate line with
+their drains at half the supply, which moves their current by about 0.15%
+per 100 mV. The pull-up chain ends on VSS, where the sensors hold it while
+the core runs. Each branch has a supply source of its own. Any instance on
+VDD that falls in no branch (other than M4/M7) stops the run. IB, VBE1 and
+VBE2 come from the sizing's core run at the same models and temperature.
+ihp-sg13g2 has no block description yet, so its OTAs, regulated-drain
+amplifier and start-up are booked at the SG13G2 current budget (5.0 and
+0.6 uA) and its core branches from the ideal core run.
+
+The table below gives the branches at tt (1.8 V, 50 C) and at the cold
+end of the ff_hot_high corner (1.98 V, 0 C, ff with res low), where the
+total is largest.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 15 15 15 15
 
-   * - Point
-     - sky130A (uA)
-     - ihp-sg13g2 (uA)
-   * - tt, 50 C
-     - 15.29
-     - 14.84
-   * - ff_hot_high corner, 0 C
-     - 17.81
-     - 16.70
+   * - Branch (uA)
+     - sky130A tt
+     - sky130A ff_hot_high
+     - ihp-sg13g2 tt
+     - ihp-sg13g2 ff_hot_high
+   * - Core, two branches of IB
+     - 3.459
+     - 3.901
+     - 3.998
+     - 4.424
+   * - Q2 bias (M3)
+     - 1.153
+     - 1.300
+     - 0.571
+     - 0.632
+   * - M4
+     - 1.003
+     - 1.178
+     - 1.249
+     - 1.388
+   * - M7
+     - 1.003
+     - 1.178
+     - 1.249
+     - 1.388
+   * - Three OTAs
+     - 1.852
+     - 2.186
+     - 5.0 (booked)
+     - 5.0 (booked)
+   * - Cascode gate bias
+     - 0.514
+     - 0.678
+     - 0
+     - 0
+   * - Start-up pull-up
+     - 0.296
+     - 0.470
+     - 0.6 (booked)
+     - 0.6 (booked)
+   * - Total
+     - 9.280
+     - 10.891
+     - 12.668
+     - 13.433
 
-``tests/test_sizing.py`` checks the supply function by hand, and checks the
-committed sky130A total against the sum of its branches. The comparison
-with idd_ua of the tc bench waits for the bandgap schematic.
+The sky130A totals are compared with idd_ua of the tc bench on the
+schematic, ``signoff sim signoff/bandgap_sky130.toml tc --schematic
+--samples 0`` after ``make views`` at commit e0670e2. That run gave
+9.267 uA at tt and 10.852 uA at ff_hot_high (the largest of each 0 to
+100 C sweep), 0.1% and 0.4% below the sizing. ``tests/test_bandgap_budget.py``
+holds the two within 5%.
 
 6 Checks of the sizing
 ======================
@@ -368,9 +501,10 @@ compared with each VBE. The largest differences are given below, from the
      - -65.3 uV at 85 C
 
 ``tests/test_sizing_runs.py`` also runs the sky130A design again in 1 C
-steps and requires the box TC of the min-max coefficients to lie within
-1 ppm/C of the reported one, and it regenerates the sky130A sizing.toml and
-compares it with the committed file.
+steps and requires the box TC of the min-max coefficients and that of the
+drawn coefficients to lie within 1 ppm/C of the reported ones, and it
+regenerates both sizing.toml files and compares them with the committed
+ones.
 
 7 Refused inputs
 ================
@@ -400,6 +534,18 @@ limit. The refusals are listed below.
        itself and not only on the command line
    * - kit
      - it has no locked bandgap limits (the made-up name ``nokit``)
+   * - unit counts
+     - no counts of at most 1000 units meet both ratio tolerances
+   * - VBE1 and VBE2 of the supply calculation
+     - VBE1 is not above VBE2, because MS would then have to source R2's
+       current
+   * - block description
+     - an instance on VDD belongs to no supply branch, or a branch has no
+       instance
+   * - branch run
+     - the ideal OA1 leaves more than 0.1 mV at its input, or the core
+       mirror's supply differs from its three drain currents by more than
+       0.1%
 
 The locked limits are read from the project root before the first
 simulation, so a run started in another folder neither fails late nor
