@@ -210,6 +210,12 @@ LENGTH_STEP     = 0.01          # um, the unit names carry two decimals
 # sigma of each drawn resistor against its own value
 ALLOWANCE = {"R1": 1e-3, "R2": 2e-3, "ROUT": 1e-3}
 
+# Body area for R1, R2 and ROUT together. One unit geometry ties R1's area
+# to 2.7 times ROUT's, and the kit widths double, so ROUT's 0.1% at the
+# measured coefficient would take 5.73 um units and 27,000 um2 for a
+# quarter of a mV of VREF sigma; the widest unit within the budget is used.
+AREA_BUDGET_UM2 = 10000.0
+
 Q8_UNITS     = 8
 Q2_UNITS     = 16
 START_RATIO  = 20.0         # density ratio held when the iteration does not settle
@@ -464,20 +470,24 @@ def resistor_spread(coefficient, area):
     return coefficient / 100 / math.sqrt(2) / math.sqrt(finite("area", area))
 
 
-def ratio_unit(lines, widths, ohms, count, coefficient, allowance):
+def ratio_unit(lines, widths, ohms, count, coefficient, allowance, total=None, budget=None):
     """(width, length, area of the count) of the least kit width whose count of units meets the allowance.
 
-    Where no width meets it, the width of least spread. The unit length
-    is rounded to the length step."""
+    Where a budget is given, only widths whose total units fit in it are
+    taken. Where no width meets the allowance, the width of least spread.
+    The unit length is rounded to the length step."""
     sizes = []
     for width in sorted(widths):
         length = round(lines[width].length(ohms) / LENGTH_STEP) * LENGTH_STEP
         if length <= 0:
             continue
+        if budget is not None and (total or count) * width * length > budget:
+            continue
         area = count * width * length
         sizes.append((width, round(length, 6), area, resistor_spread(coefficient, area)))
     if not sizes:
-        raise SizingError(f"no kit width makes a unit of {ohms:.0f} Ohm")
+        within = f" within {budget:g} um2" if budget is not None else ""
+        raise SizingError(f"no kit width makes a unit of {ohms:.0f} Ohm{within}")
     meets = [size for size in sizes if size[3] <= allowance]
     width, length, area, _ = meets[0] if meets else min(sizes, key=lambda size: (size[3], size[0]))
     return width, length, area
@@ -869,7 +879,8 @@ def numbers(d, coefficients):
     n1, n2, no, ratio_miss, scale_miss = unit_counts(a1, a2, k)
     model = kit.RATIO_RESISTOR
     line = {w: d["lines"][(model, w)] for w in kit.RESISTOR_WIDTHS}
-    width, length, _ = ratio_unit(line, kit.RESISTOR_WIDTHS, rout / no, no, ar, ALLOWANCE["ROUT"])
+    width, length, _ = ratio_unit(line, kit.RESISTOR_WIDTHS, rout / no, no, ar, ALLOWANCE["ROUT"],
+                                  total=n1 + n2 + no, budget=AREA_BUDGET_UM2)
     unit = unit_ohms(d["table"], model, width, length, 50.0)
     resistors = {}
     for name, count in (("R1", n1), ("R2", n2), ("ROUT", no)):
@@ -888,7 +899,8 @@ def numbers(d, coefficients):
     ratio = {"unit_w_um": width, "unit_l_um": length, "unit_ohms": unit, "r1_units": n1, "r2_units": n2,
              "rout_units": no, "r2_over_r1": (a1 + a2) / -a2, "r2_over_r1_drawn": n2 / n1, "ratio_miss": ratio_miss,
              "ratio_tolerance": RATIO_TOLERANCE, "rout_over_r2": -a2 / k, "rout_over_r2_drawn": no / n2,
-             "scale_miss": scale_miss, "scale_tolerance": SCALE_TOLERANCE}
+             "scale_miss": scale_miss, "scale_tolerance": SCALE_TOLERANCE,
+             "area_um2": (n1 + n2 + no) * width * length, "area_budget_um2": AREA_BUDGET_UM2}
     drawn = {"a1": drawn_a1, "a2": drawn_a2, "vref_v": drawn_vref, "box_tc_ppm": drawn_tc,
              "minmax_box_tc_ppm": d["minmax"][2]}
 

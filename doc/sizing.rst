@@ -160,8 +160,10 @@ which N2/N1 meets (a1 + a2)/|a2| within 2e-4 and NO/N2 meets |a2|/k within
 each 0.1% of error) and NO/N2 only its scale. The unit resistance is
 ROUT/NO. Its width is the least kit width at which the NO units of ROUT
 meet a sigma of 0.1% with the measured resistor coefficient (section 4),
-or the width of least sigma where none meets it. The unit length follows
-from the simulated R(L) line at that width, rounded to 0.01 um.
+among the widths whose N1 + N2 + NO units fit in 10,000 um2 of body (the
+area estimate of the plan for the three resistors), or the width of least
+sigma within that area where none meets it. The unit length follows from
+the simulated R(L) line at that width, rounded to 0.01 um.
 
 The table below gives the unit and counts of both kits.
 
@@ -173,10 +175,10 @@ The table below gives the unit and counts of both kits.
      - sky130A
      - ihp-sg13g2
    * - Unit (model, W x L)
-     - res_xhigh_po, 5.73 x 27.6 um
+     - res_xhigh_po, 2.85 x 13.57 um
      - rppd, 1.0 x 6.63 um
    * - Unit resistance at tt, 50 C
-     - 9.758 kOhm
+     - 9.754 kOhm
      - 1.779 kOhm
    * - Counts N1 : N2 : NO
      - 112 : 18 : 41
@@ -228,18 +230,18 @@ rppd pieces at the bias width.
      - ihp-sg13g2 value, units
      - ihp-sg13g2 W x L, area
    * - R1
-     - 1092.9 kOhm, 112
-     - 5.73 x 3091.2 um, 17,713 um2
+     - 1092.5 kOhm, 112
+     - 4332, 0.17
      - 748.9 kOhm, 421
      - 1.0 x 2791.2 um, 2,791 um2
    * - R2
      - 175.6 kOhm, 18
-     - 5.73 x 496.8 um, 2,847 um2
+     - 696, 0.31
      - 186.8 kOhm, 105
      - 1.0 x 696.2 um, 696 um2
    * - ROUT
-     - 400.1 kOhm, 41
-     - 5.73 x 1131.6 um, 6,484 um2
+     - 399.9 kOhm, 41
+     - 1586, 0.49
      - 320.2 kOhm, 180
      - 1.0 x 1193.4 um, 1,193 um2
    * - RP
@@ -255,9 +257,12 @@ rppd pieces at the bias width.
 
 On sky130A the measured coefficient (6.90 %·um for a pair, 4.88 %·um for
 one resistor) asks for 2,381 um2 for 0.1%. At 2.85 um the unit is 13.57 um
-long and the 41 units of ROUT hold 1,586 um2, which gives 0.123%, so
-5.73 um is the least width that meets the allowance. The three resistors
-then take 27,043 um2 of body, against 6,613 um2 at 2.85 um.
+long and the 41 units of ROUT hold 1,586 um2, which gives 0.123%. The
+next kit width, 5.73 um, meets the allowance at 0.061% but puts 27,043 um2
+of body into the three resistors, against 6,613 um2 at 2.85 um, for
+0.25 mV less of ROUT's share of the VREF sigma. 2.85 um is therefore used,
+and ROUT misses its allowance of 0.1% by this much. R1 (0.074%) and R2
+(0.185%) meet theirs.
 
 The resistor run of the sizing shows which types keep their temperature
 coefficient in ngspice. res_xhigh_po is flat (below 1.4e-6/K at every
@@ -320,27 +325,27 @@ relative error. No current copy carries the subtracted term.
      - ihp-sg13g2 area (um2), share (mV)
    * - OA1 offset
      - 0.608 mV/mV
-     - 145, 0.77
+     - 150, 0.76
      - 0.620 mV/mV
      - 50, 0.65
    * - OA2 offset
      - 2.635 mV/mV
-     - 629, 1.61
+     - 650, 1.58
      - 2.142 mV/mV
      - 173, 1.21
    * - OA3 offset
      - 2.270 mV/mV
-     - 542, 1.49
+     - 560, 1.47
      - 1.714 mV/mV
      - 138, 1.08
    * - Output mirror M7/M4
      - 4.00 mV/%
-     - 726, 1.72
+     - 749, 1.70
      - 4.00 mV/%
      - 222, 1.37
    * - Q2 copy (M3)
      - 0.64 mV/%
-     - 118, 0.70
+     - 122, 0.68
      - 0.46 mV/%
      - 31, 0.51
    * - R1
@@ -365,7 +370,7 @@ relative error. No current copy carries the subtracted term.
      - 1.94
    * - Total
      -
-     - 29204, 3.00
+     - 8844, 3.00
      -
      - 5295, 3.00
 

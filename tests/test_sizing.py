@@ -290,6 +290,16 @@ def test_ratio_unit_length_on_the_step():
     assert area == pytest.approx(41 * 13.80)
 
 
+def test_ratio_unit_budget_just_past():
+    lines = {w: sizing.Line("r", w, 0.0, 1e3 / w, 0.0) for w in (1.0, 2.0, 4.0)}
+    # a 1e4 Ohm unit is 10 um long at w = 1, 20 um at w = 2 and 40 um at w = 4
+    need = 1e-9
+    assert sizing.ratio_unit(lines, (1.0, 2.0, 4.0), 1e4, 40, 2.0, need, total=100, budget=16000)[0] == 4.0
+    assert sizing.ratio_unit(lines, (1.0, 2.0, 4.0), 1e4, 40, 2.0, need, total=100, budget=15999)[0] == 2.0
+    with pytest.raises(SizingError, match="within 999 um2"):
+        sizing.ratio_unit(lines, (1.0, 2.0, 4.0), 1e4, 40, 2.0, need, total=100, budget=999)
+
+
 def test_ratio_unit_refuses_a_unit_no_width_makes():
     with pytest.raises(SizingError):
         sizing.ratio_unit({1.0: sizing.Line("r", 1.0, 500.0, 100.0, 0.0)}, (1.0,), 400.0, 10, 2.0, 1e-3)
@@ -305,7 +315,10 @@ def test_committed_resistors_are_counts_of_one_unit():
         assert table["l_um"] == pytest.approx(table["units"] * table["unit_l_um"])
         assert table["area_um2"] == pytest.approx(table["w_um"] * table["l_um"])
         assert table["ohms"] == pytest.approx(table["units"] * bias["unit_ohms"])
-    assert resistors["ROUT"]["sigma_pct"] <= resistors["ROUT"]["allowance_pct"]
+    # the widest unit within the area budget; ROUT's sigma is recorded against its allowance
+    assert bias["area_um2"] == pytest.approx(sum(resistors[name]["area_um2"] for name in ("R1", "R2", "ROUT")))
+    assert bias["area_um2"] <= bias["area_budget_um2"]
+    assert all(resistors[name]["sigma_pct"] <= resistors[name]["allowance_pct"] for name in ("R1", "R2"))
     drawn = data["solution"]["drawn"]
     assert drawn["a1"] == pytest.approx(sizing.realised(bias["r1_units"], bias["r2_units"], bias["rout_units"], 1)[0])
 
