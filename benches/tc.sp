@@ -43,11 +43,19 @@ echo "vref_mv = $&vref_mv"
 echo "tc_ppm = $&tc_ppm"
 echo "idd_ua = $&idd_ua"
 
-* OTA outputs and input differences (mV) at 0, 50 and 100 C
+* mirror VSD under the cascodes, cascode gate, OTA outputs and input
+* differences (mV) at 0, 50 and 100 C
 let d1 = 1000 * (v(xdut.b) - v(xdut.e1))
 let d2 = 1000 * (v(xdut.w) - v(xdut.e1))
 let d3 = 1000 * (v(xdut.v) - v(xdut.e2))
+let vsd4 = v(vdd) - v(xdut.m4_mid)
+let vsd7 = v(vdd) - v(xdut.m7_mid)
+let vsdc = v(vdd) - v(xdut.core_ma)
 foreach t 0 50 100
+  meas dc m4_vsd_$t find vsd4 at=$t
+  meas dc m7_vsd_$t find vsd7 at=$t
+  meas dc core_vsd_$t find vsdc at=$t
+  meas dc gc_$t find v(xdut.gc) at=$t
   meas dc oa1_out_$t find v(xdut.g1) at=$t
   meas dc oa2_out_$t find v(xdut.g4) at=$t
   meas dc oa3_out_$t find v(xdut.gs) at=$t

@@ -397,8 +397,9 @@ the figure of its run.
 
 The sign-off runs and layout probes of the first sky130A schematic raised
 seven cases (V1 to V7), and the plan was changed for each of them. The
-rows below are those whose test has been built. The others stand with the
-revised bandgap.
+sky130A schematic was then redrawn on the revised topology (R2 from W to V
+with the sink MS, M5, M6 and R2' removed). A status of "not built yet"
+names the step that adds the test.
 
 .. list-table::
    :header-rows: 1
@@ -409,6 +410,52 @@ revised bandgap.
      - Severity
      - Fix
      - Test or run, and status
+   * - V1
+     - The M5/M6 copy of I2 carried the subtracted term, so a copy error
+       reached VREF with about 13 mV per 1%, and R1 and R2' with 16.6 and
+       12.6 mV per 1%. The 40-sample Monte Carlo gave 30.1 mV sigma
+       (7.5%) against 4 mV.
+     - blocker
+     - VBE2 is subtracted as a voltage across R2 from W to V, with the
+       NMOS sink MS at V driven by OA3. M5, M6 and R2' are removed,
+       R2 = k ROUT/|a2| and R1 = k ROUT/(a1 + a2) (sections 5.1, 5.3).
+     - Built. @V1@
+   * - V2
+     - The OTAs were starved and over-compensated. Tails of 0.2 uA behind
+       41 pF Miller capacitors slewed the gate lines at 3.3 to
+       5.2 mV/us, and every zero-state case missed the startup row.
+     - blocker
+     - Each OTA slews its gate line at 0.1 V/us or more, preferably as a
+       single stage whose output is the gate line (sections 5.1, 5.7).
+     - Not built yet (step 6 redesigns the OTAs and the start-up). The
+       startup bench runs on the revised schematic and misses, with the
+       figures of ``bandgap_sky130:spec:startup*`` in the pending list.
+   * - V3
+     - PSRR at 1 kHz was 15 to 19 dB, because the OTA output stages held
+       the PMOS gate lines to VSS at 1 kHz.
+     - major
+     - PMOS gate lines referred to VDD by a single-stage OTA whose output
+       is the gate line (section 5.1).
+     - Not built yet (step 6). @V3@
+   * - V4
+     - 11 of 40 Monte Carlo samples gave no value in CI (out-of-range
+       errors in the res_xhigh_po expression during gmin stepping, or
+       the 12-minute limit).
+     - major
+     - Every sample converges without gmin stepping (sections 5.3, 9).
+     - Built. @V4@
+   * - V5
+     - The SG13G2 sizing chose the 16-fold BJT array on mismatch alone,
+       which put Q2 at 2.2 nA a unit and raised the residue from 7.6 to
+       12.3 ppm/C.
+     - major
+     - The multiple is chosen on TC and mismatch together, with the Q2
+       unit current at or above about 50 nA (section 4).
+     - Not built yet. The SG13G2 sizing still takes the 16-fold array
+       (``designs/bandgap/ihp-sg13g2/sizing.toml`` lists multiples 1 and
+       16 with 7.6 and 12.3 ppm/C), and the SG13G2 tc bench does not
+       exist. The pending row ``bandgap_sg13g2:tc_stretch:curvature_residue``
+       holds it.
    * - V6
      - Large MOS units could not be tiled. A probe array of 8 um pfet
        units failed Magic's LU.3 (p-diffusion more than 15 um from an
@@ -443,3 +490,86 @@ revised bandgap.
        ``tests/test_lvs_klayout.py`` requires the deck to fail
        ``npn_1x8`` drawn with the dummy_active patch and to pass it drawn
        without.
+
+6 Cases from a review of the revised plan
+=========================================
+
+The revised plan was read against the kit figures before the schematic was
+redrawn, which raised four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - W1
+     - On SG13G2, OA3 cannot pull MS's gate low enough (0.26 V at
+       ss, hbt wcs, 0 C and 0.10 V at ff, hbt bcs, 100 C for MS at 4/1),
+       below the tail of an NMOS-input stage.
+     - blocker (SG13G2)
+     - A second stage for OA3 and the regulated-drain amplifier, or MS
+       drawn at about 0.3/20 (sections 5.2, 5.4).
+     - Not built yet. The SG13G2 bandgap has no schematic, and the pending
+       rows ``bandgap_sg13g2:*`` hold it.
+   * - W2
+     - A pfet_01v8 output mirror at W/L 0.16 puts M4's gate at 0.09 V at
+       ss_cold_low, and a cascode bias of 0.2 V left M4 at the edge of
+       saturation.
+     - major
+     - M4/M7 in pfet_01v8_lvt at about 300 um2 a device, and a cascode
+       bias that leaves about 0.45 V across M4 (sections 5.1, 5.3).
+     - Built. @W2@
+   * - W3
+     - Two kits of 40 samples at a minute each do not fit the 60-minute
+       CI on two cores.
+     - major
+     - About 12 s an extracted tc sample on one thread (section 9).
+     - Partly built. @W3@
+   * - W4
+     - A capacitor from a PMOS gate line to VDD does almost nothing for
+       PSRR behind a Miller OTA, whose output impedance at 1 kHz is about
+       1/gm2.
+     - minor (stretch row)
+     - Gate lines driven by a high-impedance output referred to VDD
+       (section 5.1).
+     - Not built yet (step 6, with V3).
+
+7 Cases from a trial of the revised topology
+============================================
+
+A trial of the revised topology on the first schematic's netlist raised
+three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - X1
+     - The VBE1 and VBE2 loops are coupled through R2. With the first
+       Miller OTAs the OA2 loop had 18.6 deg at tt.
+     - blocker
+     - The two loops are compensated together and each is broken with
+       the other closed (section 5.1).
+     - Built. @X1@
+   * - X2
+     - ngspice applies only the contact heads' tc of res_xhigh_po, so
+       ratio resistors of different unit length drift apart in
+       simulation (4.3 ppm/C at tt in the trial).
+     - major
+     - R1, R2 and ROUT from units of one geometry (section 5.1).
+     - Built. @X2@
+   * - X3
+     - After a 1 us ramp, while MS's gate was still low, V followed W up
+       to 1.46 V and VREF overshot to 0.87 V.
+     - major
+     - OA3 turns MS on before OA2 drives W up (section 5.7).
+     - Not met yet (step 6). @X3@

@@ -65,7 +65,7 @@ most half of the variance of the 3 mV design target.
 The table below gives both kits' results at VREF = 400 mV and a PTAT
 current of 1 uA at 50 C. Each column is read from
 ``designs/bandgap/KIT/sizing.toml``, as written by ``arolay size --kit KIT
---vref 0.4 --current 1u`` (ngspice-45, tt models) at commit 3386deb. Every
+--vref 0.4 --current 1u`` (ngspice-45, tt models) at commit 4c8ec7d. Every
 figure of this document comes from those two files unless another run is
 named.
 

@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# startup_r8.py: fast ramp with mismatch-sized M5 and M6
+# gate_lines.py: settling of each gate line after a fast ramp
 # ------------------------------------------------------------------
 #
-# Runs the start-up bench's ramp_1us case on a copy of the bandgap
-# netlist whose M5 and M6 units carry the sizing's gate area (12,900 um2
-# over the 20 units, at the unit's own W/L of 2), and on the netlist as
-# drawn, at one corner. For each gate line it prints the time after the
-# ramp until the line stays within 10 mV of its value at the window's
-# end, which is the OTA's slew and settling time for that line.
+# Runs the start-up bench's ramp_1us case on the bandgap netlist at one
+# corner and prints, for each gate line, the time after the ramp until
+# the line stays within 10 mV of its value at the window's end, which is
+# its OTA's slew and settling time. M4 and M7 are drawn at their mismatch
+# area, so g4 carries the largest gate of the block.
 #
-#   python benches/studies/startup_r8.py [--corner ss_cold_low] [--run build/studies/r8]
+#   python benches/studies/gate_lines.py [--corner ss_cold_low] [--run build/studies/gate_lines]
 
 import argparse
 import os
@@ -28,28 +27,14 @@ from arolay.kits import sky130 as kit                # noqa: E402
 
 NETLIST = Path("build/sky130A/spice/bandgap.spice")
 CORNERS = {"tt": ("tt", "typ", 1.8, 50), "ss_cold_low": ("ss", "high", 1.62, 0), "ff_hot_high": ("ff", "low", 1.98, 100)}
-M5M6    = (36, 18)           # um, 648 um2 a unit
 LINE_MV = 10
-
-
-def mismatch_sized(text):
-    """M5 and M6 units (not the cascodes, not the dummies) at the sizing's area."""
-    w, l = M5M6
-    body = re.search(r"^\.subckt bg_m5m6 .*?^\.ends", text, re.S | re.M)
-    if not body:
-        raise SystemExit("r8: no subcircuit bg_m5m6 in the netlist")
-    edited, count = re.subn(r"^(XM[56]_\d+_0 \S+ G VDD VDD sky130_fd_pr__pfet_01v8) w=4 l=2$",
-                            rf"\1 w={w} l={l}", body.group(0), flags=re.M)
-    if count != 20:
-        raise SystemExit(f"r8: {count} M5 and M6 units found, not 20")
-    return text.replace(body.group(0), edited)
 
 
 def line_times(rows, ramp_us):
     """Per gate line, the last time after the ramp that it is more than LINE_MV from its end value."""
     times = [row[0] * 1e6 for row in rows]
     result = {}
-    for net in ("g1", "g4", "g5"):
+    for net in ("g1", "g4", "gs"):
         column = startup.SAVED.index(net) + 1
         values = [row[column] for row in rows]
         final = values[-1]
@@ -73,7 +58,7 @@ def run(netlist, corner, folder):
                            "--netlist", str(netlist), "--header", str(header), "--dir", str(folder),
                            "--only", "ramp_1us"], capture_output=True, text=True, env=environment)
     if done.returncode != 0:
-        raise SystemExit(f"r8: the start-up bench failed: {done.stderr.strip()}")
+        raise SystemExit(f"gate_lines: the start-up bench failed: {done.stderr.strip()}")
     settle = float(re.search(r"^settle_us = (\S+)", done.stdout, re.M).group(1))
     rows = startup.read_data(folder / "ramp_1us.dat", len(startup.SAVED))
     return settle, line_times(rows, 1.0)
@@ -82,17 +67,15 @@ def run(netlist, corner, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="ss_cold_low", choices=sorted(CORNERS))
-    parser.add_argument("--run", default="build/studies/r8")
+    parser.add_argument("--run", default="build/studies/gate_lines")
     args = parser.parse_args(argv)
     root = Path(args.run) / args.corner
     root.mkdir(parents=True, exist_ok=True)
-    text = NETLIST.read_text()
-    sized = root / "sized.spice"
-    sized.write_text(mismatch_sized(text))
+    if not NETLIST.is_file():
+        raise SystemExit(f"no {NETLIST}: run make views first")
+    settle, lines = run(NETLIST.resolve(), args.corner, root)
     print(f"ramp_1us at {args.corner}: settle_us, then each gate line's time to stay within {LINE_MV} mV (us)")
-    for name, netlist in (("as drawn", NETLIST), ("mismatch-sized M5/M6", sized)):
-        settle, lines = run(netlist.resolve(), args.corner, root / name.split()[0])
-        print(f"{name:22s} settle {settle:7.2f}   " + "   ".join(f"{net} {t:7.2f}" for net, t in lines.items()))
+    print(f"settle {settle:7.2f}   " + "   ".join(f"{net} {t:7.2f}" for net, t in lines.items()))
     return 0
 
 
