@@ -64,7 +64,8 @@ def tc_figures(netlist, corner, folder):
 
 
 def op_values(netlist, corner, temp, names, folder):
-    # print, not echo, because echo gives six digits and r7's changes are a few mV on 400 mV
+    # Read each value by print, because echo gives six digits and r7's
+    # changes are a few mV on 400 mV.
     lines = [f"option temp={temp}", "op"] + [f"print {n}" for n in names]
     out = run(netlist, corner, lines, folder)
     found = {n: float(v) for n, v in re.findall(r"^(\S+) = (\S+)$", out, re.M) if n in names}
@@ -296,7 +297,7 @@ def r6(base, root):
 R7_NODES = ["v(vref)", "v(xdut.e1)", "v(xdut.e2)", "v(xdut.e8)", "v(xdut.b)", "v(xdut.w)", "v(xdut.v)",
             "i(v.xdut.vq1)", "i(v.xdut.vq8)", "i(v.xdut.vib)", "i(v.xdut.vp4)", "i(v.xdut.vp7)"]
 
-# source, change, input of the OTA and the net it holds there
+# offset rows: OTA, the input it moves and the net it holds that input at
 R7_OFFSETS = (("OA1", "oa1", "b", "e1"), ("OA2", "oa2", "w", "e1"), ("OA3", "oa3", "v", "e2"))
 
 
