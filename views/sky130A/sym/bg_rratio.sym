@@ -7,15 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 0 0 120 80 {}
+B 4 0 0 120 120 {}
 T {@symname} 0 -30 0 0 0.3 0.3 {}
 T {@name} 0 -15 0 0 0.2 0.2 {}
 L 4 -20 20 0 20 {}
 B 5 -22.5 17.5 -17.5 22.5 {name=R1 dir=inout sim_pinnumber=1}
 T {R1} 5 14 0 0 0.2 0.2 {}
 L 4 -20 40 0 40 {}
-B 5 -22.5 37.5 -17.5 42.5 {name=R2P dir=inout sim_pinnumber=2}
-T {R2P} 5 34 0 0 0.2 0.2 {}
+B 5 -22.5 37.5 -17.5 42.5 {name=R2A dir=inout sim_pinnumber=2}
+T {R2A} 5 34 0 0 0.2 0.2 {}
 L 4 -20 60 0 60 {}
-B 5 -22.5 57.5 -17.5 62.5 {name=VSS dir=inout sim_pinnumber=3}
-T {VSS} 5 54 0 0 0.2 0.2 {}
+B 5 -22.5 57.5 -17.5 62.5 {name=R2B dir=inout sim_pinnumber=3}
+T {R2B} 5 54 0 0 0.2 0.2 {}
+L 4 -20 80 0 80 {}
+B 5 -22.5 77.5 -17.5 82.5 {name=ROUT dir=inout sim_pinnumber=4}
+T {ROUT} 5 74 0 0 0.2 0.2 {}
+L 4 -20 100 0 100 {}
+B 5 -22.5 97.5 -17.5 102.5 {name=VSS dir=inout sim_pinnumber=5}
+T {VSS} 5 94 0 0 0.2 0.2 {}

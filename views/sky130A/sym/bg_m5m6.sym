@@ -1,33 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-B 4 0 0 120 160 {}
-T {@symname} 0 -30 0 0 0.3 0.3 {}
-T {@name} 0 -15 0 0 0.2 0.2 {}
-L 4 -20 20 0 20 {}
-B 5 -22.5 17.5 -17.5 22.5 {name=D5 dir=inout sim_pinnumber=1}
-T {D5} 5 14 0 0 0.2 0.2 {}
-L 4 -20 40 0 40 {}
-B 5 -22.5 37.5 -17.5 42.5 {name=D6 dir=inout sim_pinnumber=2}
-T {D6} 5 34 0 0 0.2 0.2 {}
-L 4 -20 60 0 60 {}
-B 5 -22.5 57.5 -17.5 62.5 {name=M5 dir=inout sim_pinnumber=3}
-T {M5} 5 54 0 0 0.2 0.2 {}
-L 4 -20 80 0 80 {}
-B 5 -22.5 77.5 -17.5 82.5 {name=M6 dir=inout sim_pinnumber=4}
-T {M6} 5 74 0 0 0.2 0.2 {}
-L 4 -20 100 0 100 {}
-B 5 -22.5 97.5 -17.5 102.5 {name=GC dir=inout sim_pinnumber=5}
-T {GC} 5 94 0 0 0.2 0.2 {}
-L 4 -20 120 0 120 {}
-B 5 -22.5 117.5 -17.5 122.5 {name=G dir=inout sim_pinnumber=6}
-T {G} 5 114 0 0 0.2 0.2 {}
-L 4 -20 140 0 140 {}
-B 5 -22.5 137.5 -17.5 142.5 {name=VDD dir=inout sim_pinnumber=7}
-T {VDD} 5 134 0 0 0.2 0.2 {}
