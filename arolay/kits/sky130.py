@@ -272,6 +272,12 @@ UNITS = {
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=2 l=8")],
     },
+    "nfet_w3l12": {
+        "leaf":    "mos",
+        "params":  {"device": "nmos", "w": 3.0, "l": 12.0},
+        "pins":    ("d", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=3 l=12")],
+    },
     "pfetlvt_w4l16": {
         "leaf":    "mos",
         "params":  {"device": "pmos_lvt", "w": 4.0, "l": 16.0},
