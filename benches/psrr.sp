@@ -15,9 +15,9 @@ cl   vref 0 1p
 .nodeset v(xdut.g1)={-1.136+1.032*vdd} v(xdut.g4)={-1.349+1.200*vdd} v(xdut.gc)={-0.554+0.623*vdd}
 .nodeset v(xdut.m4_mid)={0.661+0.310*vdd} v(xdut.m7_mid)={0.655+0.311*vdd}
 .nodeset v(xdut.core_ma)={0.655+0.296*vdd} v(xdut.core_mb)={0.655+0.296*vdd} v(xdut.core_m3)={0.653+0.297*vdd}
-.nodeset v(xdut.xoa1.x1)={0.637-0.076*vdd} v(xdut.xoa1.x2)={0.629-0.071*vdd} v(xdut.xoa1.tail)={1.949-0.437*vdd} v(xdut.xoa1.o2)={-1.136+1.032*vdd}
-.nodeset v(xdut.xoa2.x1)={0.638-0.076*vdd} v(xdut.xoa2.x2)={0.629-0.071*vdd} v(xdut.xoa2.tail)={1.949-0.437*vdd} v(xdut.xoa2.o2)={-1.349+1.200*vdd}
-.nodeset v(xdut.xoa3.x1)={0.629-0.071*vdd} v(xdut.xoa3.x2)={0.629-0.071*vdd} v(xdut.xoa3.tail)={1.889-0.437*vdd} v(xdut.xoa3.o2)={0.815-0.063*vdd}
+.nodeset v(xdut.xoa1.x1)={0.625-0.070*vdd} v(xdut.xoa1.x2)={0.617-0.066*vdd} v(xdut.xoa1.tail)={1.948-0.437*vdd} v(xdut.xoa1.o2)={-1.136+1.032*vdd}
+.nodeset v(xdut.xoa2.x1)={0.626-0.071*vdd} v(xdut.xoa2.x2)={0.617-0.066*vdd} v(xdut.xoa2.tail)={1.948-0.437*vdd} v(xdut.xoa2.o2)={-1.349+1.200*vdd}
+.nodeset v(xdut.xoa3.x1)={0.618-0.066*vdd} v(xdut.xoa3.x2)={0.617-0.066*vdd} v(xdut.xoa3.tail)={1.889-0.437*vdd} v(xdut.xoa3.o2)={0.815-0.063*vdd}
 
 * ---------------------------------------------------------------- figures
 .control

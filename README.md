@@ -223,7 +223,7 @@ The library is run as `python -m arolay` (or `arolay` inside `.venv`). The kit i
 | `arolay list --kit KIT [--catalogue FILE] [--cells]` | prints the array names of the catalogue, with `--cells` the kit's units first |
 | `arolay size --kit KIT [--vref 0.4] [--current 1u] [--out DIR] [--run DIR]` | sum-of-VBE sizing of the bandgap into `DIR/KIT/sizing.toml` (default `designs/bandgap`), with its ngspice runs in `build/sizing/KIT/` |
 
-`arolay size` takes about 12 s on sky130A and 2 minutes on ihp-sg13g2, one ngspice process at a time on one thread. Its method, results and checks are in `doc/sizing.rst`.
+`arolay size` took 7.5 s on sky130A and 37 s on ihp-sg13g2 at commit 8b3ee3d, one ngspice process at a time on one thread. Its method, results and checks are in `doc/sizing.rst`.
 
 The catalogue defaults to `designs/primitives/KIT.toml`. Every recipe is read, placed, tiled and netlisted in memory before the first file is written, and the files are written into a staging folder and then moved into place. A refused catalogue leaves the output folder as it was. Every refusal is one line on standard error and exit code 2.
 
