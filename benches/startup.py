@@ -18,9 +18,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from arolay import flat, measure, probes  # noqa: E402
 
 # OTA input offset sigma of the 40-sample Monte Carlo of the OTA alone
-# (PYTHONPATH=. python benches/ota_run.py at commit 41dcdbb: tt_mm,
+# (PYTHONPATH=. python benches/ota_run.py at commit 5e40d08: tt_mm,
 # 50 C, 1.8 V, 0.6 uA bias, seed 1). Rerun it after every change to the OTA.
-OTA_SIGMA_MV = 0.644
+OTA_SIGMA_MV = 0.453
 OFFSET_MV    = 3 * OTA_SIGMA_MV
 
 WINDOW_US = 100

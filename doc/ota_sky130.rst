@@ -30,8 +30,8 @@ The instances are listed below.
      - input pair, 24 units of pfet_01v8_lvt W=4 L=16 a side (1536 um2)
    * - nload
      - ota_nload
-     - mirror load MA and MB (8 units of nfet_01v8 W=2 L=8 each,
-       128 um2 a side) and the second-stage device MC (32 units, 512 um2)
+     - mirror load MA and MB (8 units of nfet_01v8 W=3 L=12 each,
+       288 um2 a side) and the second-stage device MC (32 units, 1152 um2)
        in one array
    * - bias
      - ota_bias
@@ -63,25 +63,30 @@ The sizes are set by the three bandgap loops, which close through the
 OTA and load its inputs and its first-stage output. The pair has 24
 units a side. Its gate capacitance loads the bandgap nodes v and w,
 which drive the inp inputs of OA3 and OA2, and lowers the pole at those
-nodes, so the pair was halved from 48 units. The load mirror and MC use
-the nfet_01v8 2 x 8 um unit instead of the 4 x 20 um unit, in the same
-8:8:32 pattern. MC's gate loads the first-stage output and sets the
-OTA's second pole, and the 32 MC units now hold 512 um2 of gate in place
-of 2560 um2. The Miller capacitor grew from 14 to 42 units to hold the
-phase margin of the bandgap loops. The cost is the input offset,
-whose sigma doubled (section 3.4).
+nodes, so the pair was halved from 48 units. The Miller capacitor grew
+from 14 to 42 units to hold the phase margin of the bandgap loops.
+
+The load mirror and MC use the nfet_01v8 3 x 12 um unit in the 8:8:32
+pattern. With the 2 x 8 um unit the offset sigma was 0.644 mV, and the
+mirror gave most of it. The unit keeps the W/L of the 2 x 8 um unit, so
+the current density, MC's gm and the DC levels are unchanged, and its
+2.25 times larger gate brings the sigma to 0.453 mV (section 3.4). MC's
+gate loads the first-stage output and lowers the pole that the nulling
+resistor forms there, so the unit is held to the size the offset needs.
+The 32 MC units hold 1152 um2 of gate, against 512 um2 with the 2 x 8 um
+unit and 2560 um2 with the 4 x 20 um unit of the first version.
 
 Both arrays have four rows of units, because a fifth row would put the
 middle units more than 15 um from the guard ring (LU.2 and LU.3). The
-pair array is 7410 um2 and the load array 2343 um2. Each mim_w22 unit
+pair array is 7410 um2 and the load array 4471 um2. Each mim_w22 unit
 takes 522 um2, so the Miller capacitor takes 21,910 um2.
 
 The arrays and units are in ``signoff/prims_sky130.toml``. The run
 ``signoff run signoff/prims_sky130.toml`` at commit 29adac3 passed DRC,
-LVS and PEX on all 39 cells, which gave the areas above. Its one failed
-check was rebuilt, because the committed LEF of ota_pair and ota_nload
-still held the old sizes. Both were refreshed at commit 6557a1d, and
-``signoff run signoff/prims_sky130.toml --only rebuilt`` then passed.
+LVS and PEX on all 39 cells, which gave the pair's area. The 3 x 12 um
+unit and the load array were checked on their own at commit 5e40d08,
+with a configuration that holds only them and the locked pnp_1x8 row.
+That run passed DRC, LVS, PEX and LEF and gave the load array's area.
 
 2 Benches
 =========
@@ -152,7 +157,7 @@ Carlo benches were therefore run a second time at that current.
 The table gives the DC figures at 0.6 uA at the two ends of the input
 common-mode range (0.50 V and 0.80 V), from ``ota_loop.sp`` (gain,
 offset, current) and ``ota_range.sp`` (output range), made by
-``PYTHONPATH=. python benches/ota_run.py`` at commit 41dcdbb.
+``PYTHONPATH=. python benches/ota_run.py`` at commit 5e40d08.
 
 .. list-table::
    :header-rows: 1
@@ -166,51 +171,51 @@ offset, current) and ``ota_range.sp`` (output range), made by
      - Supply current (uA)
    * - tt
      - 0.50
-     - 91.1
+     - 91.9
      - 1.6
-     - 0.072 to 1.681
+     - 0.070 to 1.683
      - 1.802
    * - tt
      - 0.80
-     - 92.2
-     - -4.3
-     - 0.069 to 1.685
+     - 93.0
+     - -3.8
+     - 0.068 to 1.687
      - 1.795
    * - ss_cold_low
      - 0.50
-     - 91.4
-     - 3.9
-     - 0.063 to 1.514
+     - 92.3
+     - 3.6
+     - 0.061 to 1.516
      - 1.794
    * - ss_cold_low
      - 0.80
-     - 91.6
-     - 0.0
-     - 0.062 to 1.515
+     - 92.6
+     - 0.3
+     - 0.061 to 1.517
      - 1.782
    * - ff_hot_high
      - 0.50
-     - 88.1
+     - 88.9
      - -0.7
-     - 0.088 to 1.838
+     - 0.087 to 1.839
      - 1.808
    * - ff_hot_high
      - 0.80
-     - 92.3
-     - -6.8
-     - 0.077 to 1.855
+     - 93.0
+     - -5.9
+     - 0.076 to 1.856
      - 1.802
    * - ff_hot_1v62
      - 0.50
-     - 87.8
-     - 0.0
-     - 0.088 to 1.478
+     - 88.6
+     - -0.4
+     - 0.087 to 1.479
      - 1.801
    * - ff_hot_1v62
      - 0.80
-     - 91.7
-     - -5.6
-     - 0.077 to 1.495
+     - 92.4
+     - -5.5
+     - 0.076 to 1.497
      - 1.794
 
 The input difference that holds the output at the ends of the mirror gate
@@ -227,36 +232,36 @@ same run.
      - At out = 1.10 V (uV)
    * - tt
      - 0.50
-     - -1.6
-     - 14.9
+     - -1.5
+     - 13.5
    * - tt
      - 0.80
-     - -2.9
-     - 11.7
+     - -2.7
+     - 10.6
    * - ss_cold_low
      - 0.50
-     - -3.9
-     - 12.3
+     - -3.6
+     - 11.0
    * - ss_cold_low
      - 0.80
-     - -7.6
-     - 8.0
+     - -7.1
+     - 6.9
    * - ff_hot_high
      - 0.50
      - 0.7
-     - 23.7
+     - 21.8
    * - ff_hot_high
      - 0.80
      - -0.7
-     - 13.7
+     - 12.6
    * - ff_hot_1v62
      - 0.50
      - 0.4
-     - 25.2
+     - 23.2
    * - ff_hot_1v62
      - 0.80
-     - -1.5
-     - 14.0
+     - -1.4
+     - 12.9
 
 3.2 Loop
 --------
@@ -264,7 +269,7 @@ same run.
 The unity-gain frequency and phase margin of the follower loop at 0.6 uA
 are given below for four loads, at an input common mode of 0.65 V, from
 ``ota_loop.sp`` (``PYTHONPATH=. python benches/ota_run.py`` at commit
-41dcdbb). The 10 pF column is the reference load.
+5e40d08). The 10 pF column is the reference load.
 
 .. list-table::
    :header-rows: 1
@@ -276,30 +281,32 @@ are given below for four loads, at an input common mode of 0.65 V, from
      - 15 pF (kHz, deg)
      - 24 pF (kHz, deg)
    * - tt
-     - 22.7, 117.9
-     - 22.6, 116.1
-     - 22.6, 114.2
-     - 22.4, 110.8
+     - 22.7, 116.0
+     - 22.7, 114.0
+     - 22.7, 112.1
+     - 22.6, 108.5
    * - ss_cold_low
-     - 25.2, 128.1
-     - 25.2, 126.2
-     - 25.1, 124.4
-     - 24.9, 121.0
+     - 25.3, 126.2
+     - 25.4, 124.3
+     - 25.4, 122.4
+     - 25.3, 118.8
    * - ff_hot_high
-     - 21.9, 109.2
-     - 21.9, 107.2
-     - 21.9, 105.1
-     - 21.7, 101.5
+     - 22.0, 107.0
+     - 22.0, 104.9
+     - 21.9, 102.8
+     - 21.8, 98.9
    * - ff_hot_1v62
-     - 20.5, 116.1
      - 20.5, 114.2
-     - 20.4, 112.3
-     - 20.3, 108.9
+     - 20.5, 112.2
+     - 20.5, 110.2
+     - 20.4, 106.5
 
 The three loops of the bandgap itself, broken at their output probes,
 are given below, from
-``signoff sim signoff/bandgap_sky130.toml loop --schematic --corner X``
-at commit 41dcdbb. They meet the 55 deg limit at every corner run.
+``signoff sim signoff/bandgap_sky130.toml loop --schematic`` at commit
+5e40d08. They meet the 55 deg limit at every corner. The VBE1 loop sets
+the least margin, and the larger MC gate lowered it by 8 deg at tt
+against the 2 x 8 um unit (68.4 deg at commit e0670e2).
 
 .. list-table::
    :header-rows: 1
@@ -308,26 +315,26 @@ at commit 41dcdbb. They meet the 55 deg limit at every corner run.
    * - Corner
      - Core, g1 (kHz, deg)
      - VBE1, g4 (kHz, deg)
-     - VBE2, g5 (kHz, deg)
+     - VBE2, gs (kHz, deg)
    * - tt
-     - 14.7, 137.1
-     - 18.3, 93.0
-     - 66.9, 70.9
+     - 14.0, 135.5
+     - 30.8, 60.1
+     - 1.34, 103.8
    * - ss_cold_low
-     - 17.2, 143.5
-     - 19.9, 101.3
-     - 107.7, 73.3
+     - 16.1, 137.5
+     - 32.5, 67.9
+     - 1.18, 102.0
    * - ff_hot_high
-     - 14.4, 133.8
-     - 18.6, 87.2
-     - 51.5, 63.5
+     - 13.7, 132.4
+     - 25.8, 64.9
+     - 1.19, 101.8
 
 3.3 Slew
 --------
 
 The slew rates of the follower into 10 pF at 0.6 uA and the static
 output currents are given below, from ``ota_slew.sp``
-(``PYTHONPATH=. python benches/ota_run.py`` at commit 41dcdbb).
+(``PYTHONPATH=. python benches/ota_run.py`` at commit 5e40d08).
 
 .. list-table::
    :header-rows: 1
@@ -339,25 +346,25 @@ output currents are given below, from ``ota_slew.sp``
      - Source (uA)
      - Sink (uA)
    * - tt
-     - 0.0109
-     - 0.0097
+     - 0.0110
+     - 0.0098
      - 1.199
-     - 166.1
+     - 169.3
    * - ss_cold_low
-     - 0.0099
-     - 0.0091
+     - 0.0100
+     - 0.0092
      - 1.195
-     - 195.0
+     - 197.2
    * - ff_hot_high
-     - 0.0122
-     - 0.0105
+     - 0.0124
+     - 0.0107
      - 1.202
-     - 89.3
+     - 91.8
    * - ff_hot_1v62
-     - 0.0105
-     - 0.0093
+     - 0.0106
+     - 0.0094
      - 1.197
-     - 89.1
+     - 91.6
 
 Both edges lie below the tail current over the Miller capacitor
 (0.6 uA over 41.2 pF, 0.0146 V/us), which bounds them.
@@ -369,7 +376,7 @@ Both edges lie below the tail current over the Miller capacitor
 tt_mm models (MC_MM_SWITCH=1) at 50 C and 1.8 V, with seed 1. Each
 instance draws its own mismatch, so one operating point gives the 40
 samples. The results at 0.6 uA, from
-``PYTHONPATH=. python benches/ota_run.py`` at commit 41dcdbb, are given
+``PYTHONPATH=. python benches/ota_run.py`` at commit 5e40d08, are given
 below.
 
 .. list-table::
@@ -380,21 +387,84 @@ below.
      - Sigma (mV)
      - Least (mV)
      - Largest (mV)
-   * - -0.060
-     - 0.644
-     - -1.471
-     - 2.066
+   * - -0.048
+     - 0.453
+     - -1.044
+     - 1.292
 
-The sigma is twice that of the 48-unit pair with the 4 x 20 um load
-(0.316 mV), because the pair and the load mirror both have less gate
-area. Note that 40 samples estimate sigma to about 11 % (one standard
-error). The start-up bench must apply 3 sigma, 1.93 mV, through the rin
-probe.
+Note that 40 samples estimate sigma to about 11 % (one standard error).
+The start-up bench must apply 3 sigma, 1.36 mV, through the rin probe.
+
+The kit applies mismatch only as a threshold shift, scaled by
+1/sqrt(l w mult), and ``mult`` enters nothing else. The share of each
+array was therefore found on copies of the netlist at commit e0670e2
+(2 x 8 um load unit) with ``mult=1e8`` on every device of one array,
+run by ``monte_carlo`` of ``benches/ota_run.py`` with the same seed. The
+results are given below. The load mirror gave most of the offset, and
+the pair and the load together gave all of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Netlist
+     - Sigma (mV)
+   * - as drawn
+     - 0.644
+   * - no load mismatch (pair alone)
+     - 0.311
+   * - no pair mismatch (load alone)
+     - 0.645
+   * - no ota_bias mismatch
+     - 0.645
+   * - no pair and no load mismatch
+     - 0.016
+
+The candidate load units were run in the same way, with the unit's W and
+L changed in the copy, so every sample draws the same numbers. Their
+sigma and the least phase margin of the bandgap loops (the VBE1 loop at
+tt, ``signoff sim signoff/bandgap_sky130.toml loop --schematic`` with the
+unit in the recipe) are given below. The 3 x 12 um unit gives the least
+margin loss for its sigma. The 3 x 16 um and 4 x 16 um units break the
+55 deg limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Load unit (um)
+     - Gate area a unit (um2)
+     - Sigma (mV)
+     - VBE1 loop at tt (deg)
+   * - 2 x 8
+     - 16
+     - 0.644
+     - 68.4
+   * - 2 x 16
+     - 32
+     - 0.462
+     - 59.0
+   * - 3 x 12
+     - 36
+     - 0.453
+     - 60.1
+   * - 3 x 14
+     - 42
+     - 0.427
+     - 57.0
+   * - 3 x 16
+     - 48
+     - 0.407
+     - 53.9
+   * - 4 x 16
+     - 64
+     - 0.378
+     - 48.7
 
 The study ``python benches/studies/bandgap_sky130.py r7`` at commit
 41dcdbb moves VREF by -0.558, -2.522 and 2.410 mV per mV of OA1, OA2
-and OA3 offset. With this sigma the three OTAs add 0.36, 1.62 and
-1.55 mV to the VREF sigma, 2.28 mV together.
+and OA3 offset. With the sigma of 0.453 mV the three OTAs add 0.25, 1.14
+and 1.09 mV to the VREF sigma, 1.60 mV together.
 
 3.5 At the bandgap's bias
 -------------------------
@@ -495,7 +565,7 @@ bench temperature: 0.207 uA at tt (50 C), 0.193 uA at ss_cold_low (0 C)
 and 0.229 uA at ff_hot_high (100 C). The commands were
 ``PYTHONPATH=. python benches/ota_run.py --bias 0.207 --corner tt``,
 ``--bias 0.193 --corner ss_cold_low`` and
-``--bias 0.229 --corner ff_hot_high``, at commit 41dcdbb. ff_hot_1v62 is
+``--bias 0.229 --corner ff_hot_high``, at commit 5e40d08. ff_hot_1v62 is
 not a corner of the study and was not run at the bandgap's bias.
 
 The DC figures at the bandgap's bias are given below.
@@ -512,39 +582,39 @@ The DC figures at the bandgap's bias are given below.
      - Supply current (uA)
    * - tt
      - 0.50
-     - 88.9
-     - 0.0
-     - 0.066 to 1.706
+     - 89.6
+     - -0.3
+     - 0.065 to 1.707
      - 0.622
    * - tt
      - 0.80
-     - 89.7
-     - -7.5
-     - 0.064 to 1.708
+     - 90.4
+     - -6.7
+     - 0.063 to 1.710
      - 0.620
    * - ss_cold_low
      - 0.50
-     - 88.6
-     - 2.9
-     - 0.058 to 1.536
+     - 89.5
+     - 2.6
+     - 0.057 to 1.538
      - 0.578
    * - ss_cold_low
      - 0.80
-     - 88.9
-     - -4.4
-     - 0.058 to 1.537
+     - 89.7
+     - -3.7
+     - 0.056 to 1.538
      - 0.575
    * - ff_hot_high
      - 0.50
-     - 87.0
-     - -3.5
-     - 0.080 to 1.867
+     - 87.7
+     - -3.3
+     - 0.078 to 1.869
      - 0.691
    * - ff_hot_high
      - 0.80
-     - 90.2
-     - -8.1
-     - 0.071 to 1.878
+     - 90.8
+     - -9.0
+     - 0.070 to 1.879
      - 0.689
 
 The follower loop at the bandgap's bias is given below, at an input
@@ -560,20 +630,20 @@ common mode of 0.65 V.
      - 15 pF (kHz, deg)
      - 24 pF (kHz, deg)
    * - tt
-     - 7.3, 90.7
-     - 7.3, 89.2
-     - 7.2, 87.6
-     - 7.2, 84.9
+     - 7.3, 89.1
+     - 7.3, 87.5
+     - 7.3, 85.9
+     - 7.2, 83.0
    * - ss_cold_low
-     - 6.5, 93.4
      - 6.5, 92.1
-     - 6.5, 90.8
-     - 6.5, 88.5
+     - 6.5, 90.7
+     - 6.5, 89.4
+     - 6.5, 87.0
    * - ff_hot_high
-     - 8.4, 88.1
      - 8.4, 86.3
-     - 8.4, 84.5
-     - 8.3, 81.3
+     - 8.4, 84.3
+     - 8.4, 82.4
+     - 8.3, 79.0
 
 The slew rates into 10 pF and the static output currents at the
 bandgap's bias are given below.
@@ -588,20 +658,20 @@ bandgap's bias are given below.
      - Source (uA)
      - Sink (uA)
    * - tt
-     - 0.0041
-     - 0.0039
+     - 0.0042
+     - 0.0040
      - 0.414
-     - 146.9
+     - 151.3
    * - ss_cold_low
      - 0.0034
      - 0.0033
      - 0.385
-     - 189.8
+     - 192.3
    * - ff_hot_high
      - 0.0052
      - 0.0048
      - 0.459
-     - 67.8
+     - 69.9
 
 The Monte Carlo run at 0.207 uA (tt, 50 C, seed 1, 40 samples) is given
 below.
@@ -614,10 +684,10 @@ below.
      - Sigma (mV)
      - Least (mV)
      - Largest (mV)
-   * - -0.060
-     - 0.617
-     - -1.418
-     - 1.960
+   * - -0.048
+     - 0.439
+     - -1.012
+     - 1.223
 
 4 Open items
 ============
@@ -631,10 +701,11 @@ The following figures miss their budget or were not run.
    Even at 0.6 uA it takes about 150 us. The rate is bounded by the tail
    current over the 41.2 pF Miller capacitor, so only a larger start-up
    tail current or a smaller Miller capacitor can close it.
-2. The offset sigma of 0.644 mV is above the 0.5 mV that the mismatch
-   budget allows OA2 and OA3 (arolay architecture, section 5.3). The
-   three OTAs add 2.28 mV to the VREF sigma, against a 3 mV design
-   target for the whole block.
+2. The offset sigma of 0.453 mV meets the 0.5 mV that the mismatch
+   budget allows OA2 and OA3 (arolay architecture, section 5.3) by about
+   one standard error of the 40-sample estimate. The larger load unit
+   costs the VBE1 loop 8 deg, which leaves it 5.1 deg above the limit at
+   tt on the schematic, before any layout parasitics are added.
 3. The Miller capacitor of each OTA takes 21,910 um2, so the three OTAs
    hold 65,730 um2 of MIM, above the block's 0.04 mm2 stretch area limit by
    themselves.

@@ -266,12 +266,6 @@ UNITS = {
         "pins":    ("d", "g", "s", "b"),
         "devices": [("sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "s", "b"), "w=4 l=8")],
     },
-    "nfet_w2l8": {
-        "leaf":    "mos",
-        "params":  {"device": "nmos", "w": 2.0, "l": 8.0},
-        "pins":    ("d", "g", "s", "b"),
-        "devices": [("sky130_fd_pr__nfet_01v8", ("d", "g", "s", "b"), "w=2 l=8")],
-    },
     "nfet_w3l12": {
         "leaf":    "mos",
         "params":  {"device": "nmos", "w": 3.0, "l": 12.0},

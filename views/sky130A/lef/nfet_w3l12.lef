@@ -2,17 +2,17 @@ VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
-MACRO nfet_w2l8
+MACRO nfet_w3l12
   CLASS BLOCK ;
-  FOREIGN nfet_w2l8 ;
-  ORIGIN 4.540 2.050 ;
-  SIZE 9.080 BY 3.440 ;
+  FOREIGN nfet_w3l12 ;
+  ORIGIN 6.540 2.550 ;
+  SIZE 13.080 BY 4.440 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.025 -1.155 4.345 0.845 ;
+        RECT 6.025 -1.655 6.345 1.345 ;
     END
   END D
   PIN G
@@ -20,7 +20,7 @@ MACRO nfet_w2l8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT -1.495 -1.155 1.495 0.845 ;
+        RECT -1.495 -1.655 1.495 1.345 ;
     END
   END G
   PIN S
@@ -28,7 +28,7 @@ MACRO nfet_w2l8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT -4.345 -1.155 -4.025 0.845 ;
+        RECT -6.345 -1.655 -6.025 1.345 ;
     END
   END S
   PIN B
@@ -36,18 +36,18 @@ MACRO nfet_w2l8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT -4.415 -1.925 4.415 -1.515 ;
+        RECT -6.415 -2.425 6.415 -2.015 ;
     END
   END B
   OBS
     LAYER li1 ;
-      RECT -4.415 -1.925 4.415 -1.515 ;
-      RECT -4.225 -1.170 -4.055 0.860 ;
-      RECT -1.495 0.955 1.495 1.285 ;
-      RECT 4.055 -1.170 4.225 0.860 ;
+      RECT -6.415 -2.425 6.415 -2.015 ;
+      RECT -6.225 -1.510 -6.055 1.200 ;
+      RECT -1.495 1.455 1.495 1.785 ;
+      RECT 6.055 -1.510 6.225 1.200 ;
     LAYER met1 ;
-      RECT -1.495 0.845 1.495 1.265 ;
+      RECT -1.495 1.345 1.495 1.765 ;
   END
-END nfet_w2l8
+END nfet_w3l12
 
 END LIBRARY
