@@ -15,12 +15,12 @@ cl   vref 0 1p
 .nodeset v(xdut.e1)=0.727 v(xdut.b)=0.727 v(xdut.e8)=0.678 v(xdut.e2)=0.668
 .nodeset v(xdut.v)=0.668 v(xdut.w)=0.727 v(vref)=0.402 v(xdut.su)=0.005 v(xdut.su_n)=0.001
 .nodeset v(xdut.gs)={0.815-0.063*vdd} v(xdut.ms_s)=0.080
-.nodeset v(xdut.g1)={-1.136+1.032*vdd} v(xdut.g4)={-1.349+1.200*vdd} v(xdut.gc)={-0.554+0.623*vdd}
+.nodeset v(xdut.g1)={-1.148+1.026*vdd} v(xdut.g4)={-1.349+1.200*vdd} v(xdut.gc)={-0.554+0.623*vdd}
 .nodeset v(xdut.m4_mid)={0.661+0.310*vdd} v(xdut.m7_mid)={0.655+0.311*vdd}
-.nodeset v(xdut.core_ma)={0.655+0.296*vdd} v(xdut.core_mb)={0.655+0.296*vdd} v(xdut.core_m3)={0.653+0.297*vdd}
-.nodeset v(xdut.xoa1.x1)={0.625-0.070*vdd} v(xdut.xoa1.x2)={0.617-0.066*vdd} v(xdut.xoa1.tail)={1.948-0.437*vdd} v(xdut.xoa1.o2)={-1.136+1.032*vdd}
-.nodeset v(xdut.xoa2.x1)={0.626-0.071*vdd} v(xdut.xoa2.x2)={0.617-0.066*vdd} v(xdut.xoa2.tail)={1.948-0.437*vdd} v(xdut.xoa2.o2)={-1.349+1.200*vdd}
-.nodeset v(xdut.xoa3.x1)={0.618-0.066*vdd} v(xdut.xoa3.x2)={0.617-0.066*vdd} v(xdut.xoa3.tail)={1.889-0.437*vdd} v(xdut.xoa3.o2)={0.815-0.063*vdd}
+.nodeset v(xdut.core_ma)={0.641+0.294*vdd} v(xdut.core_mb)={0.641+0.294*vdd} v(xdut.core_m3)={0.640+0.294*vdd}
+.nodeset v(xdut.xoa1.x1)={0.634-0.068*vdd} v(xdut.xoa1.x2)={0.626-0.063*vdd} v(xdut.xoa1.tail)={1.958-0.432*vdd} v(xdut.xoa1.o2)={-1.148+1.026*vdd}
+.nodeset v(xdut.xoa2.x1)={0.635-0.068*vdd} v(xdut.xoa2.x2)={0.626-0.063*vdd} v(xdut.xoa2.tail)={1.958-0.432*vdd} v(xdut.xoa2.o2)={-1.349+1.200*vdd}
+.nodeset v(xdut.xoa3.x1)={0.627-0.063*vdd} v(xdut.xoa3.x2)={0.626-0.063*vdd} v(xdut.xoa3.tail)={1.899-0.432*vdd} v(xdut.xoa3.o2)={0.815-0.063*vdd}
 
 * VREF spans about 1 mV over the sweep, and the default reltol of 1e-3
 * leaves a few tenths of a mV of error in each operating point, which

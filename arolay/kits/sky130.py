@@ -356,6 +356,13 @@ UNITS = {
         "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=4 l=2"),
                     ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=4 l=1")],
     },
+    "pfetcasc_w8l4": {
+        "leaf":    "mos",
+        "params":  {"device": "pmos", "cascode": "pmos_lvt", "w": 8.0, "l": 4.0, "lc": 1.0},
+        "pins":    ("d", "gc", "m", "g", "s", "b"),
+        "devices": [("sky130_fd_pr__pfet_01v8",     ("m", "g", "s", "b"),  "w=8 l=4"),
+                    ("sky130_fd_pr__pfet_01v8_lvt", ("d", "gc", "m", "b"), "w=8 l=1")],
+    },
     "pfetlvtcasc_w3p5_l2x20": {
         "leaf":     "mos",
         "params":   {"device": "pmos_lvt", "cascode": "pmos_lvt", "w": 3.5, "l": 20.0, "stack": 2, "lc": 1.0},
