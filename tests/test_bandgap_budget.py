@@ -8,10 +8,10 @@ import pytest
 
 from arolay import sizing
 
-# idd_ua of `signoff sim signoff/bandgap_sky130.toml tc --schematic
-# --samples 0` after `make views`, at commit e0670e2 (the largest of the
-# 0 to 100 C sweep at each corner)
-RECORDED_UA = {"tt": 9.26746, "ff_hot_high": 10.8522}
+# idd_ua of `signoff sim signoff/bandgap_sky130.toml tc --schematic`
+# after `make views`, at commit 1c63b18 (the largest of the 0 to 100 C
+# sweep at each corner)
+RECORDED_UA = {"tt": 10.0844, "ff_hot_high": 11.8112}
 BUDGET      = {"tt": "tt_50", "ff_hot_high": "corner_0"}
 AGREEMENT   = 0.05
 
