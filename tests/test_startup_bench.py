@@ -64,11 +64,11 @@ def test_cases_in_order_with_their_ramps():
 
 
 def test_offset_is_three_sigma_of_both_signs():
-    assert bench.OFFSET_MV == pytest.approx(1.932)
-    assert by_name("core_rb_plus").offset == ("b", pytest.approx(0.001932))
-    assert by_name("core_rb_minus").offset == ("b", pytest.approx(-0.001932))
-    assert by_name("vbe2_zero_plus").offset == ("v", pytest.approx(0.001932))
-    assert by_name("vbe2_zero_minus").offset == ("v", pytest.approx(-0.001932))
+    assert bench.OFFSET_MV == pytest.approx(1.359)
+    assert by_name("core_rb_plus").offset == ("b", pytest.approx(0.001359))
+    assert by_name("core_rb_minus").offset == ("b", pytest.approx(-0.001359))
+    assert by_name("vbe2_zero_plus").offset == ("v", pytest.approx(0.001359))
+    assert by_name("vbe2_zero_minus").offset == ("v", pytest.approx(-0.001359))
 
 
 def test_zero_states_are_held_without_uic():
@@ -123,14 +123,14 @@ def test_offset_source_replaces_the_probe_on_b():
     ports, devices, found = stand_in()
     deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("core_rb_plus"), "sky130A", "bandgap",
                            rb_gate=0.9)
-    assert "\nvoffset_b xoa1.inp_g b dc 0.001932\n" in deck
+    assert "\nvoffset_b xoa1.inp_g b dc 0.001359\n" in deck
     assert "\nxoa1.xrin " not in deck and "\nxoa3.xrin " in deck
 
 
 def test_offset_source_replaces_the_probe_on_v():
     ports, devices, found = stand_in()
     deck = bench.tran_deck("/h.spice", ports, devices, found, by_name("vbe2_zero_minus"), "sky130A", "bandgap")
-    assert "\nvoffset_v xoa3.inp_g v dc -0.001932\n" in deck
+    assert "\nvoffset_v xoa3.inp_g v dc -0.001359\n" in deck
     assert "\nxoa3.xrin " not in deck and "\nxoa1.xrin " in deck
 
 
