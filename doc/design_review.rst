@@ -155,13 +155,12 @@ that adds it is named. Sections refer to the architecture.
        (0.608 mV/mV on sky130A, 0.620 on ihp-sg13g2) and 1% on the Q2
        copy, measures the kit coefficients from 200 pairs, and allocates
        29,413 um2 on sky130A and 4,432 um2 on ihp-sg13g2 for the 3 mV
-       target, with each resistor's width and length (Sizing, section 4). tests/test_sizing_runs.py checks the OA1 gain against a
-       hand calculation to 5%. On the sky130A schematic the sensitivity
-       run (``benches/studies/bandgap_sky130.py r7``) agrees with the
-       sizing's gains to 6%, and the 40-sample Monte Carlo gives a sigma
-       of 24.5 mV against the 4 mV limit, because the mirrors are far
-       below the allocated area (Bandgap on sky130A: schematic, section 3). The
-       mc_sigma row is listed in signoff/pending.
+       target, with each resistor's width and length (Sizing, section 4).
+       tests/test_sizing_runs.py checks the OA1 gain against a hand
+       calculation to 5%. On the first sky130A schematic the 40-sample
+       Monte Carlo gave 24.5 mV. Built on the revised topology under V1,
+       where the sensitivity run and the Monte Carlo (2.70 mV) are
+       recorded.
    * - R8
      - OA3 must slew the M5/M6 gate line (14 to 24 pF at the mismatch
        allocation) with a tail of about 1 uA, and it has no bias until the
@@ -171,12 +170,13 @@ that adds it is named. Sections refer to the architecture.
      - M5 at I2/N makes the line smaller, the start-up slew current of
        each OTA is sized for under 10 us, and the start-up time budget is
        stated (section 5.7).
-     - Run. ``benches/studies/startup_r8.py`` gives ramp_1us at
-       ss_cold_low 62.6 us as drawn and 100 us (the window) with M5 and M6
-       at the sizing's 12,900 um2 of gate, where the g5 line needs 94 us.
-       The OTA slews 3.3 to 5.2 mV/us at the block's own bias
-       (Bandgap OTA, sky130A), so a 1 V swing of any gate line takes about
-       200 to 300 us. Missed (Bandgap on sky130A: schematic, section 6).
+     - Superseded. M5 and M6 are gone with the revised topology (V1), and
+       so is the study of their mismatch-sized gate line. The study
+       ``benches/studies/gate_lines.py`` runs ramp_1us on the drawn
+       netlist, where M4 and M7 are at their mismatch area: at
+       ss_cold_low and commit d4b35ac g1, g4 and gs stay within 10 mV of
+       their final values after 26.3, 67.3 and 82.3 us. The slew of each
+       OTA stays with V2 (step 6).
    * - R9
      - Two planted faults could break the build instead of their check.
        The placer refuses a 1:7 or 1:9 ratio around a centred Q1, and a
@@ -418,8 +418,16 @@ names the step that adds the test.
      - blocker
      - VBE2 is subtracted as a voltage across R2 from W to V, with the
        NMOS sink MS at V driven by OA3. M5, M6 and R2' are removed,
-       R2 = k ROUT/|a2| and R1 = k ROUT/(a1 + a2) (sections 5.1, 5.3).
-     - Built. @V1@
+       R2 = k ROUT/abs(a2) and R1 = k ROUT/(a1 + a2) (sections 5.1, 5.3).
+     - Built. The sky130A schematic is redrawn on this topology. The DC
+       sensitivity run ``benches/studies/bandgap_sky130.py r7`` at commit
+       d4b35ac agrees with the formulas of section 5.3, evaluated at the
+       block's own a1, a2, VBE1 and VBE2, within 0.1% for R1, R2, ROUT,
+       OA2 and OA3, 1.4% for OA1 and 6.3% for k, and the study fails unless
+       every row agrees within 10%. The 40-sample Monte Carlo of
+       ``signoff sim signoff/bandgap_sky130.toml tc --schematic`` at
+       commit 1c63b18 gives 2.70 mV (0.67%) with 40 of 40 samples
+       (Bandgap on sky130A: schematic, section 3).
    * - V2
      - The OTAs were starved and over-compensated. Tails of 0.2 uA behind
        41 pF Miller capacitors slewed the gate lines at 3.3 to
@@ -436,14 +444,23 @@ names the step that adds the test.
      - major
      - PMOS gate lines referred to VDD by a single-stage OTA whose output
        is the gate line (section 5.1).
-     - Not built yet (step 6). @V3@
+     - Not built yet (step 6). The psrr bench on the revised schematic gives 9.0 to
+       11.0 dB at 1 kHz (``signoff run`` at commit d4b35ac), listed as
+       ``arolay:stretch:psrr``.
    * - V4
      - 11 of 40 Monte Carlo samples gave no value in CI (out-of-range
        errors in the res_xhigh_po expression during gmin stepping, or
        the 12-minute limit).
      - major
      - Every sample converges without gmin stepping (sections 5.3, 9).
-     - Built. @V4@
+     - Built. No operating point of the tc sweep falls back to gmin or
+       source stepping at any corner or in any of the 40 samples:
+       ``benches/direct.py`` counts them after each run, and the own rows
+       direct_solve and direct_solve_mc require 0 (``signoff run`` at
+       commit d4b35ac). The cause in CI was the sweep's start from nodesets
+       on the gate lines alone. The tc deck now sets every top-level net and
+       the OTAs' inner nets (Bandgap on sky130A: schematic, section 2). The
+       spec group's time is in the README.
    * - V5
      - The SG13G2 sizing chose the 16-fold BJT array on mismatch alone,
        which put Q2 at 2.2 nA a unit and raised the residue from 7.6 to
@@ -522,13 +539,20 @@ redrawn, which raised four cases.
      - major
      - M4/M7 in pfet_01v8_lvt at about 300 um2 a device, and a cascode
        bias that leaves about 0.45 V across M4 (sections 5.1, 5.3).
-     - Built. @W2@
+     - Built. M4 and M7 are two units each of two stacked pfet_01v8_lvt
+       3.5/20 under a pfet_01v8_lvt cascode (W/L 7/40, 280 um2). The tc
+       bench prints each gate line and each mirror's VSD: M4 keeps 0.457 V
+       at ss_cold_low and 0 C, and g4 spans 0.59 to 1.10 V over the three
+       corners (commit 1c63b18). Measured alone on the tt_mm models, the
+       M7/M4 ratio has 0.32% sigma.
    * - W3
      - Two kits of 40 samples at a minute each do not fit the 60-minute
        CI on two cores.
      - major
      - About 12 s an extracted tc sample on one thread (section 9).
-     - Partly built. @W3@
+     - Partly built. One mismatch sample of the schematic takes 10.1 s of CPU on
+       one thread (commit 1c63b18). No extracted sample exists before the
+       layout (step 7), and the ``.ci/run`` time is in the README.
    * - W4
      - A capacitor from a PMOS gate line to VDD does almost nothing for
        PSRR behind a Miller OTA, whose output impedance at 1 kHz is about
@@ -559,17 +583,31 @@ three more cases.
      - blocker
      - The two loops are compensated together and each is broken with
        the other closed (section 5.1).
-     - Built. @X1@
+     - Built. MS is degenerated by one resistor unit, and the loops are
+       separated the other way round from the fix's example: the VBE1
+       loop crosses at 40 to 48 kHz and the VBE2 loop at 4.6 to 7.5 kHz.
+       The loop bench breaks each loop with the others closed and gives
+       81.9 to 90.2 deg on the VBE1 loop and 121.9 to 132.5 deg on the
+       VBE2 loop at the three corners (``signoff run`` at commit d4b35ac).
+       Undegenerated, the VBE2 loop had 39.7 deg at ff_hot_high.
    * - X2
      - ngspice applies only the contact heads' tc of res_xhigh_po, so
        ratio resistors of different unit length drift apart in
        simulation (4.3 ppm/C at tt in the trial).
      - major
      - R1, R2 and ROUT from units of one geometry (section 5.1).
-     - Built. @X2@
+     - Built. R1, R2 and ROUT are 112, 18 and 41 units of one
+       res_xhigh_po unit (2.85 x 13.57 um), from ``arolay size``. The
+       study ``benches/studies/bandgap_sky130.py t1`` at commit d4b35ac
+       reruns the tc bench with the model's tc1 and tc2 applied: tc_ppm
+       moves from 1.72 to 2.39 ppm/C to 0.65 to 1.96 ppm/C and VREF by
+       0.05 mV or less.
    * - X3
      - After a 1 us ramp, while MS's gate was still low, V followed W up
        to 1.46 V and VREF overshot to 0.87 V.
      - major
      - OA3 turns MS on before OA2 drives W up (section 5.7).
-     - Not met yet (step 6). @X3@
+     - Not met yet (step 6). In the startup bench at commit d4b35ac every case misses at
+       every corner. At ss_cold_low v still sat at w at the end of the
+       1 ms ramp, with MS not yet on, and the VBE2 loop settles with a time
+       constant of about 25 us (Bandgap on sky130A: schematic, section 6).

@@ -471,9 +471,9 @@ and 1.09 mV to the VREF sigma, 1.60 mV together.
 
 The tail and second-stage currents of each OTA in the bandgap are given
 below, from the operating point of the block's schematic
-(``python benches/studies/bandgap_sky130.py r8`` at commit 55325a2).
-The study places 0 V sources in the drains of the ota_bias devices. VREF
-lies between 400.9 and 402.4 mV in every row.
+(``python benches/studies/bandgap_sky130.py r8`` at commit d4b35ac, with the
+core mirror on its 8 x 4 um unit).
+The study places 0 V sources in the drains of the ota_bias devices. VREF lies between 401.07 and 402.44 mV in every row.
 
 .. list-table::
    :header-rows: 1
@@ -489,84 +489,88 @@ lies between 400.9 and 402.4 mV in every row.
      - OA3 stage (uA)
    * - tt
      - 0
-     - 0.2143
-     - 0.4315
-     - 0.2143
-     - 0.4313
-     - 0.2146
-     - 0.4315
+     - 0.3020
+     - 0.6083
+     - 0.3020
+     - 0.6075
+     - 0.3023
+     - 0.6083
    * - tt
      - 50
-     - 0.2071
-     - 0.4152
-     - 0.2071
-     - 0.4149
-     - 0.2074
-     - 0.4151
+     - 0.2790
+     - 0.5594
+     - 0.2790
+     - 0.5589
+     - 0.2793
+     - 0.5600
    * - tt
      - 100
-     - 0.2006
-     - 0.4006
-     - 0.2006
-     - 0.4003
-     - 0.2008
-     - 0.4003
+     - 0.2602
+     - 0.5199
+     - 0.2602
+     - 0.5197
+     - 0.2605
+     - 0.5210
    * - ss_cold_low
      - 0
-     - 0.1930
-     - 0.3912
-     - 0.1930
-     - 0.3909
-     - 0.1934
-     - 0.3911
+     - 0.2684
+     - 0.5443
+     - 0.2684
+     - 0.5437
+     - 0.2689
+     - 0.5429
    * - ss_cold_low
      - 50
-     - 0.1866
-     - 0.3757
-     - 0.1866
-     - 0.3754
-     - 0.1868
-     - 0.3756
+     - 0.2482
+     - 0.5000
+     - 0.2482
+     - 0.4998
+     - 0.2486
+     - 0.4993
    * - ss_cold_low
      - 100
-     - 0.1807
-     - 0.3621
-     - 0.1807
-     - 0.3618
-     - 0.1809
-     - 0.3619
+     - 0.2317
+     - 0.4646
+     - 0.2317
+     - 0.4646
+     - 0.2320
+     - 0.4644
    * - ff_hot_high
      - 0
-     - 0.2442
-     - 0.4895
-     - 0.2442
-     - 0.4893
-     - 0.2444
-     - 0.4895
+     - 0.3475
+     - 0.6969
+     - 0.3475
+     - 0.6957
+     - 0.3478
+     - 0.6984
    * - ff_hot_high
      - 50
-     - 0.2362
-     - 0.4718
-     - 0.2362
-     - 0.4715
-     - 0.2364
-     - 0.4717
+     - 0.3213
+     - 0.6421
+     - 0.3213
+     - 0.6413
+     - 0.3215
+     - 0.6440
    * - ff_hot_high
      - 100
-     - 0.2289
-     - 0.4557
-     - 0.2289
-     - 0.4554
-     - 0.2291
-     - 0.4555
+     - 0.2998
+     - 0.5973
+     - 0.2998
+     - 0.5969
+     - 0.3001
+     - 0.5997
 
 The benches were run at the least tail current at each corner's own
 bench temperature: 0.207 uA at tt (50 C), 0.193 uA at ss_cold_low (0 C)
 and 0.229 uA at ff_hot_high (100 C). The commands were
 ``PYTHONPATH=. python benches/ota_run.py --bias 0.207 --corner tt``,
 ``--bias 0.193 --corner ss_cold_low`` and
-``--bias 0.229 --corner ff_hot_high``, at commit 5e40d08. ff_hot_1v62 is
-not a corner of the study and was not run at the bandgap's bias.
+``--bias 0.229 --corner ff_hot_high``, at commit 5e40d08, which were the
+tail currents of the block at that commit. The core mirror's 8 x 4 um unit
+(commit 1c63b18) raised them to the figures of the table above, so these
+runs stand for the least tail current the OTA has seen in the block.
+ff_hot_1v62 is not a corner of the study and was not run at the bandgap's
+bias.
 
 The DC figures at the bandgap's bias are given below.
 
@@ -704,8 +708,9 @@ The following figures miss their budget or were not run.
 2. The offset sigma of 0.453 mV meets the 0.5 mV that the mismatch
    budget allows OA2 and OA3 (arolay architecture, section 5.3) by about
    one standard error of the 40-sample estimate. The larger load unit
-   costs the VBE1 loop 8 deg, which leaves it 5.1 deg above the limit at
-   tt on the schematic, before any layout parasitics are added.
+   cost the VBE1 loop 8 deg at the tail currents of commit 5e40d08 (60.1
+   deg at tt). With the larger tails of commit 1c63b18 the VBE1 loop has
+   81.9 to 90.2 deg (Bandgap on sky130A: schematic, section 5).
 3. The Miller capacitor of each OTA takes 21,910 um2, so the three OTAs
    hold 65,730 um2 of MIM, above the block's 0.04 mm2 stretch area limit by
    themselves.

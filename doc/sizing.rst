@@ -143,11 +143,11 @@ therefore not met by the sizing at this current.
 3 Resistors
 ===========
 
-VREF is formed as (a1 + a2) VBE1 + |a2| (VBE1 - VBE2). OA2 holds node W
+VREF is formed as (a1 + a2) VBE1 + abs(a2) (VBE1 - VBE2). OA2 holds node W
 at VBE1, R1 runs from W to VSS, and R2 runs from W to node V, which OA3
 holds at VBE2 through the sink MS. M4 carries VBE1/R1 + (VBE1 - VBE2)/R2,
 and M7 copies it with ratio k into ROUT, so a1 = k ROUT (1/R1 + 1/R2) and
-a2 = -k ROUT/R2. The sizing therefore sets R2 = k ROUT/|a2| and
+a2 = -k ROUT/R2. The sizing therefore sets R2 = k ROUT/abs(a2) and
 R1 = k ROUT/(a1 + a2), with k = 1 and ROUT of 400 kOhm on sky130A and
 320 kOhm on ihp-sg13g2.
 
@@ -155,7 +155,7 @@ ngspice applies only the contact heads' temperature coefficient of
 res_xhigh_po, so resistors of different unit length drift against each
 other in simulation. R1, R2 and ROUT are therefore drawn as whole counts
 N1, N2 and NO of one unit. The count search takes the smallest total for
-which N2/N1 meets (a1 + a2)/|a2| within 2e-4 and NO/N2 meets |a2|/k within
+which N2/N1 meets (a1 + a2)/abs(a2) within 2e-4 and NO/N2 meets abs(a2)/k within
 5e-3, at most 1000 units. N2/N1 sets the slope of VREF (about 1.5 ppm/C for
 each 0.1% of error) and NO/N2 only its scale. The unit resistance is
 ROUT/NO. Its width is the least kit width at which the NO units of ROUT
@@ -309,9 +309,9 @@ only more units lower it.
 The gains are recomputed from the min-max coefficients. The OA1 gain and
 the Q2 copy gain come from runs of the ideal core with 1 mV on OA1 and 1%
 on the Q2 copy. The others follow from
-VREF = k ROUT (VBE1 (1/R1 + 1/R2) - VBE2/R2): a1 for OA2, |a2| for OA3,
+VREF = k ROUT (VBE1 (1/R1 + 1/R2) - VBE2/R2): a1 for OA2, abs(a2) for OA3,
 VREF for the output mirror and ROUT, (a1 + a2) VBE1 for R1 and
-|a2| (VBE1 - VBE2) for R2, each resistor against the others per unit of
+abs(a2) (VBE1 - VBE2) for R2, each resistor against the others per unit of
 relative error. No current copy carries the subtracted term.
 
 .. list-table::

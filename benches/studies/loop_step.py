@@ -140,12 +140,16 @@ def main(argv=None):
     margins = tian_margin(ports, devices, args.corner, root / "tian")
     broken = lc_margin(ports, devices, args.corner, args.loop, root / "lc")
     overshoot = step_overshoot(ports, devices, args.corner, args.loop, root / "step")
-    second = margin_of(damping(overshoot))
     print(f"loop {args.loop} at {args.corner}")
     print(f"tian_pm_deg = {margins[args.loop]:.2f}")
     print(f"lc_pm_deg = {broken:.2f}")
     print(f"step_overshoot_pct = {100 * overshoot:.3f}")
-    print(f"step_pm_deg = {second:.2f}")
+
+    # a loop without overshoot has no second-order damping to fit
+    if overshoot > 0:
+        print(f"step_pm_deg = {margin_of(damping(overshoot)):.2f}")
+    else:
+        print("step_pm_deg: no overshoot, so no second-order fit")
     return 0
 
 
