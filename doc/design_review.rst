@@ -531,7 +531,7 @@ redrawn, which raised four cases.
      - A second stage for OA3 and the regulated-drain amplifier, or MS
        drawn at about 0.3/20 (sections 5.2, 5.4).
      - Not built yet. The SG13G2 bandgap has no schematic, and the pending
-       rows ``bandgap_sg13g2:*`` hold it.
+       row ``bandgap_sg13g2:tc:ms_gate_drive`` holds it.
    * - W2
      - A pfet_01v8 output mirror at W/L 0.16 puts M4's gate at 0.09 V at
        ss_cold_low, and a cascode bias of 0.2 V left M4 at the edge of

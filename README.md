@@ -196,7 +196,7 @@ Two commands do all the work on a fresh clone:
     make all     # makes .venv, builds every view into build/, then signoff run on every configuration
     make test    # makes .venv, then pytest
 
-Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine the whole `.ci/run` took 30 min 52 s on a clean clone at commit c39daef with an empty HOME, and pytest took 3 min 27 s of it (731 tests). Most of the rest is `bandgap_sky130`, whose spec group took 19 min 25 s (its 40-sample Monte Carlo, whose slowest runs stop at the tc bench's 12-minute limit, and the start-up bench at three corners) and whose faults took 3 min 21 s. That run ended SIGNOFF OPEN for `bandgap_sky130` with every failure in `signoff/pending`, SIGNOFF PASS for `prims_sky130` and `prims_sg13g2`, and passed `make check-rings` and `make lvs-klayout`.
+Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine (8 cores) the whole `.ci/run` took 14 min 33 s on a clean clone at commit 3b08617 with an empty HOME, and pytest took 3 min 14 s of it (981 tests). The `bandgap_sky130` spec group took 4 min 3 s (the tc bench at three corners with its 40-sample Monte Carlo, every sample solved without gmin stepping, and the loop, start-up, psrr and noise benches) and its faults 1 min 33 s. That run ended SIGNOFF OPEN for `bandgap_sky130` with every failure in `signoff/pending`, SIGNOFF PASS for `prims_sky130` and `prims_sg13g2`, and passed `make check-rings` and `make lvs-klayout`. The runs of c39daef (30 min 52 s) were dominated by Monte Carlo samples that fell back to gmin stepping.
 
 The packages come from these places:
 
