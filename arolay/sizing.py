@@ -1053,7 +1053,7 @@ def report(d, coefficients, command, simulator, folder):
                               "mirror_avt_mv_um": coefficients["mirror"]["avt"],
                               "mirror_gm_id": coefficients["mirror"]["gm_id"],
                               "bjt_pair_sigma_mv": coefficients["bjt"]["sigma_pair_mv"]}
-    booked = (f"ngspice runs of the branches of {BLOCKS[kit.NAME]}" if kit.NAME in BLOCKS else
+    method = (f"ngspice runs of the branches of {BLOCKS[kit.NAME]}" if kit.NAME in BLOCKS else
               "core and Q2 bias from the sizing; OTAs and start-up booked at the SG13G2 current budget")
     for name, corner in (("tt_50", "tt"), ("corner_0", SUPPLY_CORNER)):
         found = figures["supply"][name]
@@ -1061,7 +1061,7 @@ def report(d, coefficients, command, simulator, folder):
         table.update(corner=corner, vdd_v=d["vdd"][name], temp_c=found["temp"], unit_ohms=found["unit_ohms"])
         if found["gate_v"] is not None:
             table["gate_line_v"] = found["gate_v"]
-        table["booked"] = booked
+        table["booked"] = method
         tables[f"supply.{name}"] = table
     tables["resistor_tc"] = {f"{model}_{width:g}".replace(".", "p"): line.tc for (model, width), line in d["lines"].items()}
     return tables

@@ -209,7 +209,8 @@ def states(case, outputs, rb_gate=None):
         for _, top, inner in outputs:
             if top in values:
                 values[inner] = values[top]
-        held |= set(values) if command == ".ic" else set()
+        if command == ".ic":
+            held = set(values)
         lines.append(command + " " + " ".join(f"v({net})={value}" for net, value in values.items()))
     return lines
 
