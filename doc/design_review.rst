@@ -435,9 +435,10 @@ names the step that adds the test.
      - blocker
      - Each OTA slews its gate line at 0.1 V/us or more, preferably as a
        single stage whose output is the gate line (sections 5.1, 5.7).
-     - Not built yet (step 6 redesigns the OTAs and the start-up). The
-       startup bench runs on the revised schematic and misses, with the
-       figures of ``bandgap_sky130:spec:startup*`` in the pending list.
+     - Not built yet. The startup bench runs on the revised schematic
+       and misses, with the figures of ``bandgap_sky130:spec:startup*`` in
+       the pending list. A trial of single-stage OTAs met the loop rows
+       but not this one (Y1).
    * - V3
      - PSRR at 1 kHz was 15 to 19 dB, because the OTA output stages held
        the PMOS gate lines to VSS at 1 kHz.
@@ -611,3 +612,41 @@ three more cases.
        every corner. At ss_cold_low v still sat at w at the end of the
        1 ms ramp, with MS not yet on, and the VBE2 loop settles with a time
        constant of about 25 us (Bandgap on sky130A: schematic, section 6).
+
+8 Cases from a trial of single-stage OTAs
+=========================================
+
+A study variant of the sky130A schematic with single-stage current-mirror
+OTAs, each output being its gate line, raised one more case (the datasheet
+Bandgap on sky130A: schematic, section 6.4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - Y1
+     - The slew of 0.1 V/us and the loop margins cannot both be had from
+       a single stage in weak inversion on this network. The input
+       capacitance of OA2 at w, and of OA3 at v behind R2, puts the pole
+       of w at 35 to 42 kHz while v floats. The VBE1 loop then crosses
+       above that pole and rings in the VBE2 loop's own measurement. Such
+       a stage slews at about 0.43 V times its own unity-gain frequency,
+       so 0.1 V/us needs about 230 kHz. Compensated for 62 deg or more on
+       every loop, the trial took 83 to 99 us to settle g4 in every case
+       but the 1 ms ramp.
+     - blocker
+     - Not decided. Less input capacitance at w and v (the same pair at a
+       sixteenth of its area moves the pole to 241 to 376 kHz, at four
+       times the offset), or start-up aids that move g4 and gs and are
+       released by their own loops, or an amplifier whose output current
+       is not bounded by its tail (class AB).
+     - Study ``python benches/studies/single_stage.py --startup`` at
+       commit 583c108: the three variants' margins, the pole of w with
+       the drawn and the small pair, and the start-up cases of the
+       compensated variant at the three corners. Not met. The drawn
+       block keeps its two-stage OTAs.
