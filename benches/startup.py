@@ -94,17 +94,18 @@ def cases():
 
 
 def dc_states():
-    """The zero-current states, as nodesets, for the operating points
-    without the start-up device."""
+    """The zero-current states for the operating points without the
+    start-up device: the nets that define each state are held, the others
+    start from their running values."""
     volts = OFFSET_MV / 1000
     rb = {**{net: f"{BELOW_VBE:g}" for net in CORE_INPUTS}, CORE_GATE: RB_GATE}
-    vbe2 = {**{net: value for net, value in RUNNING.items() if net != VBE2_GATE}, VBE2_GATE: "0"}
+    vbe2 = {net: value for net, value in RUNNING.items() if net != VBE2_GATE}
     return [
-        Case("zero_core", guess={CORE_GATE: "{vdd}"}),
-        Case("zero_rb_plus", guess=rb, offset=(CORE_PROBE, volts)),
-        Case("zero_rb_minus", guess=rb, offset=(CORE_PROBE, -volts)),
-        Case("zero_vbe2_plus", guess=vbe2, offset=(VBE2_PROBE, volts)),
-        Case("zero_vbe2_minus", guess=vbe2, offset=(VBE2_PROBE, -volts)),
+        Case("zero_core", hold={CORE_GATE: "{vdd}"}),
+        Case("zero_rb_plus", hold=rb, offset=(CORE_PROBE, volts)),
+        Case("zero_rb_minus", hold=rb, offset=(CORE_PROBE, -volts)),
+        Case("zero_vbe2_plus", hold={VBE2_GATE: "0"}, guess=vbe2, offset=(VBE2_PROBE, volts)),
+        Case("zero_vbe2_minus", hold={VBE2_GATE: "0"}, guess=vbe2, offset=(VBE2_PROBE, -volts)),
     ]
 
 
@@ -193,6 +194,39 @@ def supplies(ports, ramp_us=0):
     return [known[port] for port in ports if port in known]
 
 
+# The zero-state check holds each defining net through a conductance of
+# 10^x S to its value and sweeps x from HOLD_FROM down to HOLD_TO, each
+# point starting from the one before. A state that is an operating point
+# without the start-up device stays to the last point, where the hold is
+# far below any node's own conductance; one that is not leaves it on the
+# way. A plain nodeset is no such test, because ngspice drops it whenever
+# Newton's method needs gmin stepping, as it does in every zero state.
+HOLD_FROM = -3
+HOLD_TO   = -15
+HOLD_STEP = 0.5
+
+
+def release(case, outputs, rb_gate=None):
+    """The conductances that hold a zero state's nets, and its sweep.
+    A net held at its top end is held at its amplifier's side of the
+    output probe too."""
+    values = dict(case.hold)
+    if not values:
+        raise StartupError(f"{case.name}: a zero state holds no net")
+    if RB_GATE in values.values():
+        if rb_gate is None:
+            raise StartupError(f"{case.name}: the RB state's gate line is not known")
+        values = {net: (f"{{vdd-{rb_gate:.4f}}}" if value == RB_GATE else value) for net, value in values.items()}
+    for _, top, inner in outputs:
+        if top in values:
+            values[inner] = values[top]
+    lines = ["vhold_log hold_log 0 dc 0"]
+    for index, (net, value) in enumerate(values.items()):
+        lines.append(f"bhold_{index} {net} 0 i = pow(10, v(hold_log)) * (v({net}) - {value})")
+    sweep = f"dc vhold_log {HOLD_FROM} {HOLD_TO} {-HOLD_STEP:g}"
+    return lines, sweep
+
+
 def states(case, outputs, rb_gate=None):
     """.ic and .nodeset lines. A gate line set at its top net is set at
     its amplifier's side of the output probe too, because the probe would
@@ -242,16 +276,19 @@ def tran_deck(header, ports, devices, probes_found, case, kit, cell, rb_gate=Non
 
 def op_deck(header, ports, devices, probes_found, state, removed, kit, cell, rb_gate):
     outputs, inputs = probes_found
+    holds_, sweep = release(state, outputs, rb_gate)
+    guesses = Case(state.name, guess=state.guess)
     return "\n".join([
-        f"* zero state {state.name} of {cell} without its start-up device",
+        f"* zero state {state.name} of {cell} without its start-up device, hold released",
         f".include {header}",
         ".options klu",
         *device_lines(devices, inputs, state, kit, removed=removed, ib_net=IB_NET),
         *supplies(ports),
         "cload vref 0 1p",
-        *states(state, outputs, rb_gate),
+        *holds_,
+        *states(guesses, outputs, rb_gate),
         ".control", *CONTROL,
-        "op",
+        sweep,
         f"wrdata {state.name}.dat " + " ".join([f"v({net})" for net in SAVED] + ["i(vib)"]),
         ".endc",
         ".end",
@@ -328,12 +365,27 @@ def gate_voltage(rows):
     return vsg
 
 
-def holds(vref, from_nodeset=True):
-    """A zero state holds (1) where the operating point is not the running
-    one, and is undecided (-1) where gmin stepping threw the nodeset away."""
-    if not from_nodeset:
-        return -1
+def holds(vref):
+    """A zero state holds (1) where the operating point at the weakest hold
+    is not the running one."""
     return 0 if VREF_LOW <= vref <= VREF_HIGH else 1
+
+
+def departure(rows):
+    """The hold (log10 of S) at the first point of the release sweep whose
+    VREF lies in the running state's range, or None where none does. The
+    sweep must fall from HOLD_FROM to HOLD_TO in HOLD_STEP."""
+    points = round((HOLD_FROM - HOLD_TO) / HOLD_STEP) + 1
+    if len(rows) != points:
+        raise measure.MeasureError(f"the release sweep gives {len(rows)} points, not {points}")
+    for index, row in enumerate(rows):
+        if abs(row[0] - (HOLD_FROM - index * HOLD_STEP)) > 1e-6:
+            raise measure.MeasureError(f"the release sweep's point {index} is at {row[0]:g}, "
+                                       f"not {HOLD_FROM - index * HOLD_STEP:g}")
+    for row in rows:
+        if VREF_LOW <= row[1] <= VREF_HIGH:
+            return row[0]
+    return None
 
 
 def ngspice(folder, name):
@@ -386,18 +438,25 @@ def zero_states(header, ports, devices, found, removed, kit, cell, folder, rb_ga
         try:
             deck = op_deck(header, ports, devices, found, state, removed, kit, cell, rb_gate)
             (folder / f"{state.name}.sp").write_text(deck)
-            log = ngspice(folder, state.name)
+            ngspice(folder, state.name)
             rows = read_data(folder / f"{state.name}.dat", len(SAVED) + 1)
         except (StartupError, measure.MeasureError) as error:
             print(f"startup {state.name}: {error}", file=sys.stderr, flush=True)
             status = 2
             continue
-        point = dict(zip(SAVED, rows[0][1:]))
-        route = "by gmin stepping" if "gmin stepping completed" in log else "from the nodeset"
-        print(f"startup {state.name} without {removed.name}: vref {1000 * point['vref']:.2f} mV, "
-              f"core current {1e6 * rows[0][-1]:.4f} uA, g1 {point['g1']:.3f} V, gs {point['gs']:.3f} V, "
-              f"reached {route}")
-        print(f"{state.name}_holds = {holds(point['vref'], route == 'from the nodeset')}", flush=True)
+        try:
+            left = departure(rows)
+        except measure.MeasureError as error:
+            print(f"startup {state.name}: {error}", file=sys.stderr, flush=True)
+            status = 2
+            continue
+        first = dict(zip(SAVED, rows[0][1:]))
+        point = dict(zip(SAVED, rows[-1][1:]))
+        where = "kept it to the last point" if left is None else f"left it at a hold of 1e{left:g} S"
+        print(f"startup {state.name} without {removed.name}: held, vref {1000 * first['vref']:.2f} mV; "
+              f"released, vref {1000 * point['vref']:.2f} mV, core current {1e6 * rows[-1][-1]:.4f} uA, "
+              f"g1 {point['g1']:.3f} V, gs {point['gs']:.3f} V; the sweep {where}")
+        print(f"{state.name}_holds = {holds(point['vref'])}", flush=True)
     return status
 
 

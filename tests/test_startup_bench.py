@@ -173,7 +173,81 @@ def test_dc_deck_leaves_the_kick_out_and_probes_ib():
                          0.9)
     assert "\nxmkick " not in deck
     assert "\nxma e1_ib g1 vdd vdd " in deck and "\nvib e1_ib e1 dc 0\n" in deck
-    assert ".nodeset v(g1)={vdd} v(xoa1.o2)={vdd}\n" in deck
+
+
+def test_dc_deck_holds_both_probe_ends_and_releases_them():
+    ports, devices, found = stand_in()
+    removed = bench.startup_device(devices, "sky130A")
+    deck = bench.op_deck("/h.spice", ports, devices, found, by_name("zero_core"), removed, "sky130A", "bandgap",
+                         0.9)
+    assert "\nvhold_log hold_log 0 dc 0\n" in deck
+    assert "\nbhold_0 g1 0 i = pow(10, v(hold_log)) * (v(g1) - {vdd})\n" in deck
+    assert "\nbhold_1 xoa1.o2 0 i = pow(10, v(hold_log)) * (v(xoa1.o2) - {vdd})\n" in deck
+    assert "\ndc vhold_log -3 -15 -0.5\n" in deck
+    assert ".nodeset" not in deck and ".ic" not in deck
+
+
+def test_dc_deck_of_the_rb_state_holds_the_servoed_gate_line():
+    ports, devices, found = stand_in()
+    removed = bench.startup_device(devices, "sky130A")
+    deck = bench.op_deck("/h.spice", ports, devices, found, by_name("zero_rb_minus"), removed, "sky130A",
+                         "bandgap", 0.8934)
+    for net, value in (("e1", "0.3"), ("b", "0.3"), ("e8", "0.3"), ("g1", "{vdd-0.8934}")):
+        assert f" {net} 0 i = pow(10, v(hold_log)) * (v({net}) - {value})\n" in deck
+    assert "\nvoffset_b xoa1.inp_g b dc -0.001359\n" in deck
+    with pytest.raises(bench.StartupError, match="gate line is not known"):
+        bench.op_deck("/h.spice", ports, devices, found, by_name("zero_rb_minus"), removed, "sky130A", "bandgap",
+                      None)
+
+
+def test_dc_deck_of_the_vbe2_state_holds_gs_and_guesses_the_rest():
+    ports, devices, found = stand_in()
+    removed = bench.startup_device(devices, "sky130A")
+    deck = bench.op_deck("/h.spice", ports, devices, found, by_name("zero_vbe2_plus"), removed, "sky130A",
+                         "bandgap", 0.9)
+    assert " gs 0 i = pow(10, v(hold_log)) * (v(gs) - 0)\n" in deck
+    nodesets = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert "v(g1)=" in nodesets and "v(gs)=" not in nodesets
+
+
+def test_a_zero_state_without_held_nets_fails():
+    with pytest.raises(bench.StartupError, match="holds no net"):
+        bench.release(bench.Case("zero_none"), [])
+
+
+# ---------------------------------------------------------------- release sweep
+def sweep(vrefs):
+    """Release-sweep rows: hold exponent, then VREF and the other saved nets."""
+    others = [0.0] * len(bench.SAVED)
+    return [[bench.HOLD_FROM - k * bench.HOLD_STEP, vref, *others] for k, vref in enumerate(vrefs)]
+
+
+POINTS = round((bench.HOLD_FROM - bench.HOLD_TO) / bench.HOLD_STEP) + 1
+
+
+def test_departure_where_vref_first_enters_the_running_range():
+    vrefs = [1.5] * 15 + [0.401] * (POINTS - 15)
+    assert bench.departure(sweep(vrefs)) == pytest.approx(bench.HOLD_FROM - 15 * bench.HOLD_STEP)
+
+
+def test_departure_just_inside_and_just_outside_the_range():
+    assert bench.departure(sweep([1.5] * (POINTS - 1) + [0.3841])) == pytest.approx(bench.HOLD_TO)
+    assert bench.departure(sweep([1.5] * (POINTS - 1) + [0.3839])) is None
+    assert bench.departure(sweep([0.0] * (POINTS - 1) + [0.4159])) == pytest.approx(bench.HOLD_TO)
+    assert bench.departure(sweep([0.0] * (POINTS - 1) + [0.4161])) is None
+
+
+def test_a_state_kept_to_the_last_point_has_no_departure():
+    assert bench.departure(sweep([0.233] * POINTS)) is None
+
+
+def test_a_short_or_misplaced_sweep_fails():
+    with pytest.raises(measure.MeasureError, match="points, not"):
+        bench.departure(sweep([1.5] * (POINTS - 1)))
+    rows = sweep([1.5] * POINTS)
+    rows[5][0] += 0.1
+    with pytest.raises(measure.MeasureError, match="point 5"):
+        bench.departure(rows)
 
 
 # ---------------------------------------------------------------- settling
@@ -285,9 +359,9 @@ def test_gate_servo_result():
 
 def test_zero_state_holds_outside_the_vref_limits():
     assert bench.holds(0.401) == 0
+    assert bench.holds(0.3841) == 0 and bench.holds(0.4159) == 0
     assert bench.holds(0.3839) == 1 and bench.holds(0.4161) == 1
     assert bench.holds(0.0) == 1
-    assert bench.holds(0.0, from_nodeset=False) == -1 and bench.holds(0.401, from_nodeset=False) == -1
 
 
 def test_ngspice_failures_are_recognised():
