@@ -95,6 +95,9 @@ that adds it is named. Sections refer to the architecture.
        lies outside 384 to 416 mV. The startup_removed fault deletes mkick.
        The schematic misses the row in most cases, so the fault is not a
        test of the start-up device yet (Bandgap on sky130A: schematic, section 6).
+       The zero-state check ``benches/startup.py --dc`` holds each state's
+       nets and releases them in a DC sweep. At commit 68e14f4 no zero
+       state stays an operating point without mkick at any corner.
    * - R5
      - SG13G2 has no TC margin without trim. A PTAT shift common to VBE1
        and VBE2 reaches VREF with the gain a1 + a2 = VREF / VG0-hat
