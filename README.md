@@ -2,7 +2,7 @@
 
 arolay is a Python library of matched layout primitives and an array compiler for SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). A primitive is written once as a placement, a grid of unit devices with a label in every slot. The tiler draws it into GDS and the netlister writes its SPICE subcircuit from the same object, so the layout and the schematic that LVS compares are never typed apart. LEF and an xschem symbol are written from the tiler's pin list.
 
-The first block built from the library is a low-voltage curvature-corrected bandgap, VREF = a1 VBE1 + a2 VBE2 summed in current mode, specified on both kits. Its design rules stand in `designs/bandgap/README.rst`, and its sizing on both kits in `doc/sizing.rst`. The sky130A schematic is built from library primitives on the revised topology (VBE2 subtracted as a voltage across R2, with the sink MS driven by OA3) and characterised in `doc/bandgap_sky130.rst`; it has no layout yet, and the SG13G2 bandgap is not built. Its sign-off, `signoff/bandgap_sky130.toml`, runs the benches tc (`benches/tc.sp`, the 40-sample Monte Carlo, and `benches/direct.py`, which counts the operating points that fell back to gmin or source stepping), loop (`benches/loop.py`, a Tian probe at each OTA output), startup and startup_dc (`benches/startup.py`), psrr and noise at tt, ss_cold_low and ff_hot_high, and the faults ptat_ratio and startup_removed. VREF, TC, supply current, the Monte Carlo sigma and the loop margins meet the specification on the schematic, with every sample solved without gmin stepping; the start-up cases and the psrr stretch row miss, and each stands in `signoff/pending`.
+The first block built from the library is a low-voltage curvature-corrected bandgap, VREF = a1 VBE1 + a2 VBE2 summed in current mode, specified on both kits. Its design rules stand in `designs/bandgap/README.rst`, and its sizing on both kits in `doc/sizing.rst`. The sky130A schematic is built from library primitives on the revised topology (VBE2 subtracted as a voltage across R2, with the sink MS driven by OA3) and characterised in `doc/bandgap_sky130.rst`; it has no layout yet, and the SG13G2 bandgap is not built. Its sign-off, `signoff/bandgap_sky130.toml`, runs the benches tc (`benches/tc.sp`, the 40-sample Monte Carlo, and `benches/direct.py`, which counts the operating points that fell back to gmin or source stepping), loop (`benches/loop.py`, a Tian probe at each OTA output), startup and startup_dc (`benches/startup.py`), psrr and noise at tt, ss_cold_low and ff_hot_high, and the faults ptat_ratio and startup_removed. VREF, TC, supply current, the Monte Carlo sigma and the loop margins meet the specification on the schematic, with every sample solved without gmin stepping; the start-up cases and the psrr stretch row miss, and each stands in `signoff/pending`. The zero-state check finds no zero-current state that holds without the start-up device at any corner, so the startup_removed fault cannot be shown there either.
 
 ## 1 Cells
 
@@ -196,7 +196,7 @@ Two commands do all the work on a fresh clone:
     make all     # makes .venv, builds every view into build/, then signoff run on every configuration
     make test    # makes .venv, then pytest
 
-Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine (8 cores) the whole `.ci/run` took 14 min 33 s on a clean clone at commit 3b08617 with an empty HOME, and pytest took 3 min 14 s of it (981 tests). The `bandgap_sky130` spec group took 4 min 3 s (the tc bench at three corners with its 40-sample Monte Carlo, every sample solved without gmin stepping, and the loop, start-up, psrr and noise benches) and its faults 1 min 33 s. That run ended SIGNOFF OPEN for `bandgap_sky130` with every failure in `signoff/pending`, SIGNOFF PASS for `prims_sky130` and `prims_sg13g2`, and passed `make check-rings` and `make lvs-klayout`. The runs of c39daef (30 min 52 s) were dominated by Monte Carlo samples that fell back to gmin stepping.
+Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine (8 cores) the whole `.ci/run` took 14 min 44 s on a clean clone at commit f911c4e with an empty HOME, and pytest took 2 min 59 s of it (994 tests). The `bandgap_sky130` spec group took 3 min 38 s (the tc bench at three corners with its 40-sample Monte Carlo, every sample solved without gmin stepping, and the loop, start-up, zero-state, psrr and noise benches) and its faults 2 min 16 s. That run ended SIGNOFF OPEN for `bandgap_sky130` with every failure in `signoff/pending`, SIGNOFF PASS for `prims_sky130` and `prims_sg13g2`, and passed `make check-rings` and `make lvs-klayout`. The runs of c39daef (30 min 52 s) were dominated by Monte Carlo samples that fell back to gmin stepping.
 
 The packages come from these places:
 
