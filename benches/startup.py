@@ -206,13 +206,12 @@ HOLD_TO   = -15
 HOLD_STEP = 0.5
 
 
-def release(case, outputs, rb_gate=None):
-    """The conductances that hold a zero state's nets, and its sweep.
-    A net held at its top end is held at its amplifier's side of the
-    output probe too."""
-    values = dict(case.hold)
-    if not values:
-        raise StartupError(f"{case.name}: a zero state holds no net")
+def settings(case, values, outputs, rb_gate=None):
+    """Net values with the RB state's gate line filled in. A gate line set
+    at its top net is set at its amplifier's side of the output probe too,
+    because the probe would otherwise pull the line to the amplifier's
+    output within nanoseconds."""
+    values = dict(values)
     if RB_GATE in values.values():
         if rb_gate is None:
             raise StartupError(f"{case.name}: the RB state's gate line is not known")
@@ -220,31 +219,32 @@ def release(case, outputs, rb_gate=None):
     for _, top, inner in outputs:
         if top in values:
             values[inner] = values[top]
+    return values
+
+
+def release(case, outputs, rb_gate=None):
+    """The conductances that hold a zero state's nets, its sweep, and the
+    held nets."""
+    if not case.hold:
+        raise StartupError(f"{case.name}: a zero state holds no net")
+    values = settings(case, case.hold, outputs, rb_gate)
     lines = ["vhold_log hold_log 0 dc 0"]
     for index, (net, value) in enumerate(values.items()):
         lines.append(f"bhold_{index} {net} 0 i = pow(10, v(hold_log)) * (v({net}) - {value})")
     sweep = f"dc vhold_log {HOLD_FROM} {HOLD_TO} {-HOLD_STEP:g}"
-    return lines, sweep
+    return lines, sweep, set(values)
 
 
-def states(case, outputs, rb_gate=None):
-    """.ic and .nodeset lines. A gate line set at its top net is set at
-    its amplifier's side of the output probe too, because the probe would
-    otherwise pull the line to the amplifier's output within nanoseconds."""
-    lines, held = [], set()
+def states(case, outputs, rb_gate=None, held=()):
+    """.ic and .nodeset lines; a net held otherwise gets neither."""
+    lines, held = [], set(held)
     for command, values in ((".ic", case.hold), (".nodeset", case.guess)):
+        values = settings(case, {net: value for net, value in values.items() if net not in held}, outputs, rb_gate)
         values = {net: value for net, value in values.items() if net not in held}
         if not values:
             continue
-        if RB_GATE in values.values():
-            if rb_gate is None:
-                raise StartupError(f"{case.name}: the RB state's gate line is not known")
-            values = {net: (f"{{vdd-{rb_gate:.4f}}}" if value == RB_GATE else value) for net, value in values.items()}
-        for _, top, inner in outputs:
-            if top in values:
-                values[inner] = values[top]
         if command == ".ic":
-            held = set(values)
+            held |= set(values)
         lines.append(command + " " + " ".join(f"v({net})={value}" for net, value in values.items()))
     return lines
 
@@ -276,7 +276,7 @@ def tran_deck(header, ports, devices, probes_found, case, kit, cell, rb_gate=Non
 
 def op_deck(header, ports, devices, probes_found, state, removed, kit, cell, rb_gate):
     outputs, inputs = probes_found
-    holds_, sweep = release(state, outputs, rb_gate)
+    holds_, sweep, held = release(state, outputs, rb_gate)
     guesses = Case(state.name, guess=state.guess)
     return "\n".join([
         f"* zero state {state.name} of {cell} without its start-up device, hold released",
@@ -286,7 +286,7 @@ def op_deck(header, ports, devices, probes_found, state, removed, kit, cell, rb_
         *supplies(ports),
         "cload vref 0 1p",
         *holds_,
-        *states(guesses, outputs, rb_gate),
+        *states(guesses, outputs, rb_gate, held),
         ".control", *CONTROL,
         sweep,
         f"wrdata {state.name}.dat " + " ".join([f"v({net})" for net in SAVED] + ["i(vib)"]),

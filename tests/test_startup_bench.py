@@ -207,7 +207,7 @@ def test_dc_deck_of_the_vbe2_state_holds_gs_and_guesses_the_rest():
                          "bandgap", 0.9)
     assert " gs 0 i = pow(10, v(hold_log)) * (v(gs) - 0)\n" in deck
     nodesets = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
-    assert "v(g1)=" in nodesets and "v(gs)=" not in nodesets
+    assert "v(g1)=" in nodesets and "v(gs)=" not in nodesets and "v(xoa3.o2)=" not in nodesets
 
 
 def test_a_zero_state_without_held_nets_fails():

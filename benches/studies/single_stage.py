@@ -83,15 +83,21 @@ def setup(folder, corner):
 
 
 # ---------------------------------------------------------------- runs
-def loops(netlist, corner, folder):
-    """(loop, dc gain dB, pm_deg, ugf_khz) of each loop at one corner."""
+def bench(name, netlist, corner, folder):
+    """The standard output of one bench script at one corner."""
     header, environment = setup(folder, corner)
-    done = subprocess.run([sys.executable, "benches/loop.py", "--kit", "sky130A", "--cell", "bandgap",
+    done = subprocess.run([sys.executable, f"benches/{name}.py", "--kit", "sky130A", "--cell", "bandgap",
                            "--netlist", str(netlist), "--header", str(header), "--dir", str(folder)],
                           capture_output=True, text=True, env=environment)
     if done.returncode != 0:
-        raise SystemExit(f"single_stage: the loop bench failed at {corner}: {done.stderr.strip()}")
-    found = [(name, float(gain), float(margin), float(ugf)) for name, gain, margin, ugf in LOOP_LINE.findall(done.stdout)]
+        raise SystemExit(f"single_stage: the {name} bench failed at {corner}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def loops(netlist, corner, folder):
+    """(loop, dc gain dB, pm_deg, ugf_khz) of each loop at one corner."""
+    found = [(name, float(gain), float(margin), float(ugf))
+             for name, gain, margin, ugf in LOOP_LINE.findall(bench("loop", netlist, corner, folder))]
     if len(found) != 3:
         raise SystemExit(f"single_stage: the loop bench printed {len(found)} loops at {corner}, not 3")
     return found
@@ -99,13 +105,8 @@ def loops(netlist, corner, folder):
 
 def settling(netlist, corner, folder):
     """(case, settle_us, final vref mV, gate-line times) of each start-up case."""
-    header, environment = setup(folder, corner)
-    done = subprocess.run([sys.executable, "benches/startup.py", "--kit", "sky130A", "--cell", "bandgap",
-                           "--netlist", str(netlist), "--header", str(header), "--dir", str(folder)],
-                          capture_output=True, text=True, env=environment)
-    if done.returncode != 0:
-        raise SystemExit(f"single_stage: the start-up bench failed at {corner}: {done.stderr.strip()}")
-    found = re.findall(r"^startup (\w+): final vref (\S+) mV, settled (\S+) us", done.stdout, re.M)
+    output = bench("startup", netlist, corner, folder)
+    found = re.findall(r"^startup (\w+): final vref (\S+) mV, settled (\S+) us", output, re.M)
     cases = startup.cases()
     if [name for name, _, _ in found] != [case.name for case in cases]:
         raise SystemExit(f"single_stage: the start-up bench printed {len(found)} cases at {corner}")
