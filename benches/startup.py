@@ -239,8 +239,7 @@ def states(case, outputs, rb_gate=None, held=()):
     """.ic and .nodeset lines; a net held otherwise gets neither."""
     lines, held = [], set(held)
     for command, values in ((".ic", case.hold), (".nodeset", case.guess)):
-        values = settings(case, {net: value for net, value in values.items() if net not in held}, outputs, rb_gate)
-        values = {net: value for net, value in values.items() if net not in held}
+        values = {net: value for net, value in settings(case, values, outputs, rb_gate).items() if net not in held}
         if not values:
             continue
         if command == ".ic":

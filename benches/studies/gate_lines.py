@@ -46,14 +46,20 @@ def line_times(rows, ramp_us):
     return result
 
 
-def run(netlist, corner, folder):
+def setup(folder, corner):
+    """The corner's model header and a one-thread .spiceinit in folder,
+    and the environment that makes ngspice read the latter."""
     process, passive, vdd, temp = CORNERS[corner]
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
+    header = (folder / "header.spice").resolve()
     header.write_text("\n".join([*kit.models(spice.pdk_root(), process, passive, passive),
                                  f".temp {temp}", f".param vdd={vdd}"]) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "\n".join(kit.spiceinit(spice.pdk_root())) + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    return header, dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+
+
+def run(netlist, corner, folder):
+    header, environment = setup(folder, corner)
     done = subprocess.run([sys.executable, "benches/startup.py", "--kit", "sky130A", "--cell", "bandgap",
                            "--netlist", str(netlist), "--header", str(header), "--dir", str(folder),
                            "--only", "ramp_1us"], capture_output=True, text=True, env=environment)

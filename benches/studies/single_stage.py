@@ -14,7 +14,6 @@
 #   python benches/studies/single_stage.py [--startup] [--run build/studies/single_stage]
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -25,8 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import gate_lines                                    # noqa: E402
 import startup                                       # noqa: E402
-from arolay import running, spice                    # noqa: E402
-from arolay.kits import sky130 as kit                # noqa: E402
+from arolay import running                           # noqa: E402
 
 NETLIST = Path("build/sky130A/spice/bandgap.spice")
 VARIANT = Path(__file__).resolve().with_suffix(".spice")
@@ -71,21 +69,10 @@ def variant(drawn, study, values):
     return text + "\n" + study
 
 
-def setup(folder, corner):
-    process, passive, vdd, temp = CORNERS[corner]
-    folder.mkdir(parents=True, exist_ok=True)
-    header = (folder / "header.spice").resolve()
-    header.write_text("\n".join([*kit.models(spice.pdk_root(), process, passive, passive),
-                                 f".temp {temp}", f".param vdd={vdd}"]) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                       + "\n".join(kit.spiceinit(spice.pdk_root())) + "\n")
-    return header, dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
-
-
 # ---------------------------------------------------------------- runs
 def bench(name, netlist, corner, folder):
     """The standard output of one bench script at one corner."""
-    header, environment = setup(folder, corner)
+    header, environment = gate_lines.setup(folder, corner)
     done = subprocess.run([sys.executable, f"benches/{name}.py", "--kit", "sky130A", "--cell", "bandgap",
                            "--netlist", str(netlist), "--header", str(header), "--dir", str(folder)],
                           capture_output=True, text=True, env=environment)
@@ -120,7 +107,7 @@ def settling(netlist, corner, folder):
 def w_pole(netlist, corner, folder):
     """(resistance at DC in ohm, -3 dB frequency in Hz) of node w, driven
     by an AC current with every gate line held."""
-    header, environment = setup(folder, corner)
+    header, environment = gate_lines.setup(folder, corner)
     nodesets = " ".join(f"v(xdut.{net})={value}" for net, value in running.state().items())
     deck = "\n".join([
         f"* pole of node w of {netlist.name} with the gate lines held",
