@@ -75,6 +75,7 @@ class Case:
     hold:     dict = field(default_factory=dict)   # .ic, held through the operating point
     guess:    dict = field(default_factory=dict)   # .nodeset
     offset:   tuple = None                         # (input probe's top net, volts on inp's gate)
+    window_us: float = WINDOW_US
 
 
 def cases():
@@ -91,6 +92,45 @@ def cases():
         Case("vbe2_zero_plus", hold={VBE2_GATE: "0"}, guess=vbe2, offset=(VBE2_PROBE, volts)),
         Case("vbe2_zero_minus", hold={VBE2_GATE: "0"}, guess=vbe2, offset=(VBE2_PROBE, -volts)),
     ]
+
+
+# The RB state as mismatch samples hold it at 0 C with the start-up device
+# in place: IB flows only in the two RB, so e1, b and e8 sit at IB RB,
+# about 0.56 V, with the core gate line where the mirror carries that
+# current, and MS is off, with w and v following e1. e1, b, e8 and gs are
+# held there through conductances of 1 uS, and the operating point starts
+# from that state's values (the other nets from their running values).
+# Where Newton's method finds no operating point there, the start-up has
+# already moved the block off the state, and the held nets are set by .ic
+# through the operating point instead. The conductances then fall to 10 fS
+# over 1 ms, slowly against every loop, so a stable state stays. A sample
+# whose VREF 1 ms after that lies outside 1% of its running VREF holds the
+# state, and runs the slow ramp from zero state.
+RB_HELD_V  = 0.56
+RB_GUESS   = {"v": "0.56", "w": "0.56", "e2": "0.65", "vref": "0.2", CORE_GATE: "{vdd-1.05}"}
+RB_HOLD    = (-6, -14)
+RB_RAMP_US = 1000
+RB_WINDOW  = 2000
+RB_STEP    = "5u"
+RAMP_10MS = 10000
+RAMP_10MS_WINDOW = 2000
+RAMP_10MS_STEP = "5u"
+# Newton's method from the running state's nodesets; a log that names a
+# stepping method solved some other way
+STEPPED = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+
+
+def rb_held():
+    """The RB state held with the start-up device in place, and the
+    values its operating point starts from."""
+    hold = {**{net: f"{RB_HELD_V:g}" for net in CORE_INPUTS}, VBE2_GATE: "0"}
+    guess = {**RUNNING, **RB_GUESS, **hold}
+    return Case("rb_held", max_step=RB_STEP, hold=hold, guess=guess, window_us=RB_WINDOW)
+
+
+def rb_ramp():
+    """The slow ramp run on a sample that holds the RB state."""
+    return Case("ramp_10ms", ramp_us=RAMP_10MS, max_step=RAMP_10MS_STEP, uic=True, window_us=RAMP_10MS_WINDOW)
 
 
 def dc_states():
@@ -254,7 +294,7 @@ CONTROL = ["set wr_singlescale", "set wr_vecnames"]
 
 def tran_deck(header, ports, devices, probes_found, case, kit, cell, rb_gate=None):
     outputs, inputs = probes_found
-    stop = f"{case.ramp_us + WINDOW_US:g}u"
+    stop = f"{case.ramp_us + case.window_us:g}u"
     run = f"tran {case.max_step} {stop} 0 {case.max_step}" + (" uic" if case.uic else "")
     return "\n".join([
         f"* start-up case {case.name} of {cell}",
@@ -294,6 +334,60 @@ def op_deck(header, ports, devices, probes_found, state, removed, kit, cell, rb_
     ]) + "\n"
 
 
+def release_deck(header, ports, devices, probes_found, state, kit, cell, forced=False, check=False):
+    """A held state's operating point, then its hold conductances ramped
+    down from 10^first to 10^last S over RB_RAMP_US, with every device in
+    place. The operating point starts from the state's values as nodesets,
+    or, forced, with the held nets set by .ic through it and released at
+    t = 0 to the ramped hold. check solves the operating point alone, from
+    the nodesets."""
+    outputs, inputs = probes_found
+    holds_, _, _ = release(state, outputs)
+    first, last = RB_HOLD
+    holds_[0] = f"vhold_log hold_log 0 pwl(0 {first:g} {RB_RAMP_US:g}u {last:g})"
+    start = Case(state.name, hold=state.hold if forced else {}, guess=state.guess)
+    if check:
+        run = ["op", f"wrdata {state.name}_check.dat v(vref)"]
+    else:
+        run = [f"tran {state.max_step} {state.window_us:g}u 0 {state.max_step}",
+               f"wrdata {state.name}.dat " + " ".join(f"v({net})" for net in SAVED)]
+    how = "set by .ic" if forced else "from nodesets"
+    return "\n".join([
+        f"* state {state.name} of {cell} with its start-up device, {how}, hold ramped down",
+        f".include {header}",
+        ".options klu",
+        *device_lines(devices, inputs, state, kit),
+        *supplies(ports),
+        "cload vref 0 1p",
+        *holds_,
+        *states(start, outputs),
+        ".control", *CONTROL,
+        *run,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def newton_solved(folder, name):
+    """Whether Newton's method alone solved the deck's operating point: a
+    clean exit, a data row, and no stepping, transient operating point or
+    error in the log. Any other outcome, a crash or a time-out among them,
+    is a no."""
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        return False
+    log = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(log)
+    if done.returncode != 0 or any(STEPPED.search(line) or FAILED.search(line) for line in log.splitlines()):
+        return False
+    try:
+        return len(read_data(folder / f"{name}.dat", 1)) == 1
+    except measure.MeasureError:
+        return False
+
+
 def gate_deck(header, ports, devices, kit, cell):
     """The core inputs held below VBE and the gate line servoed until the
     current into e1 is nil, so IB flows only in RB."""
@@ -311,6 +405,25 @@ def gate_deck(header, ports, devices, kit, cell):
         "op",
         f"let vsg = v(vdd) - v({CORE_GATE})",
         f"wrdata rb_gate.dat vsg i(vhold_{IB_NET})",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def running_deck(header, ports, devices, probes_found, kit, cell):
+    """The operating point from the running state's nodesets."""
+    outputs, inputs = probes_found
+    return "\n".join([
+        f"* running operating point of {cell}",
+        f".include {header}",
+        ".options klu",
+        *device_lines(devices, inputs, Case("running"), kit),
+        *supplies(ports),
+        "cload vref 0 1p",
+        *states(Case("running", guess=RUNNING), outputs),
+        ".control", *CONTROL,
+        "op",
+        "wrdata running.dat " + " ".join(f"v({net})" for net in SAVED),
         ".endc",
         ".end",
     ]) + "\n"
@@ -351,7 +464,8 @@ def settling(rows, case):
     vref = [row[1] for row in rows]
     if any(abs(value) > DIVERGED_V for row in rows for value in row[1:]):
         raise measure.MeasureError(f"{case.name}: a saved net leaves +-{DIVERGED_V:g} V, so the transient diverged")
-    return measure.settle(times, vref, case.ramp_us, WINDOW_US, VREF_LOW, VREF_HIGH, BAND), vref[-1]
+    settled = measure.settle(times, vref, case.ramp_us, case.window_us, VREF_LOW, VREF_HIGH, BAND)
+    return settled, vref[-1]
 
 
 def gate_voltage(rows):
@@ -362,6 +476,27 @@ def gate_voltage(rows):
     if not 0 < vsg < 1.4:
         raise measure.MeasureError(f"the gate servo settles at a source-gate voltage of {vsg:.3f} V")
     return vsg
+
+
+def running_vref(rows, log):
+    """VREF of the running operating point, which Newton's method must
+    reach from the nodesets alone."""
+    if len(rows) != 1:
+        raise measure.MeasureError(f"the running operating point gives {len(rows)} rows, not one")
+    for line in log.splitlines():
+        if STEPPED.search(line):
+            raise measure.MeasureError(f"the running operating point was not solved from its nodesets: {line.strip()!r}")
+    vref = rows[0][1]
+    if not 0 < vref < 1:
+        raise measure.MeasureError(f"the running operating point has VREF at {vref:g} V")
+    return vref
+
+
+def deviation_pct(final, reference):
+    """VREF at the window's end against the running VREF, in percent."""
+    if not reference > 0:
+        raise measure.MeasureError(f"the running VREF is {reference:g} V")
+    return 100 * (final / reference - 1)
 
 
 def holds(vref):
@@ -413,10 +548,7 @@ def transients(header, ports, devices, found, kit, cell, folder, rb_gate, only):
             continue
         start = time.monotonic()
         try:
-            deck = tran_deck(header, ports, devices, found, case, kit, cell, rb_gate)
-            (folder / f"{case.name}.sp").write_text(deck)
-            ngspice(folder, case.name)
-            settle, final = settling(read_data(folder / f"{case.name}.dat", len(SAVED)), case)
+            settle, final, _ = run_case(header, ports, devices, found, case, kit, cell, folder, rb_gate)
         except (StartupError, measure.MeasureError) as error:
             print(f"startup {case.name}: {error}", file=sys.stderr, flush=True)
             status = 2
@@ -459,12 +591,67 @@ def zero_states(header, ports, devices, found, removed, kit, cell, folder, rb_ga
     return status
 
 
+def run_case(header, ports, devices, found, case, kit, cell, folder, rb_gate=None):
+    """settle_us, the final VREF and the wrdata rows of one transient case."""
+    (folder / f"{case.name}.sp").write_text(tran_deck(header, ports, devices, found, case, kit, cell, rb_gate))
+    ngspice(folder, case.name)
+    rows = read_data(folder / f"{case.name}.dat", len(SAVED))
+    settle, final = settling(rows, case)
+    return settle, final, rows
+
+
+def rb_state(header, ports, devices, found, kit, cell, folder):
+    """VREF after the RB state's release with the start-up device in
+    place, against the running VREF, and the slow ramp where the state
+    holds; 2 when a run failed."""
+    state = rb_held()
+    try:
+        (folder / "running.sp").write_text(running_deck(header, ports, devices, found, kit, cell))
+        log = ngspice(folder, "running")
+        reference = running_vref(read_data(folder / "running.dat", len(SAVED)), log)
+        check = f"{state.name}_check"
+        (folder / f"{check}.sp").write_text(release_deck(header, ports, devices, found, state, kit, cell,
+                                                         check=True))
+        forced = not newton_solved(folder, check)
+        deck = release_deck(header, ports, devices, found, state, kit, cell, forced=forced)
+        (folder / f"{state.name}.sp").write_text(deck)
+        ngspice(folder, state.name)
+        rows = read_data(folder / f"{state.name}.dat", len(SAVED))
+        _, final = settling(rows, state)
+        shift = deviation_pct(final, reference)
+    except (StartupError, measure.MeasureError) as error:
+        print(f"startup {state.name}: {error}", file=sys.stderr, flush=True)
+        return 2
+    end = dict(zip(SAVED, rows[-1][1:]))
+    how = "not an operating point under the 1 uS hold, so set by .ic" if forced else "an operating point"
+    print(f"startup {state.name}: running vref {1000 * reference:.2f} mV; the RB state ({how}) at e1 = b = e8 = "
+          f"{RB_HELD_V:g} V and gs = 0 V, vref {1000 * rows[0][1]:.2f} mV; released over {RB_RAMP_US:g} us, "
+          f"vref at {state.window_us:g} us {1000 * final:.2f} mV, "
+          f"e1 {end['e1']:.3f} V, g1 {end['g1']:.3f} V, gs {end['gs']:.3f} V")
+    print(f"rb_vref_dev_pct = {shift:.3f}", flush=True)
+    if abs(shift) <= 100 * BAND:
+        return 0
+
+    case = rb_ramp()
+    try:
+        _, final, _ = run_case(header, ports, devices, found, case, kit, cell, folder)
+    except (StartupError, measure.MeasureError) as error:
+        print(f"startup {case.name}: {error}", file=sys.stderr, flush=True)
+        return 2
+    print(f"startup {case.name}: the sample holds the RB state; {case.window_us:g} us after the "
+          f"{RAMP_10MS / 1000:g} ms ramp vref is {1000 * final:.2f} mV, "
+          f"{deviation_pct(final, reference):+.2f}% from the running vref", flush=True)
+    return 0
+
+
 # ---------------------------------------------------------------- main
 def main(argv=None):
     parser = argparse.ArgumentParser(description="start-up bench")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--dc", action="store_true", help="the zero-state operating points in place of the cases")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--dc", action="store_true", help="the zero-state operating points in place of the cases")
+    mode.add_argument("--rb", action="store_true", help="the RB state released with the start-up device in place")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -485,6 +672,9 @@ def main(argv=None):
     except (OSError, flat.NetlistError, probes.ProbeError, StartupError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 2
+
+    if args.rb:
+        return rb_state(header, ports, devices, found, args.kit, args.cell, folder)
 
     # gate line of the RB state
     try:

@@ -420,3 +420,133 @@ def test_run_ending_just_inside_the_end_tolerance_is_read():
     times = [0.0, 1.0, 50.0, 100.99995]
     values = [0.0, 0.0, 0.4, 0.4]
     assert measure.settle(times, values, 1.0, 100.0, 0.384, 0.416) < 50
+
+
+# ---------------------------------------------------------------- RB state with the start-up device
+def test_rb_deck_keeps_the_kick_and_ramps_the_hold_down():
+    ports, devices, found = stand_in()
+    deck = bench.release_deck("/h.spice", ports, devices, found, bench.rb_held(), "sky130A", "bandgap")
+    assert "\nxmkick g1 su vss vss " in deck
+    for net, value in (("e1", "0.56"), ("b", "0.56"), ("e8", "0.56"), ("gs", "0"), ("xoa3.o2", "0")):
+        assert f" {net} 0 i = pow(10, v(hold_log)) * (v({net}) - {value})\n" in deck
+    assert "v(g1) -" not in deck and ".ic" not in deck and "uic" not in deck
+    assert "\nvhold_log hold_log 0 pwl(0 -6 1000u -14)\n" in deck
+    assert "\ntran 5u 2000u 0 5u\n" in deck
+    assert "with its start-up device" in deck
+
+
+def test_rb_deck_starts_from_the_rb_state():
+    ports, devices, found = stand_in()
+    deck = bench.release_deck("/h.spice", ports, devices, found, bench.rb_held(), "sky130A", "bandgap")
+    nodesets = " ".join(line for line in deck.splitlines() if line.startswith(".nodeset")) + " "
+    for net, value in (("e1", "0.56"), ("b", "0.56"), ("e8", "0.56"), ("v", "0.56"), ("gs", "0"),
+                       ("xoa3.o2", "0"), ("g1", "{vdd-1.05}"), ("xoa1.o2", "{vdd-1.05}")):
+        assert f"v({net})={value} " in nodesets
+    assert f"v(su)={bench.RUNNING['su']} " in nodesets
+
+
+def test_forced_rb_deck_sets_the_held_nets_by_ic():
+    ports, devices, found = stand_in()
+    deck = bench.release_deck("/h.spice", ports, devices, found, bench.rb_held(), "sky130A", "bandgap",
+                              forced=True)
+    ic = next(line for line in deck.splitlines() if line.startswith(".ic"))
+    assert ic == ".ic v(e1)=0.56 v(b)=0.56 v(e8)=0.56 v(gs)=0 v(xoa3.o2)=0"
+    nodesets = " ".join(line for line in deck.splitlines() if line.startswith(".nodeset")) + " "
+    assert "v(g1)={vdd-1.05} " in nodesets and "v(e1)=" not in nodesets
+    assert "set by .ic" in deck and "\ntran 5u 2000u 0 5u\n" in deck
+
+
+def test_check_deck_solves_the_operating_point_alone():
+    ports, devices, found = stand_in()
+    deck = bench.release_deck("/h.spice", ports, devices, found, bench.rb_held(), "sky130A", "bandgap",
+                              check=True)
+    assert "\nop\nwrdata rb_held_check.dat v(vref)\n" in deck
+    assert "tran " not in deck and ".ic" not in deck
+
+
+DIVIDER = """* divider
+v1 a 0 dc 1
+r1 a b 1k
+r2 b 0 1k
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrdata {name}.dat v(b)
+.endc
+.end
+"""
+
+
+def test_newton_solved_on_a_clean_operating_point(tmp_path):
+    (tmp_path / "ok.sp").write_text(DIVIDER.format(name="ok"))
+    assert bench.newton_solved(tmp_path, "ok")
+
+
+def test_newton_solved_refuses_a_failed_or_empty_run(tmp_path):
+    (tmp_path / "bad.sp").write_text(DIVIDER.format(name="bad").replace("v(b)", "v(b) v(nosuchnode)"))
+    assert not bench.newton_solved(tmp_path, "bad")
+    (tmp_path / "none.sp").write_text(DIVIDER.format(name="other"))
+    assert not bench.newton_solved(tmp_path, "none")
+    assert not bench.newton_solved(tmp_path, "missing")
+
+
+def test_stepping_notes_are_not_a_direct_solution():
+    for line in ("Note: Starting dynamic gmin stepping", "Note: Starting source stepping",
+                 "Note: Transient op started"):
+        assert bench.STEPPED.search(line)
+    assert not bench.STEPPED.search("Note: Simulation executed from .control section")
+
+
+def test_rb_release_reads_vref_at_the_window_end():
+    case = bench.rb_held()
+    rows = [[k * 5e-6, 0.2 if k < 300 else 0.401] + [0.0] * (len(bench.SAVED) - 1) for k in range(401)]
+    assert bench.settling(rows, case)[1] == 0.401
+    with pytest.raises(measure.MeasureError, match="before the window ends"):
+        bench.settling(rows[:-2], case)
+
+
+def test_running_deck_starts_from_every_running_nodeset():
+    ports, devices, found = stand_in()
+    deck = bench.running_deck("/h.spice", ports, devices, found, "sky130A", "bandgap")
+    nodesets = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert "v(g1)=" in nodesets and "v(gs)=" in nodesets and "v(xoa3.o2)=" in nodesets
+    assert "\nop\n" in deck and ".ic" not in deck
+
+
+def test_running_vref_must_be_solved_from_the_nodesets():
+    rows = [[0.0, 0.4017, *[0.0] * (len(bench.SAVED) - 1)]]
+    assert bench.running_vref(rows, "Note: Simulation executed from .control section") == 0.4017
+    for line in ("Note: Starting dynamic gmin stepping", "Note: Starting source stepping",
+                 "Note: Transient op started"):
+        with pytest.raises(measure.MeasureError, match="not solved from its nodesets"):
+            bench.running_vref(rows, line)
+    with pytest.raises(measure.MeasureError, match="rows, not one"):
+        bench.running_vref(rows * 2, "")
+    with pytest.raises(measure.MeasureError, match="VREF at"):
+        bench.running_vref([[0.0, -0.1, *[0.0] * (len(bench.SAVED) - 1)]], "")
+
+
+def test_deviation_just_inside_and_past_one_percent_both_ways():
+    assert bench.deviation_pct(0.40399, 0.4) == pytest.approx(0.9975)
+    assert bench.deviation_pct(0.40401, 0.4) == pytest.approx(1.0025)
+    assert bench.deviation_pct(0.39601, 0.4) == pytest.approx(-0.9975)
+    assert bench.deviation_pct(0.39599, 0.4) == pytest.approx(-1.0025)
+    assert bench.deviation_pct(0.2, 0.4) == pytest.approx(-50)
+    with pytest.raises(measure.MeasureError):
+        bench.deviation_pct(0.4, 0.0)
+
+
+def test_rb_ramp_runs_ten_ms_and_a_window_of_two():
+    case = bench.rb_ramp()
+    assert case.uic and case.ramp_us == 10000 and case.window_us == 2000
+    ports, devices, found = stand_in()
+    deck = bench.tran_deck("/h.spice", ports, devices, found, case, "sky130A", "bandgap")
+    assert "\nvtop_vdd vdd 0 pwl(0 0 10000u {vdd})\n" in deck
+    assert f"\ntran {case.max_step} 12000u 0 {case.max_step} uic\n" in deck
+
+
+def test_rb_modes_exclude_each_other(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.main(["--kit", "sky130A", "--cell", "bandgap", "--dc", "--rb", "--netlist", "x", "--header", "y",
+                    "--dir", str(tmp_path)])

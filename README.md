@@ -2,7 +2,7 @@
 
 arolay is a Python library of matched layout primitives and an array compiler for SKY130 (`sky130A`) and IHP SG13G2 (`ihp-sg13g2`). A primitive is written once as a placement, a grid of unit devices with a label in every slot. The tiler draws it into GDS and the netlister writes its SPICE subcircuit from the same object, so the layout and the schematic that LVS compares are never typed apart. LEF and an xschem symbol are written from the tiler's pin list.
 
-The first block built from the library is a low-voltage curvature-corrected bandgap, VREF = a1 VBE1 + a2 VBE2 summed in current mode, specified on both kits. Its design rules stand in `designs/bandgap/README.rst`, and its sizing on both kits in `doc/sizing.rst`. The sky130A schematic is built from library primitives on the revised topology (VBE2 subtracted as a voltage across R2, with the sink MS driven by OA3) and characterised in `doc/bandgap_sky130.rst`; it has no layout yet, and the SG13G2 bandgap is not built. Its sign-off, `signoff/bandgap_sky130.toml`, runs the benches tc (`benches/tc.sp`, the 40-sample Monte Carlo, and `benches/direct.py`, which counts the operating points that fell back to gmin or source stepping), loop (`benches/loop.py`, a Tian probe at each OTA output), startup and startup_dc (`benches/startup.py`), psrr and noise at tt, ss_cold_low and ff_hot_high, and the faults ptat_ratio and startup_removed. VREF, TC, supply current, the Monte Carlo sigma and the loop margins meet the specification on the schematic, with every sample solved without gmin stepping; the start-up cases and the psrr stretch row miss, and each stands in `signoff/pending`. The zero-state check finds no zero-current state that holds without the start-up device at any corner, so the startup_removed fault cannot be shown there either.
+The first block built from the library is a low-voltage curvature-corrected bandgap, VREF = a1 VBE1 + a2 VBE2 summed in current mode, specified on both kits. Its design rules stand in `designs/bandgap/README.rst`, and its sizing on both kits in `doc/sizing.rst`. The sky130A schematic is built from library primitives on the revised topology (VBE2 subtracted as a voltage across R2, with the sink MS driven by OA3) and characterised in `doc/bandgap_sky130.rst`; it has no layout yet, and the SG13G2 bandgap is not built. Its sign-off, `signoff/bandgap_sky130.toml`, runs the benches tc (`benches/tc.sp`, the 40-sample Monte Carlo, and `benches/direct.py`, which counts the operating points that fell back to gmin or source stepping), loop (`benches/loop.py`, a Tian probe at each OTA output), startup and startup_dc (`benches/startup.py`), startup_rb (the same script with `--rb`: the core's RB state held and slowly released with the start-up device in place, in each of 40 mismatch samples at 0 C at ss_cold_low and tt), psrr and noise at tt, ss_cold_low and ff_hot_high, and the faults ptat_ratio and startup_removed. VREF, TC, supply current, the Monte Carlo sigma and the loop margins meet the specification on the schematic, with every sample solved without gmin stepping; the start-up cases, the RB-state row (7 of the 80 samples keep the RB state) and the psrr stretch row miss, and each stands in `signoff/pending`. The zero-state check finds no zero-current state that holds without the start-up device at any corner, so the startup_removed fault cannot be shown there either.
 
 ## 1 Cells
 
