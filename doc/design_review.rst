@@ -249,9 +249,10 @@ pending list until its bench passes.
      - Not built on SG13G2, because its bandgap is not drawn. Pending row
        bandgap_sg13g2:startup:oa1_offset_3sigma. On sky130A, where the core
        also carries RB, the cases core_rb_plus and core_rb_minus run at 3
-       sigma (1.93 mV) and miss (Bandgap on sky130A: schematic, section 6). The
-       sensor on e1 is now a regular-threshold device, because with two
-       low-threshold sensors a Monte Carlo sample held the RB state.
+       sigma (1.93 mV) and miss (Bandgap on sky130A: schematic, section 6).
+       At 0 C the sensors still conduct in the RB state: 7 of 80 samples of
+       the startup_rb bench keep it. Three repairs with a comparator on
+       b - e8 made the start-up cycle or stall; rb_state_left stays unmet.
    * - S2
      - On sky130A the VBE2 loop can stay dead after the core has released
        the shared start-up. Q2 is biased by a copy of M5, so the VBE2 loop
