@@ -107,6 +107,8 @@ def cases():
 # whose VREF 1 ms after that lies outside 1% of its running VREF holds the
 # state, and runs the slow ramp from zero state.
 RB_HELD_V  = 0.56
+# the core gate line's guess: 1.05 V below vdd, where the state kept by
+# sample 2 at ss_cold_low and 0 C put it (g1 at 0.565 V at 1.62 V)
 RB_GUESS   = {"v": "0.56", "w": "0.56", "e2": "0.65", "vref": "0.2", CORE_GATE: "{vdd-1.05}"}
 RB_HOLD    = (-6, -14)
 RB_RAMP_US = 1000
