@@ -196,7 +196,7 @@ Two commands do all the work on a fresh clone:
     make all     # makes .venv, builds every view into build/, then signoff run on every configuration
     make test    # makes .venv, then pytest
 
-Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine (8 cores) the whole `.ci/run` took 14 min 44 s on a clean clone at commit f911c4e with an empty HOME, and pytest took 2 min 59 s of it (994 tests). The `bandgap_sky130` spec group took 3 min 38 s (the tc bench at three corners with its 40-sample Monte Carlo, every sample solved without gmin stepping, and the loop, start-up, zero-state, psrr and noise benches) and its faults 2 min 16 s. That run ended SIGNOFF OPEN for `bandgap_sky130` with every failure in `signoff/pending`, SIGNOFF PASS for `prims_sky130` and `prims_sg13g2`, and passed `make check-rings` and `make lvs-klayout`. The runs of c39daef (30 min 52 s) were dominated by Monte Carlo samples that fell back to gmin stepping.
+Both make `.venv` with `python3 -m venv` and install the project with its test extra whenever `.venv` is missing or older than `pyproject.toml`. `.ci/run` installs the apt packages, runs `make test`, `make all`, `make check-rings` and `make lvs-klayout`, and prints `signoff/pending`. On this machine (8 cores) the whole `.ci/run` took 14 min 44 s on a clean clone at commit f911c4e with an empty HOME, and pytest took 2 min 59 s of it (994 tests). The `bandgap_sky130` spec group took 3 min 38 s (the tc bench at three corners with its 40-sample Monte Carlo, every sample solved without gmin stepping, and the loop, start-up, zero-state, psrr and noise benches) and its faults 2 min 16 s. At commit 67d24b1, with the startup_rb bench added, the whole `.ci/run` took 29 min 55 s on a clean clone with an empty HOME (the machine shared with another run's tests for its first minutes): pytest 3 min 13 s (1007 tests), the `bandgap_sky130` spec group 16 min 24 s, in which the seven samples that keep the RB state each run a 10 ms supply ramp, and its faults 2 min 59 s. That run ended SIGNOFF OPEN for `bandgap_sky130` with every failure in `signoff/pending`, SIGNOFF PASS for `prims_sky130` and `prims_sg13g2`, and passed `make check-rings` and `make lvs-klayout`. That run ended SIGNOFF OPEN for `bandgap_sky130` with every failure in `signoff/pending`, SIGNOFF PASS for `prims_sky130` and `prims_sg13g2`, and passed `make check-rings` and `make lvs-klayout`. The runs of c39daef (30 min 52 s) were dominated by Monte Carlo samples that fell back to gmin stepping.
 
 The packages come from these places:
 
