@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from arolay import kits, leaves
-from arolay.checks import centroid, edge_dummies, rings
+from arolay.checks import centroid, edge_dummies, rings, slots
 from arolay.placement import Placement, by_name, load_catalogue, place, recipe_from_dict
 from arolay.tiler import tile
 
@@ -199,6 +199,29 @@ def test_ring_absent(built, tmp_path):
 
     result = rings.check_gds(edited(built[1], tmp_path / "bare.gds", drop), TOP)
     assert [line.split(":")[0] for line in result.findings] == ["tap", "li1", "met1"] + ["licon1"] * 4
+
+
+# The pnp unit draws its collector psdm past the pitch; the array area
+# leaves that overhang out, so a cut side is named alone.
+def test_slot_box_leaves_out_implant_overhang(built):
+    layout = db.Layout()
+    layout.read(str(built[1]))
+    kit = kits.load("sky130A")
+    psdm = kit.LAYERS["psdm"]
+    whole = {slot.box.width() for slot in slots(layout, layout.cell(TOP))}
+    drawn = {slot.box.width() for slot in slots(layout, layout.cell(TOP), [psdm])}
+    assert drawn == {7420}
+    assert whole == {7420 + 2 * 125}
+
+
+def test_slot_of_implant_alone_cannot_be_judged(built, tmp_path):
+    def implant_only(layout, top):
+        dummy = layout.cell(f"{TOP}_D")
+        dummy.clear()
+        dummy.shapes(layout.layer(*kits.load("sky130A").LAYERS["psdm"])).insert(db.Box(-3000, -3000, 3000, 3000))
+
+    result = rings.check_gds(edited(built[1], tmp_path / "bare_dummy.gds", implant_only), TOP)
+    assert result.error == f"slot cell {TOP}_D draws nothing but its implants and well"
 
 
 # ---------------------------------------------------------------- cannot judge

@@ -82,16 +82,27 @@ def read_top(path, top):
     return layout, layout.cell(top)
 
 
-def slots(layout, top):
-    """Every slot instance in the top cell, from the wrapper cells named TOP_<device>."""
+def slots(layout, top, skip=()):
+    """Every slot instance in the top cell, from the wrapper cells named TOP_<device>.
+
+    A slot's box is the box around what its cell draws on every layer but
+    those in 'skip' (layer specs).
+    """
     prefix = f"{top.name}_"
+    skipped = {tuple(spec) for spec in skip}
+    indexes = [i for i, info in zip(layout.layer_indexes(), layout.layer_infos())
+               if (info.layer, info.datatype) not in skipped]
     found = []
     for inst in top.each_inst():
         name = inst.cell.name
         if not name.startswith(prefix) or name == prefix + RING:
             continue
         label = name[len(prefix):]
-        cell_box = inst.cell.bbox()
+        cell_box = db.Box()
+        for index in indexes:
+            cell_box += inst.cell.bbox_per_layer(index)
+        if cell_box.empty():
+            raise CheckError(f"slot cell {name} draws nothing" + (" but its implants and well" if skipped else ""))
         for trans in inst.cell_inst.each_cplx_trans():
             found.append(Slot(label, trans.disp.x, trans.disp.y, cell_box.transformed(trans)))
     if not found:

@@ -5,8 +5,9 @@
 # The collector rings of the units abut each other and the guard ring,
 # so every tap layer merges into one mesh, and tap rows inside a MOS array
 # cross it from side to side. The guard ring is therefore taken as what is
-# left of each flattened layer once the array area, the box around every
-# slot, is removed.
+# left of each flattened layer once the array area is removed: the box
+# around every slot's drawing, leaving out the ring's implants and well,
+# which a unit may draw past its pitch and into the ring.
 
 import sys
 
@@ -103,7 +104,9 @@ def check_gds(path, top, kit="sky130A"):
         loops = (kit.RING["tap"],) + tuple(kit.RING["conductors"])
         cuts = next(iter(kit.RING["cuts"]))
         layout, cell = read_top(path, top)
-        array = db.Region(db.Region([slot.box for slot in slots(layout, cell)]).bbox())
+        overhang = [layers[key] for key in list(kit.RING["implants"].values()) + [kit.RING["well"]] if key]
+        boxes = [slot.box for slot in slots(layout, cell, overhang)]
+        array = db.Region(db.Region(boxes).bbox())
     except (CheckError, kits.KitError) as error:
         return Result(CHECK, error=str(error))
 

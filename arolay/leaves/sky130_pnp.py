@@ -99,9 +99,10 @@ def draw(layout, kit, name, params=None):
     put("mcon", ring_cuts(BASE_IN, BASE_OUT, MCON, MCON_SP, 400))
     put("met1", ring(BASE_IN, BASE_OUT))
 
-    # collector: p+ tap ring on the cell edge
+    # collector: p+ tap ring on the cell edge; its psdm passes the pitch by
+    # IMPLANT_ENC, over the neighbour's psdm in an array
     put("tap", ring(COLL_IN, COLL_OUT))
-    put("psdm", ring(COLL_IN - IMPLANT_ENC, COLL_OUT))
+    put("psdm", ring(COLL_IN - IMPLANT_ENC, COLL_OUT + IMPLANT_ENC))
     put("licon1", ring_cuts(COLL_IN, COLL_OUT, LICON, LICON_SP, 400))
     put("li1", ring(COLL_IN, COLL_OUT))
     put("mcon", ring_cuts(COLL_IN, COLL_OUT, MCON, MCON_SP, 400))

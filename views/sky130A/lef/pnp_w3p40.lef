@@ -5,8 +5,8 @@ DIVIDERCHAR "/" ;
 MACRO pnp_w3p40
   CLASS BLOCK ;
   FOREIGN pnp_w3p40 ;
-  ORIGIN 3.710 3.710 ;
-  SIZE 7.420 BY 7.420 ;
+  ORIGIN 3.835 3.835 ;
+  SIZE 7.670 BY 7.670 ;
   PIN C
     DIRECTION INOUT ;
     USE SIGNAL ;

@@ -270,7 +270,7 @@ These checks are product code with their own tests in `tests/`. Each exits 0 on 
 |---|---|
 | `python3 -m arolay.checks.centroid GDS TOP` | every device's unit centroid lies on the array centroid to half the 5 nm grid |
 | `python3 -m arolay.checks.edge_dummies GDS TOP` | every slot on the outer edge of the array is a dummy |
-| `python3 -m arolay.checks.rings GDS TOP [--kit KIT]` (`make check-rings`) | the tap and each conductor of the guard ring (tap, li1 and met1 on sky130A, Activ and Metal1 on ihp-sg13g2) close around the array (the box around every slot, so tap rows inside it are not taken for the ring), with contacts on all four sides |
+| `python3 -m arolay.checks.rings GDS TOP [--kit KIT]` (`make check-rings`) | the tap and each conductor of the guard ring (tap, li1 and met1 on sky130A, Activ and Metal1 on ihp-sg13g2) close around the array (the box around every slot's drawing, leaving out the ring's implants and well, which a unit may draw past its pitch; tap rows inside the box are not taken for the ring), with contacts on all four sides |
 | `python3 -m arolay.checks.ihp_lu_b GDS TOP` | every point of N+ Activ outside NWell lies within 20 um of a contacted P+ tap (LU.b), measured Euclidean, the farthest point reported |
 | `python3 -m arolay.checks.ihp_wide_metal GDS TOP` | the space beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, Mn.e, M1.f, Mn.f, TM2.bR), worst first |
 | `python3 -m arolay.checks.lvs_klayout GDS CDL TOP --run DIR` (`make lvs-klayout`) | the kit's KLayout LVS deck (`run_lvs.py` under `$PYTHON_EXE`) matches the layout with the netlister's CDL view; the deck exits 0 either way, so the verdict is read from its log of the cell |
