@@ -6,13 +6,13 @@ The first block built from the library is a low-voltage curvature-corrected band
 
 ## 1 Cells
 
-Every unit of the sky130A kit table is built alone, and every array of the catalogue `designs/primitives/sky130A.toml` is built from its units, by `make all`. All of them are signed off in `prims_sky130`. The figures below come from `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS, every cell clean in DRC, LVS, PEX and LEF) at commit f6a091a, and those of the cells added with the tap rows (the 8 um and 20 um units, `pfetlvtcasc_w3p5_l2x20` and their arrays) from the same command at commit 230474e (SIGNOFF PASS, 53 cells clean in DRC, LVS, PEX and LEF, both faults caught). The size is the LEF size, and the wiring is the capacitance of the extracted wiring (no wire resistance is extracted).
+Every unit of the sky130A kit table is built alone, and every array of the catalogue `designs/primitives/sky130A.toml` is built from its units, by `make all`. All of them are signed off in `prims_sky130`. The figures below come from `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS, every cell clean in DRC, LVS, PEX and LEF) at commit f6a091a, and those of the cells added with the tap rows (the 8 um and 20 um units, `pfetlvtcasc_w3p5_l2x20` and their arrays) from the same command at commit 230474e (SIGNOFF PASS, 53 cells clean in DRC, LVS, PEX and LEF, both faults caught). The size is the LEF size, and the wiring is the capacitance of the extracted wiring (no wire resistance is extracted). The `pnp_w3p40` row comes from the same command at commit c65c240 (SIGNOFF PASS, 52 cells clean in DRC, LVS, PEX and LEF, both faults caught): the unit's collector psdm reaches 0.125 um past its 7.42 um pitch, so that it encloses the collector tap on the lone cell's outer edge (psd.5a), and the arrays keep the pitch and their sizes. `signoff`'s DRC did not report that enclosure on the lone cell, so `tests/test_leaf_pnp.py` checks the implant enclosure of the lone `pnp_w3p40`; no other cell is checked for it by the project's tests.
 
 The units are listed below. Each is drawn from kit layers by a leaf module in `arolay/leaves/`.
 
 | Unit | Device | Size W x L (um) | Cell (um) | Wiring (fF) |
 |---|---|---|---|---|
-| `pnp_w3p40` | pnp_05v5 W3p40L3p40 | emitter 3.40 x 3.40 | 7.42 x 7.42 | 3.40 |
+| `pnp_w3p40` | pnp_05v5 W3p40L3p40 | emitter 3.40 x 3.40 | 7.67 x 7.67 | 3.40 |
 | `nfet_w2l2` | nfet_01v8 | 2 x 2 | 3.08 x 3.44 | 2.06 |
 | `pfet_w2l2` | pfet_01v8 | 2 x 2 | 3.19 x 3.67 | 3.80 |
 | `pfetlvt_w2l1` | pfet_01v8_lvt | 2 x 1 | 2.19 x 3.67 | 2.85 |
