@@ -11,6 +11,7 @@ import pytest
 
 from arolay import kits, leaves
 from arolay.checks import centroid, edge_dummies, rings, slots
+from arolay.leaves import sky130_pnp as pnp
 from arolay.placement import Placement, by_name, load_catalogue, place, recipe_from_dict
 from arolay.tiler import tile
 
@@ -210,8 +211,8 @@ def test_slot_box_leaves_out_implant_overhang(built):
     psdm = kit.LAYERS["psdm"]
     whole = {slot.box.width() for slot in slots(layout, layout.cell(TOP))}
     drawn = {slot.box.width() for slot in slots(layout, layout.cell(TOP), [psdm])}
-    assert drawn == {7420}
-    assert whole == {7420 + 2 * 125}
+    assert drawn == {pnp.PITCH}
+    assert whole == {pnp.PITCH + 2 * pnp.IMPLANT_ENC}
 
 
 def test_slot_of_implant_alone_cannot_be_judged(built, tmp_path):
@@ -221,7 +222,7 @@ def test_slot_of_implant_alone_cannot_be_judged(built, tmp_path):
         dummy.shapes(layout.layer(*kits.load("sky130A").LAYERS["psdm"])).insert(db.Box(-3000, -3000, 3000, 3000))
 
     result = rings.check_gds(edited(built[1], tmp_path / "bare_dummy.gds", implant_only), TOP)
-    assert result.error == f"slot cell {TOP}_D draws nothing but its implants and well"
+    assert result.error == f"slot cell {TOP}_D draws nothing outside the layers 64/20, 93/44, 94/20"
 
 
 # ---------------------------------------------------------------- cannot judge

@@ -85,24 +85,28 @@ def read_top(path, top):
 def slots(layout, top, skip=()):
     """Every slot instance in the top cell, from the wrapper cells named TOP_<device>.
 
-    A slot's box is the box around what its cell draws on every layer but
-    those in 'skip' (layer specs).
+    A slot's box is its cell's bounding box, or with 'skip' (layer specs)
+    the box around what the cell draws on every other layer.
     """
     prefix = f"{top.name}_"
     skipped = {tuple(spec) for spec in skip}
     indexes = [i for i, info in zip(layout.layer_indexes(), layout.layer_infos())
                if (info.layer, info.datatype) not in skipped]
+    left_out = ", ".join(f"{layer}/{datatype}" for layer, datatype in sorted(skipped))
     found = []
     for inst in top.each_inst():
         name = inst.cell.name
         if not name.startswith(prefix) or name == prefix + RING:
             continue
         label = name[len(prefix):]
-        cell_box = db.Box()
-        for index in indexes:
-            cell_box += inst.cell.bbox_per_layer(index)
-        if cell_box.empty():
-            raise CheckError(f"slot cell {name} draws nothing" + (" but its implants and well" if skipped else ""))
+        if not skipped:
+            cell_box = inst.cell.bbox()
+        else:
+            cell_box = db.Box()
+            for index in indexes:
+                cell_box += inst.cell.bbox_per_layer(index)
+            if cell_box.empty():
+                raise CheckError(f"slot cell {name} draws nothing outside the layers {left_out}")
         for trans in inst.cell_inst.each_cplx_trans():
             found.append(Slot(label, trans.disp.x, trans.disp.y, cell_box.transformed(trans)))
     if not found:
